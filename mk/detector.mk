@@ -1,0 +1,4 @@
+.PHONY: detector
+
+detector:
+	$(PYTHON) scripts/detector_record.py --config $(CONFIG)

@@ -1,0 +1,6 @@
+# DEVICE AND CELL TABLES
+
+.PHONY: tables
+
+tables:
+	$(PYTHON) scripts/tables.py

@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Start-up time of the ring: enable to the last time the core swing is below 90 % of its final value."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import rawfile
+import spectrum
+
+FINAL_PERIODS = 8
+
+
+def envelope(time, collectors):
+    """Half peak-to-peak of each collector over each period of C1 - C2, averaged over the three; at period mid-times."""
+    edges = spectrum.rising_crossings(time, collectors[0] - collectors[1], 0.0)
+    if len(edges) < FINAL_PERIODS + 2:
+        raise ValueError(f"only {len(edges)} periods of oscillation in the run")
+    mids, swings = [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time >= start) & (time < stop)
+        if np.count_nonzero(inside) < 4:
+            raise ValueError("fewer than four samples in a period")
+        swings.append(np.mean([(np.max(c[inside]) - np.min(c[inside])) / 2 for c in collectors]))
+        mids.append((start + stop) / 2)
+    return np.array(mids), np.array(swings)
+
+
+def t90(time, collectors, enable, high):
+    start = spectrum.rising_crossings(time, enable, high / 2)
+    if not len(start):
+        raise ValueError("enable never rose")
+    mids, swings = envelope(time, collectors)
+    final = float(np.mean(swings[-FINAL_PERIODS:]))
+    low = np.nonzero(swings < 0.9 * final)[0]
+    if not len(low):
+        return 0.0, final
+    last = low[-1]
+    if last >= len(swings) - FINAL_PERIODS:
+        raise ValueError("the swing is still below 90 % of its value at the end of the run")
+    return float(mids[last + 1] - start[0]), final
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("raw", nargs="?")
+    args = parser.parse_args(argv)
+    path = Path(args.raw) if args.raw else Path(os.environ.get("SIGNOFF_DIR", ".")) / "startup.raw"
+    try:
+        data = rawfile.read(path)
+        collectors = [data[f"v(xdut.c{k})"] for k in (1, 2, 3)]
+        enable = data["v(en)"]
+        value, final = t90(data["time"], collectors, enable, float(np.max(enable)))
+    except KeyError as error:
+        print(f"startup_post: the run saved no vector {error}", file=sys.stderr)
+        return 1
+    except (OSError, ValueError) as error:
+        print(f"startup_post: {error}", file=sys.stderr)
+        return 1
+    print(f"t90_ns = {value * 1e9:.6g}")
+    print(f"final_swing_mv = {final * 1e3:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,59 @@
+.subckt gt_bias VCC VSS VREF EN IDAC IBUF IDET VD VR VBB
+
+* OTA TAIL BIAS
+* The tail current comes from VCC through XRB alone, never from I0, so the loop
+* has no state in which the OTA is dead. This is the start-up path.
+XRB VCC NB VSS rhigh w=0.5u l=60u                  ; about 4 uA at tt
+XMB0 NB NB VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB1 TAIL NB VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB2 TAIL NB VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* OTA
+XMA OD F TAIL VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u       ; NMOS pair, tail stays above 0.2 V at ss_cold
+XMB OG VREF TAIL VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XML1 OD OD VCC VCC sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u      ; same density as XMP0, so OD sits at OG
+XML2 OG OD VCC VCC sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+
+* PASS DEVICE AND R1
+* The OTA drives a PMOS pass device rather than an NMOS follower. A follower would
+* need its drain above VREF + 0.1 V under a PMOS diode of V_SG 0.64 V, which
+* VCC = 1.14 V cannot give.
+XMP0 FP OG VCC VCC sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u    ; unit, V_SD near 0.3 V at ss_cold
+XRS FP F VSS rppd w=2u l=38u                       ; lifts FP to NC so the pass and XMP4 see the same V_SD
+XR1A F F1 VSS rppd w=2u l=46u                      ; R1 = two R_T units
+XR1B F1 VSS VSS rppd w=2u l=46u
+XCC VCC OG cap_cmim w=30u l=30u                    ; dominant pole, 72 deg or more at every corner
+CWF F VSS 10f                                      ; wire
+CWG OG VSS 20f                                     ; wire
+
+* PMOS OUTPUTS
+XMP1 IBUF OG VCC VCC sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u   ; two units for 100 uA
+XMP2 IBUF OG VCC VCC sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u
+XMP3 IDET OG VCC VCC sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u
+XMP4 NC OG VCC VCC sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u
+
+* NMOS OUTPUTS
+* XMC0 stacks a second V_GS on the reference, so XMC2 holds NX at NR and the
+* V_T sink keeps I0 within 1 % although VD sits 0.4 V above NR.
+XMC0 NC NC NR VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
+XMN0 NR NR VSS VSS sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u       ; long, the sinks see 0.5 to 0.9 V
+XMN1 IDAC NR VSS VSS sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u     ; no cascode, IDAC falls to 0.5 V at ss_cold
+XMC2 VD NC NX VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
+XMN2 NX NR VSS VSS sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u       ; k = 1
+
+* SWING TARGET
+XRR VCC VR VSS rppd w=4u l=1u                      ; 80 ohm, VR within 5 mV of VCC
+XRT VR VD VSS rppd w=2u l=46u                      ; R_T, same unit as R1, V_T = VREF / 2
+XCT VR VD cap_cmim w=20u l=20u                     ; holds V_T against detector kickback
+
+* VBB SWITCH
+XMI1 E1 EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMI2 E1 EN VCC VCC sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMI3 E2 E1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMI4 E2 E1 VCC VCC sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMI5 ENB E2 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XMI6 ENB E2 VCC VCC sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
+XMSW VBB ENB VCC VCC sg13_lv_pmos w=200u l=0.13u ng=20 as=41p ad=38p ps=228u pd=208u  ; 13 mV at 1 mA, ss_hot
+XMPD VBB ENB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+
+.ends gt_bias

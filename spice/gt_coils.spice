@@ -1,0 +1,20 @@
+* gt_coils: the lumped coils around the core and the buffer
+.subckt gt_coils VCC VSS VL C1 C2 C3 P1 P2 P3 A1 A2 A3 X T BQ VBX CO RFOUT
+
+* CORE
+* L_d tunes the collector tank to 42 GHz with the core's tank MIM
+xld1 VL C1 VSS gt_coil l=29p f=42g
+xld2 VL C2 VSS gt_coil l=29p f=42g
+xld3 VL C3 VSS gt_coil l=29p f=42g
+* L_b lifts base drive to about the collector swing; its activity-condition optimum lies near 430 pH
+xlb1 P1 A2 VSS gt_coil l=222p f=42g
+xlb2 P2 A3 VSS gt_coil l=222p f=42g
+xlb3 P3 A1 VSS gt_coil l=222p f=42g
+* L_e feeds the tails and resonates the combiner node at 126 GHz
+xle X T VSS gt_coil l=30p f=126g
+
+* BUFFER
+xlx BQ VBX VSS gt_coil l=8p f=126g
+xlo VCC CO VSS gt_coil l=50p f=126g
+xlm RFOUT VSS VSS gt_coil l=60p f=126g
+.ends gt_coils

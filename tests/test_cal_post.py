@@ -1,0 +1,142 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import cal_post
+import rawfile
+import spectrum
+
+F0 = 41.7e9
+PERIOD = 10e-9
+
+
+def square(time, period, delay, high=1.2, duty=0.5):
+    phase = np.mod(time - delay, period) / period
+    return np.where((time >= delay) & (phase < duty), high, 0.0)
+
+
+def run(amplitudes=(0.40, 0.40, 0.40), a1=1e-3, a3=0.05, target=0.40, done_at=65.2e-9, stop=78e-9, code=0b10110):
+    rng = np.random.default_rng(7)
+    time = np.sort(np.concatenate([np.linspace(0, stop, 20001), np.linspace(stop - 3.5e-9, stop, 14001),
+                                   rng.uniform(stop - 3.5e-9, stop, 4000)]))
+    time = np.unique(time)
+    data = {"time": time}
+    for k, amplitude in enumerate(amplitudes):
+        phase = -2 * math.pi * k / 3
+        data[f"v(xdut.c{k + 1})"] = 1.2 + amplitude * np.cos(2 * math.pi * F0 * time + phase) \
+            + 0.02 * np.cos(3 * 2 * math.pi * F0 * time)
+    data["v(load)"] = a1 * np.cos(2 * math.pi * F0 * time + 0.3) + a3 * np.cos(2 * math.pi * 3 * F0 * time + 1.1)
+    data["v(xdut.vr)"] = np.full_like(time, 1.19)
+    data["v(xdut.vd)"] = np.full_like(time, 1.19 - target)
+    data["v(xdut.t)"] = np.full_like(time, 0.21)
+    data["v(clk)"] = square(time, PERIOD, 5e-9)
+    data["v(en)"] = np.where(time > 2e-9, 1.2, 0.0)
+    data["v(done)"] = np.where(time > done_at, 1.2, 0.0) if done_at else np.zeros_like(time)
+    for bit in range(5):
+        data[f"v(code{bit})"] = np.full_like(time, 1.2 if code >> bit & 1 else 0.0)
+    data["v(vcc)"] = np.full_like(time, 1.2)
+    data["i(vcc_src)"] = np.full_like(time, -30e-3)
+    data["v(vddd)"] = np.full_like(time, 1.2)
+    data["i(vddd_src)"] = np.full_like(time, -0.5e-3)
+    return data
+
+
+def test_known_spectrum():
+    result = cal_post.figures(run())
+    assert result["f3_ghz"] == pytest.approx(3 * F0 / 1e9, rel=1e-4)
+    assert result["p3_dbm"] == pytest.approx(10 * math.log10(0.05 ** 2 / 100 / 1e-3), abs=0.05)
+    assert result["p1_dbm"] == pytest.approx(10 * math.log10(1e-3 ** 2 / 100 / 1e-3), abs=0.2)
+    assert result["h1_rejection_db"] == pytest.approx(20 * math.log10(0.05 / 1e-3), abs=0.2)
+    assert result["swing_mv"] == pytest.approx(400, rel=2e-3)
+    assert result["swing_error_pct"] == pytest.approx(0, abs=0.3)
+    assert result["power_mw"] == pytest.approx(30e-3 * 1.2e3 + 0.5e-3 * 1.2e3)
+    assert result["code"] == 0b10110
+    assert result["tail_vds_mv"] == pytest.approx(210)
+
+
+def test_swing_is_the_mean_of_unequal_stages_in_both_orders():
+    low_first = cal_post.figures(run(amplitudes=(0.36, 0.40, 0.46)))
+    high_first = cal_post.figures(run(amplitudes=(0.46, 0.40, 0.36)))
+    for result in (low_first, high_first):
+        assert result["swing_mv"] == pytest.approx(406.7, rel=3e-3)
+
+
+def test_swing_error_sign_and_magnitude():
+    result = cal_post.figures(run(amplitudes=(0.30, 0.30, 0.30), target=0.40))
+    assert result["swing_signed_pct"] == pytest.approx(-25, abs=0.3)
+    assert result["swing_error_pct"] == pytest.approx(25, abs=0.3)
+
+
+def test_cycles_count_rising_edges_to_done():
+    # edges at 5, 15, ... 65 ns; done rises at 65.2 ns, after the seventh
+    assert cal_post.figures(run())["cal_cycles"] == 7
+    # done just before the 65 ns edge: six edges only
+    assert cal_post.figures(run(done_at=64.9e-9))["cal_cycles"] == 6
+    # a falling-edge count would move when done sits between 60 and 65 ns
+    assert cal_post.figures(run(done_at=61e-9))["cal_cycles"] == 6
+
+
+def test_done_never_rising_fails_the_cycle_count():
+    # a run to 78 ns holds eight edges after enable, so the count must read nine
+    result = cal_post.figures(run(done_at=None))
+    assert result["cal_cycles"] > 8
+    assert result["done_seen"] == 0
+
+
+def test_done_inside_window_fails():
+    with pytest.raises(ValueError):
+        cal_post.figures(run(done_at=76e-9))
+
+
+def test_missing_vector_fails():
+    data = run()
+    del data["v(xdut.c2)"]
+    with pytest.raises(ValueError):
+        cal_post.figures(data)
+
+
+def test_harmonics_refuse_short_window():
+    time = np.linspace(0, 1e-11, 50)
+    with pytest.raises(ValueError):
+        spectrum.harmonics(time, [np.sin(time)], F0)
+
+
+DECK = """raw test
+v1 a 0 sin(0.5 0.25 1g)
+r1 a 0 1k
+.tran 1p 3n 0 5p
+.control
+run
+write {raw} v(a)
+.endc
+.end
+"""
+
+
+def test_rawfile_reads_ngspice_output(tmp_path):
+    deck = tmp_path / "raw.sp"
+    deck.write_text(DECK.format(raw="out.raw"))
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True, capture_output=True)
+    data = rawfile.read(tmp_path / "out.raw")
+    expected = 0.5 + 0.25 * np.sin(2 * math.pi * 1e9 * data["time"])
+    assert np.max(np.abs(data["v(a)"] - expected)) < 2e-3
+
+
+def test_rawfile_garbled_fails(tmp_path):
+    path = tmp_path / "bad.raw"
+    path.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 10\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n" + b"\0" * 40)
+    with pytest.raises(ValueError):
+        rawfile.read(path)
+    path.write_text("nothing here\n")
+    with pytest.raises(ValueError):
+        rawfile.read(path)
+
+
+def test_command_fails_on_missing_file(tmp_path):
+    script = Path(__file__).resolve().parents[1] / "scripts/cal_post.py"
+    done = subprocess.run([sys.executable, script, str(tmp_path / "none.raw")], capture_output=True, text=True)
+    assert done.returncode != 0

@@ -1,0 +1,55 @@
+# gt_bias
+
+gt_bias turns the bench reference VREF (0.600 V through 1 kohm) into the reference current I0 = VREF / R1 = 50 uA and hands out copies of it. An OTA drives the gate line OG of a PMOS mirror, and one unit of that mirror feeds R1. The OTA holds the top of R1 (node F) at VREF. The other PMOS units source IBUF and IDET, and an NMOS mirror sinks IDAC and the current of the swing target. The swing target V_T = VR - VD is I0 across R_T, an rppd unit of the same geometry as the two that make R1, so V_T = VREF / 2 at every resistor corner. VBB is a PMOS switch from VCC, on while EN is high.
+
+## Ports
+
+| Port | Direction | Notes |
+|---|---|---|
+| VCC, VSS | supply | 1.14 to 1.26 V |
+| VREF | in | 0.600 V, 1 kohm source, drives one OTA gate |
+| EN | in | CMOS at VDDD, high turns VBB on |
+| IDAC | out | sinks I0 from the DAC reference diode (0.5 to 0.71 V) |
+| IBUF | out | sources 2 I0 into the buffer reference diode (near 0.9 V) |
+| IDET | out | sources I0 into the detector reference diode (near 0.5 V) |
+| VR | out | VCC through 80 ohm, replica bases |
+| VD | out | VR - V_T, detector base bias |
+| VBB | out | VCC through the enable switch, VSS while EN is low |
+
+## Design
+
+- The OTA is a five-transistor stage with an NMOS pair, because its inputs sit at 0.6 V. Its tail is biased from VCC through a 177 kohm rhigh into an NMOS diode, never from I0, so there is no state in which the loop is dead once the supply is up. This resistor is the start-up path.
+- A PMOS pass device replaces the NMOS follower of the plan, which has no headroom at ss_cold (see the note on follower headroom).
+- Mirror units are PMOS W/L = 80/2 um and NMOS 20/4 um, each a separate instance. The V_T sink is cascoded from a stacked reference diode, and a 5 kohm rppd lifts the pass drain to the level of the PMOS copy. Together these hold V_T within 1.1 % of 300 mV (see the note on the V_T mirror error).
+- A 1.35 pF MIM from VCC to OG sets the dominant pole together with the mirror gates. The second pole is at F (R1 with the pass drain). The loop has 43 to 47 dB of gain at DC.
+- A 0.6 pF MIM across R_T holds V_T against kickback from the detector bases.
+- VBB is the output of an inverter whose PMOS (200/0.13 um) is the switch and whose NMOS pulls VBB to VSS. A three-stage chain from EN drives it.
+
+## Testbenches
+
+Both decks load each output with a stand-in for its next stage: a PMOS diode (20/1 um) at IDAC, an npn13G2 diode at IBUF, an NMOS diode (10/1 um) at IDET, a 10 kohm rppd into an npn13G2 follower at VD and at VR, and a 1.2 kohm rppd at VBB, which draws 1 mA.
+
+`benches/bias_loop.sp` runs an .ac analysis with VREF as the input. The loop is a unity-gain follower from VREF to F, so the loop gain is T = H / (1 - H) with H = v(F) / v(VREF), and the cell stays as it is. A run on a copy of the cell with the OTA input broken by 1 GH and fed through 1 F gave a phase margin within 1 deg of this method at tt and ff_cold.
+
+`benches/bias_startup.sp` ramps VCC and VREF from 0 in 1 us through 1 ohm and 1 kohm, with uic, so no operating point can supply the live state. EN rises at 2 us. I0 is read at 2.9 to 3 us as v(F) divided by R1, with R1 taken from a replica rppd pair in the testbench that shares the corner. The supply current is taken at 1.9 to 2 us, before EN, and includes IBUF and IDET but not IDAC, which flows from the DAC supply.
+
+`tests/test_bias_startup.py` applies `tests/cases/bias_no_startup.patch` to a copy of the project. The patch removes the tail resistor, and the test requires i0_ua below 1 uA from the same deck. It reads 0.0005 uA, so the deck fails a dead loop.
+
+## Results
+
+Schematic, from `make bias` (`signoff sim` of bias_loop and bias_startup at the five corners).
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| phase_margin_deg | PM_TT | PM_SC | PM_SH | PM_FC | PM_FH |
+| unity_gain_mhz | UG_TT | UG_SC | UG_SH | UG_FC | UG_FH |
+| i0_ua | 50.09 | 45.94 | 45.03 | 56.18 | 55.15 |
+| vt_mv | 301.1 | 296.9 | 300.0 | 302.2 | 303.1 |
+| idac_ua | 51.8 | 46.0 | 45.5 | 59.7 | 58.0 |
+| ibuf_ua | 100.7 | 91.7 | 90.9 | 112.3 | 111.1 |
+| idet_ua | 51.3 | 47.3 | 46.1 | 57.5 | 56.2 |
+| vr_drop_mv | 4.2 | 4.1 | 4.0 | 4.3 | 4.2 |
+| vbb_drop_mv | 10.4 | 10.3 | 11.7 | 8.6 | 9.6 |
+| supply_ua | 314 | 283 | 282 | 354 | 353 |
+
+I0 follows the rppd sheet resistance (plus or minus 10 % at wcs and bcs), as it must. With IDAC the block draws 366 uA at tt against the 0.4 mA budget.

@@ -1,0 +1,70 @@
+# gt_cal calibration logic
+
+gt_cal is a five-bit successive-approximation search that sets the tail DAC code so that the core swing meets its target. It is written in SystemVerilog (rtl/gt_cal.sv) and runs inside ngspice through d_cosim on Icarus. The subcircuit gt_cal_io (spice/gt_cal_io.spice) places kit standard cells at every bridge, so the analog blocks see only transistor-level drivers and loads.
+
+## Search
+
+Two flops synchronise EN. EN low resets every flop at once, which holds CODE at 10000 and DONE low. When EN is released only the first synchroniser flop samples a 1, so it is the only flop that can go metastable.
+
+At the second rising edge after EN the search starts with the reset code already applied, so the bit 4 trial costs no extra cycle. In each cycle the code changes after the rising edge, the DAC and detector settle, the comparator decides at the falling edge, and the next rising edge registers the bit. A comparator output of 1 (swing above target) clears the bit under trial, and the next lower bit is set for its own trial.
+
+| Rising edge after EN | Action | CODE after the edge | DONE |
+|---|---|---|---|
+| 1 | first synchroniser flop set | 10000 | 0 |
+| 2 | search starts | 10000 | 0 |
+| 3 | bit 4 registered, bit 3 on trial | b4 1000 | 0 |
+| 4 | bit 3 registered | b4 b3 100 | 0 |
+| 5 | bit 2 registered | b4 b3 b2 10 | 0 |
+| 6 | bit 1 registered | b4 b3 b2 b1 1 | 0 |
+| 7 | bit 0 registered | b4 b3 b2 b1 b0 | 1 |
+
+DONE rises at the seventh rising edge, one cycle inside the 8-cycle limit of the specification. CODE then holds, whatever the comparator does, until EN goes low again.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | 100 MHz clock, also the comparator strobe |
+| en | in | asynchronous enable, active high |
+| cmp | in | comparator output, 1 while the swing is above target |
+| code[4:0] | out | DAC code, reset value 10000 |
+| done | out | high once the search has ended |
+
+Generic synthesis with Yosys gives 13 flops and 15 gates.
+
+## Bridge subcircuit
+
+gt_cal_cosim (rtl/gt_cal_cosim.sv) wraps gt_cal in one input vector {clk, en, cmp} and one output vector {done, code[4:0]}. d_cosim lists the bits of a vector from the most significant down, so the SPICE instance names the bits in that order. `make rtl` compiles the wrapper into build/rtl/gt_cal_cosim.vvp, and the model line names it as `$ROOT/build/rtl/gt_cal_cosim.vvp`, which signoff links into each run folder.
+
+| gt_cal_io port | Driven by | Load it is sized for |
+|---|---|---|
+| CLKC | sg13g2_buf_2 then sg13g2_buf_4 from CLKIN | StrongARM clock, about 30 fF |
+| DN4..DN0 | sg13g2_inv_4, low while the bit is 1 | DAC switch gates, up to 0.1 pF |
+| CODE4..CODE0, DONE | sg13g2_buf_2 | observation pins |
+| ENB1..ENB3 | sg13g2_inv_4 each, after a delay pair | base-feed PMOS switch, 20 um of gate |
+
+CMP enters through a sg13g2_buf_1, so the comparator latch sees one standard-cell input. The bridge models stand for the SAR flops: the adc_bridge switches at VDDD/2, and the d_cosim delay of 200 ps and the dac_bridge edges of 50 ps match a sg13g2_dfrbpq_1 into a few fF at the typical corner.
+
+Note that d_cosim has not run the Verilog at the operating point, so every bridge output is 0 there and the DAC sees code 00000. The reset code reaches DN4 about 0.3 ns into the transient. A deck that needs the reset code settled must hold EN low for at least the DAC settling time (2.5 ns) before releasing it.
+
+The three enable drives have the same final inverter and wire load, so the core stays symmetric once enabled. The order of the falling edges is set by the stages in front of each driver: two sg13g2_inv_4 for ENB1, sg13g2_inv_1 and sg13g2_inv_2 for ENB2, and a sg13g2_buf_1 for ENB3. ENB1 therefore passes through three cells, because no single kit cell gives a 30 ps step. We tried tied-input sg13g2_nand2_1 and sg13g2_nor2_1 stages as well, which gave steps of 40 to 107 ps.
+
+## Verification
+
+`make -s logic-bench` builds and runs two Icarus testbenches and prints `failures` and `unknown_outputs`. It exits non-zero when a testbench does not compile, does not run or does not print its figure.
+
+- tb/gt_cal_tb.sv checks every cycle of a search against a reference model for all 32 targets (EN released at three clock phases), for all 32 comparator patterns, for CODE held after DONE with a toggling comparator, and for EN dropped after 1 to 8 cycles. It runs 968 checks and counts a different number as a failure.
+- tb/gt_cal_reset_tb.sv starts with every input unknown, asserts EN low, clocks with an unknown comparator and then runs a search. Any unknown output bit at any of its 40 samples counts.
+- tests/test_logic_bench.py runs both testbenches on a copy of the RTL with tests/cases/gt_cal_inverted_cmp.patch applied, which must give failures.
+
+benches/cosim_smoke.sp runs gt_cal_io alone in ngspice with the kit cells, a 100 MHz clock through 50 ohm, EN released at 12 ns and a comparator pattern through 2 kohm that should leave code 01101. The run takes about 50 s. Results from `signoff sim` at each corner:
+
+| Corner | cal_cycles | cal_code | switch_code | Clock to DN (ps) | ENB1 to ENB2 (ps) | ENB2 to ENB3 (ps) |
+|---|---|---|---|---|---|---|
+| tt | 7 | 13 | 13 | 431 | 28 | 23 |
+| ss_cold | 7 | 13 | 13 | 502 | 38 | 31 |
+| ss_hot | 7 | 13 | 13 | 507 | 39 | 32 |
+| ff_cold | 7 | 13 | 13 | 385 | 21 | 16 |
+| ff_hot | 7 | 13 | 13 | 391 | 22 | 16 |
+
+switch_code is the code read back from DN4..DN0, so it checks the polarity of the DAC drives. The clock-to-DN delay leaves at least 4.4 ns of the half cycle before the strobe for the DAC and detector to settle.
