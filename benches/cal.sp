@@ -11,10 +11,10 @@ vref_src vref_pin 0 0.6
 rvref vref_pin vref 1k
 
 * CLOCK AND ENABLE
-* first rising edge at 5 ns, enable at 2 ns, so the seventh edge after enable is at 65 ns
-vclk clk_pin 0 pulse(0 {vddd} 4.975n 50p 50p 4.95n 10n)
+* enable at 0.5 ns and the first rising edge at 1 ns, so the seventh edge after enable is at 61 ns
+vclk clk_pin 0 pulse(0 {vddd} 0.975n 50p 50p 4.95n 10n)
 rclk clk_pin clk 50
-ven en_pin 0 pwl(0 0 1.975n 0 2.025n {vddd})
+ven en_pin 0 pwl(0 0 0.475n 0 0.525n {vddd})
 ren en_pin en 50
 
 * DEVICE
@@ -34,11 +34,11 @@ ccode0 code0 0 5f
 .save v(xdut.c1) v(xdut.c2) v(xdut.c3) v(load) v(xdut.vr) v(xdut.vd) v(xdut.t) v(clk) v(en) v(done)
 .save v(code4) v(code3) v(code2) v(code1) v(code0) v(vcc) v(vddd) i(vcc_src) i(vddd_src)
 
-* the window ends 13 ns after the seventh edge, so eight edges follow enable and the FFT sees a settled code
-* Trapezoidal at reltol 1e-3 and 1 ps steps reads f3 0.44 % and P3 0.45 dB low against a 0.5 ps Gear run at
-* reltol 1e-4 (ring at tt), at a third of its CPU time. The ring bench keeps 0.5 ps for the sweeps.
-.option method=trap reltol=1e-3
-.tran 1p 78n 0 1p
+* The run ends 10.5 ns after the seventh edge, so eight edges follow enable and the FFT window sees a settled code.
+* With the logic's bridges in the circuit ngspice holds the step near 0.3 ps at reltol 1e-3. At reltol 3e-3 the ring
+* bench read f3 0.16 % and P3 0.4 dB low against a 0.5 ps Gear run at reltol 1e-4, at 60 % of the steps.
+.option method=trap reltol=3e-3
+.tran 2p 71.5n 0 2p
 
 .control
 run

@@ -5,10 +5,10 @@ gt_comparator offset and hold
 
 * SUPPLIES
 * The clock driver and the load cell run from their own supply, so that
-* v(vddd) carries the comparator current alone.
+* v(vddd) carries the comparator current alone. VDDD equals VCC (vdd) at every corner.
 vddd vddd_src 0 {vddd}
 rddd vddd_src vddd 1
-vbench vbench 0 {vddd}
+vbench vbench 0 {vdd}
 
 * CLOCK
 * 100 MHz, high for reset and hold, falling edges at 5 ns + k * 10 ns.

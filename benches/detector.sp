@@ -1,5 +1,5 @@
 * gt_detector trip amplitude against V_T with three 120-degree collector sines
-.param amp=0.35
+.param amp=0.43
 .param skew=0
 .param dstep=0
 .param f0=42g
@@ -9,14 +9,14 @@
 * SUPPLIES
 vvcc vcc 0 {vdd}
 
-* VR AND VD
-* bench stand-in for gt_bias: V_T = 3 V x R_T / R_S, a ratio of like rppd resistors
-xra vcc vr 0 rppd w=5u l=1.9u
-xrt vr vd 0 rppd w=0.5u l=5.7u
-xrs vd nsink 0 rppd w=0.5u l=58u
-vsink nsink 0 {vdd-3.31}
-iidet vcc idet 50u
-ridet vcc idet 10meg
+* VR, VD AND IDET
+* gt_bias makes the target and the sink current; its other outputs see stand-ins of their loads
+vref_src vref_pin 0 0.6
+rvref vref_pin vref 1k
+xbias vcc 0 vref vcc idac ibuf idet vd vr vbb gt_bias
+xdac_ref idac idac vcc vcc sg13_lv_pmos w=12u l=0.5u ng=8 as=2.2p ad=2.2p ps=18u pd=18u
+xbuf_ref ibuf ibuf 0 0 sg13_lv_nmos w=4u l=1u ng=2 as=1.2p ad=0.7p ps=8u pd=5u
+cvbb vbb 0 0.2p
 
 * COLLECTOR SINES
 * stage amplitudes (1+skew, 1, 1-skew) x amp, envelope steps by dstep at tstep
@@ -59,8 +59,8 @@ foreach sk 0 0.05 -0.05
   let pp = vector(3)
   let dd = vector(3)
   let cm = vector(3)
-  let aa[0] = 0.33
-  let aa[1] = 0.39
+  let aa[0] = 0.40
+  let aa[1] = 0.47
   let k = 0
   while k < 3
     if k = 2

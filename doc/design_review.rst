@@ -4,7 +4,7 @@ Design review
 The plan was read against the specification before design work, by reviewers who had no part in it, and again
 later from the same two documents. Each finding below was a concrete failing case. The table keeps the case,
 how bad it was, what changed, and the run that now covers it. Results of those runs are in
-``doc/review_runs.rst``.
+``doc/review-runs.md``.
 
 .. list-table::
    :header-rows: 1
@@ -43,13 +43,13 @@ how bad it was, what changed, and the run that now covers it. Results of those r
      - Breaks the calibration
      - NOR SR latch, so reset holds the last decision. CMP is launched at the falling edge.
      - ``comparator`` deck, CMP changes counted through each CLK-high phase, at every corner (own row
-       ``comparator_hold``) and over four cycles at ff_cold and ss_hot (``make comparator-corners``)
+       ``comparator_hold``) and over four cycles at ff_cold and ss_hot (``make comparator-hold``)
    * - R5
      - Transit time grows with the hbt corner and with temperature together, so process and temperature
        add. The original capacitance split put f3 at 133 to 135 GHz at ff_cold.
      - Breaks f3
      - Centre f0 between the ss_hot and ff_cold predictions. The tank is mostly MIM, and its corner
-       (plus and minus 10 %) is now the largest term; see ``doc/notes/frequency_spread.rst``.
+       (plus and minus 10 %) is now the largest term; see ``doc/notes/core-frequency-spread.md``.
      - f3 of ``cal`` at every corner; ``make sweep`` (f0 against code at five corners)
    * - R6
      - The tails need about 1.4 mm of gate each, some 19 pF on the tail gate. A 1 mA master leaves
@@ -69,13 +69,13 @@ how bad it was, what changed, and the run that now covers it. Results of those r
      - Degrades margin
      - Comparator input common mode 0.1 to 0.55 V, PMOS pair sized for V_SG near 0.8 V. The offset deck
        drives the comparator at the detector's common mode and source impedance.
-     - ``comparator`` offset at tt (row); at the ss_cold and ff_hot common modes (``make comparator-corners``)
+     - ``comparator`` offset at tt (row); at the ss_cold and ff_hot common modes (``make comparator-cm``)
    * - R9
      - With a loop gain of 3 the base drive is about 2 U_T, swing goes as I^1.9 and I3/I1 drops 2.6 dB
        at 85 C, taking the whole P3 margin at ss_hot.
      - Breaks swing_error, can break p3
      - Base drive set near the collector swing by C_c and L_b. P3 budgeted at ss_hot. The emitter-node
-       combiner was compared with the collector MIM combiner and kept; see ``doc/notes/combiner_choice.rst``.
+       combiner was compared with the collector MIM combiner and kept; see ``doc/notes/core-combiner-choice.md``.
      - ``make sweep`` (swing and P3 against code, five corners); p3 of ``cal`` at ss_hot
    * - R10
      - With 5 % and 0.05 rad stage errors the fundamental at the combiner is only 14 dB below one stage's

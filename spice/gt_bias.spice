@@ -20,8 +20,9 @@ XML2 OG OD VCC VCC sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.7
 * VCC = 1.14 V cannot give.
 XMP0 FP OG VCC VCC sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u    ; unit, V_SD near 0.3 V at ss_cold
 XRS FP F VSS rppd w=2u l=38u                       ; lifts FP to NC so the pass and XMP4 see the same V_SD
-XR1A F F1 VSS rppd w=2u l=46u                      ; R1 = two R_T units
-XR1B F1 VSS VSS rppd w=2u l=46u
+XR1A F F1 VSS rppd w=2u l=30.5u                    ; R1, three 4 kohm units
+XR1B F1 F2 VSS rppd w=2u l=30.5u
+XR1C F2 VSS VSS rppd w=2u l=30.5u
 XCC VCC OG cap_cmim w=30u l=30u                    ; dominant pole, 72 deg or more at every corner
 CWF F VSS 10f                                      ; wire
 CWG OG VSS 20f                                     ; wire
@@ -43,7 +44,8 @@ XMN2 NX NR VSS VSS sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5
 
 * SWING TARGET
 XRR VCC VR VSS rppd w=4u l=1u                      ; 80 ohm, VR within 5 mV of VCC
-XRT VR VD VSS rppd w=2u l=46u                      ; R_T, same unit as R1, V_T = VREF / 2
+XRTA VR VT1 VSS rppd w=2u l=30.5u                  ; R_T, two units of R1, V_T = 2 VREF / 3
+XRTB VT1 VD VSS rppd w=2u l=30.5u
 XCT VR VD cap_cmim w=20u l=20u                     ; holds V_T against detector kickback
 
 * VBB SWITCH

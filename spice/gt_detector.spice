@@ -31,9 +31,9 @@ xsd3 e3 IDET VSS VSS sg13_lv_nmos w=4u l=1u ng=4 as=0.87p ad=0.87p ps=5.8u pd=5.
 xro3 e3 DET VSS rppd w=0.5u l=19.3u
 
 * REPLICA BASE SHIFT
-* The replica bases sit 6 % of V_T below VR to make up for the C_s divider loss. The drop is
+* The replica bases sit about 9 % of V_T below VR to make up for the C_s divider loss. The drop is
 * an IDET copy in an rppd, so it scales with V_T over the resistor corners.
-xrsh VR vrs VSS rppd w=0.5u l=3.5u
+xrsh VR vrs VSS rppd w=0.5u l=5.4u
 xssh vrs IDET VSS VSS sg13_lv_nmos w=4u l=1u ng=4 as=0.87p ad=0.87p ps=5.8u pd=5.8u
 
 * REPLICA FOLLOWERS

@@ -4,7 +4,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-PATCH = ROOT / "tests" / "cases" / "bias_no_startup.patch"
+PATCH = ROOT / "tests" / "faults" / "bias_no_startup.patch"
 LOG = "build/signoff/goringtripler.sim.bias_startup/spec/bias_startup/tt/run.log"
 
 

@@ -81,7 +81,7 @@ def test_cycles_count_rising_edges_to_done():
 
 
 def test_done_never_rising_fails_the_cycle_count():
-    # a run to 78 ns holds eight edges after enable, so the count must read nine
+    # the run holds eight edges after enable, so a search that never ends must read nine
     result = cal_post.figures(run(done_at=None))
     assert result["cal_cycles"] > 8
     assert result["done_seen"] == 0

@@ -1,0 +1,26 @@
+# RING, CALIBRATION AND SWEEPS
+
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+SIM_JOBS ?= 2
+
+.PHONY: typ startup activity sweep selectivity inphase
+
+typ: rtl
+	$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0 --out build/typ
+
+startup: rtl
+	$(SIGNOFF) sim $(CONFIG) startup --corner $(CORNERS) -j $(SIM_JOBS) --out build/startup
+
+activity:
+	$(PYTHON) scripts/activity.py
+
+# F0, SWING, P3 AND TAIL DRAIN AGAINST CODE
+sweep:
+	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNERS) --at code=0,8,16,24,31 -j $(SIM_JOBS) --out build/sweep
+	$(PYTHON) scripts/sweep_table.py build/sweep/spec/ring
+
+selectivity:
+	$(SIGNOFF) sim $(CONFIG) selectivity --corner $(CORNERS) -j $(SIM_JOBS) --out build/selectivity
+
+inphase:
+	$(SIGNOFF) sim $(CONFIG) inphase --corner $(CORNERS) --at code=0,16,31 -j $(SIM_JOBS) --out build/inphase

@@ -1,6 +1,6 @@
 # gt_bias
 
-gt_bias turns the bench reference VREF (0.600 V through 1 kohm) into the reference current I0 = VREF / R1 = 50 uA and hands out copies of it. An OTA drives the gate line OG of a PMOS mirror, and one unit of that mirror feeds R1. The OTA holds the top of R1 (node F) at VREF. The other PMOS units source IBUF and IDET, and an NMOS mirror sinks IDAC and the current of the swing target. The swing target V_T = VR - VD is I0 across R_T, an rppd unit of the same geometry as the two that make R1, so V_T = VREF / 2 at every resistor corner. VBB is a PMOS switch from VCC, on while EN is high.
+gt_bias turns the bench reference VREF (0.600 V through 1 kohm) into the reference current I0 = VREF / R1 = 50 uA and hands out copies of it. An OTA drives the gate line OG of a PMOS mirror, and one unit of that mirror feeds R1. The OTA holds the top of R1 (node F) at VREF. The other PMOS units source IBUF and IDET, and an NMOS mirror sinks IDAC and the current of the swing target. The swing target V_T = VR - VD is I0 across R_T. R1 is three rppd units of 4 kohm and R_T is two of the same units, so V_T = 2 VREF / 3 = 0.400 V at every resistor corner. VBB is a PMOS switch from VCC, on while EN is high.
 
 ## Ports
 
@@ -20,7 +20,7 @@ gt_bias turns the bench reference VREF (0.600 V through 1 kohm) into the referen
 
 - The OTA is a five-transistor stage with an NMOS pair, because its inputs sit at 0.6 V. Its tail is biased from VCC through a 177 kohm rhigh into an NMOS diode, never from I0, so there is no state in which the loop is dead once the supply is up. This resistor is the start-up path.
 - A PMOS pass device replaces the NMOS follower of the plan, which has no headroom at ss_cold (see the note on follower headroom).
-- Mirror units are PMOS W/L = 80/2 um and NMOS 20/4 um, each a separate instance. The V_T sink is cascoded from a stacked reference diode, and a 5 kohm rppd lifts the pass drain to the level of the PMOS copy. Together these hold V_T within 1.1 % of 300 mV (see the note on the V_T mirror error).
+- Mirror units are PMOS W/L = 80/2 um and NMOS 20/4 um, each a separate instance. The V_T sink is cascoded from a stacked reference diode, and a 5 kohm rppd lifts the pass drain to the level of the PMOS copy. Together these hold V_T within about 1 % of its value (see the note on the V_T mirror error).
 - A 1.35 pF MIM from VCC to OG sets the dominant pole together with the mirror gates. The second pole is at F (R1 with the pass drain). The loop has 43 to 47 dB of gain at DC.
 - A 0.6 pF MIM across R_T holds V_T against kickback from the detector bases.
 - VBB is the output of an inverter whose PMOS (200/0.13 um) is the switch and whose NMOS pulls VBB to VSS. A three-stage chain from EN drives it.
@@ -33,7 +33,7 @@ Both decks load each output with a stand-in for its next stage: a PMOS diode (20
 
 `benches/bias_startup.sp` ramps VCC and VREF from 0 in 1 us through 1 ohm and 1 kohm, with uic, so no operating point can supply the live state. EN rises at 2 us. I0 is read at 2.9 to 3 us as v(F) divided by R1, with R1 taken from a replica rppd pair in the testbench that shares the corner. The supply current is taken at 1.9 to 2 us, before EN, and includes IBUF and IDET but not IDAC, which flows from the DAC supply.
 
-`tests/test_bias_startup.py` applies `tests/cases/bias_no_startup.patch` to a copy of the project. The patch removes the tail resistor, and the test requires i0_ua below 1 uA from the same deck. It reads 0.0005 uA, so the deck fails a dead loop.
+`tests/test_bias_startup.py` applies `tests/faults/bias_no_startup.patch` to a copy of the project. The patch removes the tail resistor, and the test requires i0_ua below 1 uA from the same deck. It reads 0.0005 uA, so the deck fails a dead loop.
 
 ## Results
 
@@ -41,8 +41,8 @@ Schematic, from `make bias` (`signoff sim` of bias_loop and bias_startup at the 
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| phase_margin_deg | PM_TT | PM_SC | PM_SH | PM_FC | PM_FH |
-| unity_gain_mhz | UG_TT | UG_SC | UG_SH | UG_FC | UG_FH |
+| phase_margin_deg | 76.3 | 75.8 | 79.4 | 71.8 | 76.4 |
+| unity_gain_mhz | 7.5 | 7.4 | 5.1 | 11.8 | 8.0 |
 | i0_ua | 50.09 | 45.94 | 45.03 | 56.18 | 55.15 |
 | vt_mv | 301.1 | 296.9 | 300.0 | 302.2 | 303.1 |
 | idac_ua | 51.8 | 46.0 | 45.5 | 59.7 | 58.0 |

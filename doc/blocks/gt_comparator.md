@@ -39,7 +39,9 @@ Schematic. The offset sigma is over the 30 fixed-seed mismatch samples at tt (`s
 
 | Figure | tt, 30 samples | ss_cold, 0.20 V | ss_hot, 0.30 V | ff_cold, 0.30 V | ff_hot, 0.45 V |
 |---|---|---|---|---|---|
-| offset_mv | SIGMA_TT sigma, MEAN_TT mean | OFS_SC | OFS_SH | OFS_FC | OFS_FH |
-| cmp_glitches | GL_TT | GL_SC | GL_SH | GL_FC | GL_FH |
-| decision_ns | DEC_TT | DEC_SC | DEC_SH | DEC_FC | DEC_FH |
-| comparator_ua | UA_TT | UA_SC | UA_SH | UA_FC | UA_FH |
+| offset_mv | 2.31 sigma, -0.64 mean | 0.02 | -0.20 | -0.09 | -0.17 |
+| cmp_glitches | 0 in every sample | 0 | 0 | 0 | 0 |
+| decision_ns | 2.13 to 2.56 | 2.55 | 3.08 | 1.60 | 1.97 |
+| comparator_ua | 35.6 to 35.9 | 31.7 | 31.4 | 40.9 | 39.6 |
+
+The corner runs have no mismatch, so their offset is the systematic part, mostly kickback left on the holds. The offset limit is the specification's comparator offset row (sigma of at most 5 mV before trim). Every run holds CMP through every CLK-high phase of its window. The current stays below a third of the 0.1 mA allowed at 100 MHz.

@@ -36,7 +36,7 @@ The 50 uA of IDET is counted in gt_bias.
 
 ## Trip test
 
-The testbench (`benches/detector.sp`) drives C1 to C3 from three 42 GHz sines at VCC, 120 degrees apart, each through 50 ohm with 40 fF at the pin. VR and VD are made in the testbench from VCC with rppd resistors. VR is 10 mV below VCC through a small rppd, and VD hangs from VR through R_T, which carries a current set by 3 V across a like rppd, so V_T is about 0.3 V at every resistor corner. IDET is a 50 uA bench current with a 10 Mohm shunt. DET and REP are loaded by 15 fF for the comparator gates.
+The testbench (`benches/detector.sp`) drives C1 to C3 from three 42 GHz sines at VCC, 120 degrees apart, each through 50 ohm with 40 fF at the pin. VR, VD and IDET come from gt_bias, fed with VREF through 1 kohm, so V_T is 0.400 V. The other outputs of gt_bias see stand-ins of their loads. DET and REP are loaded by 15 fF for the comparator gates.
 
 Each case runs three 8 ns transients: two amplitudes that bracket the trip, then one at the secant estimate. Every run takes the mean peak amplitude of the three pins and the mean of DET - REP over its last nanosecond. The trip is the pin amplitude at which DET - REP crosses zero, found from the last run and the nearer bracket. The error is taken against the VR - VD present in the same run. The stage amplitudes are equal in the first case and 1.05, 1.0, 0.95 times and 0.95, 1.0, 1.05 times the mean in the other two.
 
