@@ -13,18 +13,20 @@ import spectrum
 FINAL_PERIODS = 8
 
 
-def envelope(time, collectors):
-    """Half peak-to-peak of each collector over each period of C1 - C2, averaged over the three; at period mid-times."""
-    edges = spectrum.rising_crossings(time, collectors[0] - collectors[1], 0.0)
-    if len(edges) < FINAL_PERIODS + 2:
-        raise ValueError(f"only {len(edges)} periods of oscillation in the run")
+def envelope(time, collectors, start):
+    """Half peak-to-peak of each collector over windows of one final period from start, averaged over the three."""
+    tail = time >= time[-1] - 1e-9
+    period = 1 / spectrum.fundamental(time[tail], collectors[0][tail] - collectors[1][tail])
+    count = int((time[-1] - start) / period)
+    if count < FINAL_PERIODS + 2:
+        raise ValueError(f"only {count} periods of oscillation in the run")
     mids, swings = [], []
-    for start, stop in zip(edges[:-1], edges[1:]):
-        inside = (time >= start) & (time < stop)
+    for k in range(count):
+        inside = (time >= start + k * period) & (time < start + (k + 1) * period)
         if np.count_nonzero(inside) < 4:
             raise ValueError("fewer than four samples in a period")
         swings.append(np.mean([(np.max(c[inside]) - np.min(c[inside])) / 2 for c in collectors]))
-        mids.append((start + stop) / 2)
+        mids.append(start + (k + 0.5) * period)
     return np.array(mids), np.array(swings)
 
 
@@ -32,7 +34,7 @@ def t90(time, collectors, enable, high):
     start = spectrum.rising_crossings(time, enable, high / 2)
     if not len(start):
         raise ValueError("enable never rose")
-    mids, swings = envelope(time, collectors)
+    mids, swings = envelope(time, collectors, start[0])
     final = float(np.mean(swings[-FINAL_PERIODS:]))
     low = np.nonzero(swings < 0.9 * final)[0]
     if not len(low):

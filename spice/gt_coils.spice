@@ -3,13 +3,13 @@
 
 * CORE
 * L_d tunes the collector tank to 42 GHz with the core's tank MIM
-xld1 VL C1 VSS gt_coil l=29p f=42g
-xld2 VL C2 VSS gt_coil l=29p f=42g
-xld3 VL C3 VSS gt_coil l=29p f=42g
-* L_b lifts base drive to about the collector swing; its activity-condition optimum lies near 430 pH
-xlb1 P1 A2 VSS gt_coil l=222p f=42g
-xlb2 P2 A3 VSS gt_coil l=222p f=42g
-xlb3 P3 A1 VSS gt_coil l=222p f=42g
+xld1 VL C1 VSS gt_coil l=28.6p f=42g
+xld2 VL C2 VSS gt_coil l=28.6p f=42g
+xld3 VL C3 VSS gt_coil l=28.6p f=42g
+* L_b lifts base drive to about the collector swing; its activity-condition optimum lies near 420 pH
+xlb1 P1 A2 VSS gt_coil l=219p f=42g
+xlb2 P2 A3 VSS gt_coil l=219p f=42g
+xlb3 P3 A1 VSS gt_coil l=219p f=42g
 * L_e feeds the tails and resonates the combiner node at 126 GHz
 xle X T VSS gt_coil l=30p f=126g
 

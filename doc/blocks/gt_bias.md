@@ -44,7 +44,7 @@ Schematic, from `make bias` (`signoff sim` of bias_loop and bias_startup at the 
 | phase_margin_deg | 76.3 | 75.8 | 79.4 | 71.8 | 76.4 |
 | unity_gain_mhz | 7.5 | 7.4 | 5.1 | 11.8 | 8.0 |
 | i0_ua | 50.09 | 45.94 | 45.03 | 56.18 | 55.15 |
-| vt_mv | 301.1 | 296.9 | 300.0 | 302.2 | 303.1 |
+| vt_mv | 401.2 | 395.5 | 399.5 | 402.6 | 403.9 |
 | idac_ua | 51.8 | 46.0 | 45.5 | 59.7 | 58.0 |
 | ibuf_ua | 100.7 | 91.7 | 90.9 | 112.3 | 111.1 |
 | idet_ua | 51.3 | 47.3 | 46.1 | 57.5 | 56.2 |

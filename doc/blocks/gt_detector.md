@@ -59,17 +59,17 @@ A last run drops the amplitude from 1.1 to 0.9 times the trip in 0.2 ns, and DET
 <!-- detector corners begin -->
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| trip_mv | 307.6 | 310.1 | 300.1 | 315.1 | 305.6 |
-| vt_mv | 306.6 | 306.3 | 305 | 308.8 | 307.1 |
-| trip_error_pct | 0.2992 | 1.251 | -1.631 | 2.035 | -0.4995 |
-| trip_error_pct_105_95 | 0.1015 | 0.9809 | -1.925 | 1.911 | -0.6379 |
-| trip_error_pct_95_105 | 0.4126 | 1.442 | -1.417 | 2.073 | -0.4531 |
-| balance_v | 0.3758 | 0.246 | 0.3633 | 0.3782 | 0.5021 |
-| det_tau_ns | 0.5979 | 0.6602 | 0.7272 | 0.4787 | 0.5443 |
-| det_settle_ns | 1.354 | 1.458 | 1.723 | 1.023 | 1.251 |
+| trip_mv | 399.8 | 398.1 | 396.8 | 402 | 398.8 |
+| vt_mv | 400.5 | 394.8 | 399.1 | 401.9 | 403.3 |
+| trip_error_pct | -0.17 | 0.8581 | -0.5911 | 0.02973 | -1.125 |
+| trip_error_pct_105_95 | -0.389 | 0.5875 | -0.895 | -0.1274 | -1.303 |
+| trip_error_pct_95_105 | -0.05484 | 1.016 | -0.4051 | 0.09937 | -1.045 |
+| balance_v | 0.369 | 0.2434 | 0.3623 | 0.3663 | 0.4903 |
+| det_tau_ns | 0.6636 | 0.7972 | 0.8716 | 0.4895 | 0.5544 |
+| det_settle_ns | 1.459 | 1.698 | 2.001 | 1.022 | 1.246 |
 <!-- detector corners end -->
 
-Over the five corners the trip lies between -1.9 % and +2.1 % of V_T. It follows the mean of unequal stages to within 0.3 %, and DET at balance lies between 0.25 and 0.50 V. The ff_cold trip is 2.04 % high with equal stages and 2.07 % high with the 0.95, 1.0, 1.05 order, so the 2 % target is missed there by a small margin. At ss_hot DET needs 1.72 ns to come within 5 % after a 20 % fall in swing, so the 1.5 ns allowance is also missed there.
+With V_T = 0.400 V from gt_bias, the trip lies between -1.3 % and +1.0 % of V_T over the five corners, inside the 2 % budget. It follows the mean of unequal stages in both orders to within 0.4 %, and DET at balance lies between 0.24 and 0.49 V. At ss_hot DET needs 2.0 ns to come within 5 % after a 20 % fall in swing, so the 1.5 ns allowance of the half cycle is missed there. DAC, ring and detector then need about 5.5 ns against the 5 ns half cycle, and a decision at ss_hot can see DET a few percent of one code step short of its final value.
 
 The spread comes from two sources:
 
