@@ -18,6 +18,7 @@ activity:
 sweep:
 	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNERS) --at code=0,8,16,24,31 -j $(SIM_JOBS) --out build/sweep
 	$(PYTHON) scripts/sweep_table.py build/sweep/spec/ring
+	$(PYTHON) scripts/plot_sweep.py build/sweep/spec/ring
 
 selectivity:
 	$(SIGNOFF) sim $(CONFIG) selectivity --corner $(CORNERS) -j $(SIM_JOBS) --out build/selectivity
