@@ -24,9 +24,26 @@ goringtripler is a 126 GHz D-band LO source on IHP SG13G2. A three-stage npn13G2
 
 ## Results
 
-Every figure below comes from a schematic simulation (no block is drawn yet). Core swing is the mean fundamental amplitude at the three collectors, and its target is VR - VD of the same run.
+Every figure below comes from a schematic simulation, a `signoff sim` run of the bench in the last column (no block is drawn yet). Core swing is the mean fundamental amplitude at the three collectors, and its target is VR - VD of the same run.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Run |
+|---|---|---|---|---|---|---|---|
+| f3 (GHz) | 118 to 134 | 125.0 | 119.4 | 118.4 | 132.3 | 131.7 | `cal` |
+| P3 into 50 ohm (dBm) | at least -20 | -10.5 | -12.7 | -12.0 | -9.0 | -8.5 | `cal` |
+| fundamental below P3 (dB), no mismatch | at least 15 | 71.1 | 67.0 | 67.9 | 76.0 | 57.8 | `cal` |
+| swing error after search (%) | at most 15 | 1.6 | 1.0 | 2.6 | 2.6 | 3.9 | `cal` |
+| code found | | 7 | 13 | 18 | 0 | 3 | `cal` |
+| search cycles | at most 8 | 7 | 7 | 7 | 7 | 7 | `cal` |
+| supply power (mW) | at most 72 at tt | 37.7 | 33.1 | 35.2 | 40.7 | 43.0 | `cal` |
+| enable to 90 % swing (ns) | at most 2 at ss_cold | 0.49 | 0.72 | 0.78 | 0.35 | 0.38 | `startup` (before the last 0.7 % change of f0) |
+| comparator offset (mV) | sigma at most 5 | sigma 2.31 over 30 samples | | | | | `comparator` |
+| bias loop phase margin (deg) | at least 60 | 76.3 | 75.8 | 79.5 | 71.8 | 76.5 | `bias_loop` |
+| in-phase loop gain, worst code | below 1 (project row) | 0.59 | 0.61 | 0.48 | 0.75 | 0.60 | `inphase` |
+| I0 after a supply ramp (uA) | 40 to 60 (project row) | 50.1 | 45.9 | 45.0 | 56.2 | 55.2 | `bias_startup` |
+| selectivity 126 over 42 GHz (dB) | 25 (plan) | 44.6 | 43.1 | 43.6 | 45.9 | 46.2 | `selectivity` |
+| logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | | | `logic` |
+
+The fundamental rejection row of the specification is judged over eight mismatch samples at tt in CI. The model agreement row and the three flow rows have no bench yet. The swing target is VR - VD = 0.40 V at every corner.
 
 The specification's rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
