@@ -23,7 +23,7 @@ The specification's limit is 2 ns at ss_cold.
 
 ## Frequency, swing and P3 against code (R5, R7, R9)
 
-`make sweep` runs the `ring` bench (the analog circuit at a fixed code, 0.5 ps steps) at codes 0, 8, 16, 24 and 31 at the five corners, and writes `doc/sweep.md`. The spread of f3 is set by the MIM corner (see `doc/notes/core-frequency-spread.md`). With the final coils f3 reads 118.5 GHz at ss_hot and code 8, about 0.4 % above the specification's lower limit. The review's aim of 119.5 to 132.5 GHz on the schematic is not met.
+`make sweep` runs the `ring` bench (the analog circuit at a fixed code, 0.5 ps steps) at codes 0, 8, 16, 24 and 31 at the five corners, and writes `doc/sweep.md` and the plot `doc/sweep.png` (scripts/sweep_table.py and scripts/plot_sweep.py). The spread of f3 is set by the MIM corner (see `doc/notes/core-frequency-spread.md`). With the final coils f3 reads 118.5 GHz at ss_hot and code 8, about 0.4 % above the specification's lower limit. The review's aim of 119.5 to 132.5 GHz on the schematic is not met.
 
 The tail drain (node T) stays at 291 mV or more at code 31 at ss_cold, against a V_DSAT near 150 mV from `doc/tables.md`. Swing rises with code at every corner, from 259 to 445 mV at ss_cold, so the target of 400 mV lies inside the DAC range.
 
