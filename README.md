@@ -45,6 +45,10 @@ Every figure below comes from a schematic simulation, a `signoff sim` run of the
 
 The fundamental rejection row of the specification is judged over eight mismatch samples at tt in CI. The model agreement row and the three flow rows have no bench yet. The swing target is VR - VD = 0.40 V at every corner.
 
+The search holds the swing near its target because swing, and with it P3, rises with the tail code at every corner (`make sweep`, schematic):
+
+![Core swing, P3 and f3 against DAC code at the five corners](doc/sweep.png)
+
 The specification's rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Blocks
