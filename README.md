@@ -35,15 +35,15 @@ Every figure below comes from a schematic simulation, a `signoff sim` run of the
 | code found | | 7 | 13 | 18 | 0 | 3 | `cal` |
 | search cycles | at most 8 | 7 | 7 | 7 | 7 | 7 | `cal` |
 | supply power (mW) | at most 72 at tt | 37.7 | 33.1 | 35.2 | 40.7 | 43.0 | `cal` |
-| enable to 90 % swing (ns) | at most 2 at ss_cold | 0.49 | 0.72 | 0.78 | 0.35 | 0.38 | `startup` (before the last 0.7 % change of f0) |
+| enable to 90 % swing (ns) | at most 2 at ss_cold | 0.49 | 0.72 | 0.78 | 0.35 | 0.38 | `startup` (ss_cold 0.715 in `signoff run`; the others before the last 0.7 % change of f0) |
 | comparator offset (mV) | sigma at most 5 | sigma 2.31 over 30 samples | | | | | `comparator` |
 | bias loop phase margin (deg) | at least 60 | 76.3 | 75.8 | 79.5 | 71.8 | 76.5 | `bias_loop` |
-| in-phase loop gain, worst code | below 1 (project row) | 0.59 | 0.61 | 0.48 | 0.75 | 0.60 | `inphase` |
+| in-phase loop gain, worst code | below 1 (project row) | 0.58 | 0.64 | 0.48 | 0.74 | 0.58 | `inphase` |
 | I0 after a supply ramp (uA) | 40 to 60 (project row) | 50.1 | 45.9 | 45.0 | 56.2 | 55.2 | `bias_startup` |
 | selectivity 126 over 42 GHz (dB) | 25 (plan) | 44.6 | 43.1 | 43.6 | 45.9 | 46.2 | `selectivity` |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | | | `logic` |
 
-The fundamental rejection row of the specification is judged over eight mismatch samples at tt in CI. The model agreement row and the three flow rows have no bench yet. The swing target is VR - VD = 0.40 V at every corner.
+Over the eight fixed-seed mismatch samples of the fundamental rejection row at tt, the fundamental lies 55.5 to 69.6 dB below the third harmonic and the swing error stays at or below 2.4 % (`signoff run`). `signoff run` ends SIGNOFF OPEN: every row of the table is met, and only the open items below remain. The model agreement row and the three flow rows have no bench yet. The swing target is VR - VD = 0.40 V at every corner.
 
 The search holds the swing near its target because swing, and with it P3, rises with the tail code at every corner (`make sweep`, schematic):
 

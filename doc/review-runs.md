@@ -37,8 +37,8 @@ The tail drain (node T) stays at 291 mV or more at code 31 at ss_cold, against a
 
 ## Run time (R11)
 
-The `cal` run at tt took 1752 s of wall time and 1700 s of CPU (`signoff sim` of `cal` at tt), with seven other ngspice runs sharing the 8-core machine. That is more than three times the 8 minutes of the plan, so the aim stays open in `signoff/pending`. The cause and what was done are in `doc/notes/cal-run-time.md`. CI prints the wall time of every bench run (`scripts/bench_times.py`).
+The `cal` run at tt took 1752 s of wall time and 1700 s of CPU (`signoff sim` of `cal` at tt), with seven other ngspice runs sharing the 8-core machine. That is more than three times the 8 minutes of the plan, so the aim stays open in `signoff/pending`. The cause and what was done are in `doc/notes/cal-run-time.md`. CI prints the wall time of every bench run (`scripts/bench_times.py`). In one whole `signoff run` on the 8-core machine, with twice as many jobs as cores, the 13 cal runs took 2951 to 3849 s of wall time each, and the whole run 3856 s.
 
 ## In-phase mode and bias start-up
 
-`make inphase`: the largest in-phase loop gain from 1 to 300 GHz is 0.44 to 0.75 over the five corners at codes 0, 16 and 31 (highest at ff_cold, code 31). `make bias`: after VCC ramps from zero with no initial conditions, I0 reaches 45.0 to 56.2 uA at the five corners, and the loop's phase margin is 71.8 to 79.5 deg.
+The `inphase` bench in `signoff run`: the largest in-phase loop gain from 1 to 300 GHz is 0.45 to 0.74 over the five corners at codes 0, 16 and 31 (highest at ff_cold, code 31). `make bias`: after VCC ramps from zero with no initial conditions, I0 reaches 45.0 to 56.2 uA at the five corners, and the loop's phase margin is 71.8 to 79.5 deg.
