@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 LIMITS = ROOT / "signoff" / "goringtripler.limits.toml"
 
 # SWEEP SETTINGS
