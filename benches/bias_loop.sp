@@ -11,7 +11,7 @@ xdut vcc 0 vref en idac ibuf idet vd vr vbb gt_bias
 
 * NEXT STAGES
 xdac_ref idac idac vcc vcc sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
-xbuf_ref ibuf ibuf 0 0 npn13G2 Nx=1
+xbuf_ref ibuf ibuf 0 0 sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xdet_ref idet idet 0 0 sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 xrd vd bd 0 rppd w=1u l=38u
 xqd vcc bd ed 0 npn13G2 Nx=1

@@ -7,7 +7,7 @@ goringtripler in-phase mode loop gain, all three base feeds broken and injected 
 .param vinject=1 iinject=0
 
 .include static_circuit.inc
-ven en_pin 0 {vddd}
+ven en_pin board {vddd}
 ren en_pin en 50
 
 * LOOP BREAKS

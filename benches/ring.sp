@@ -7,19 +7,25 @@ goringtripler ring at a fixed code, for the sweeps against code
 .include static_circuit.inc
 
 * enable waits for the DAC to settle at its code
-ven en_pin 0 pwl(0 0 2.975n 0 3.025n {vddd})
+ven en_pin board pwl(0 0 2.975n 0 3.025n {vddd})
 ren en_pin en 50
 vclose1 b1 a1 0
 vclose2 b2 a2 0
 vclose3 b3 a3 0
 
 .save v(c1) v(c2) v(c3) v(load) v(t) v(vcc) v(vddd) i(vcc_src) i(vddd_src)
-* trapezoidal at reltol 1e-3 tracks the 0.5 ps reference run within 0.1 % in f3 and 0.2 dB in P3, at less than half its steps
-.option method=trap reltol=1e-3
-.tran 0.5p 9n 0 0.5p
+* coarse steps while the ring starts and settles, fine ones over the last 2.5 ns, which hold the 2 ns FFT window;
+* the fine settings keep f3 within 0.05 % and P3 within 0.1 dB of a 0.1 ps fixed-step run
+.option method=trap reltol=1e-2
+.tran 2p 9n 0 4p
 
 .control
+stop when time > 6.5n
 run
+delete all
+option reltol=5e-5 trtol=1
+resume
+rusage traniter
 write ring.raw v(c1) v(c2) v(c3) v(load) v(t) v(vcc) v(vddd) i(vcc_src) i(vddd_src)
 .endc
 .end

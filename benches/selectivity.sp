@@ -5,7 +5,7 @@ goringtripler selectivity from the combiner node to the 50 ohm load
 .param vdd=1.2 vddd=1.2
 .param code=16
 .include static_circuit.inc
-ven en_pin 0 {vddd}
+ven en_pin board {vddd}
 ren en_pin en 50
 
 * the bases close the ring as in the product; the test current enters the combiner node

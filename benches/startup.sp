@@ -2,20 +2,14 @@ goringtripler start-up from enable at the reset code, no noise source
 .include ../spice/goringtripler.spice
 .param vdd=1.2 vddd=1.2
 
-* SUPPLIES AND REFERENCE
-vcc_src vcc_pin 0 {vdd}
-rvcc vcc_pin vcc 0.05
-vddd_src vddd_pin 0 {vddd}
-rvddd vddd_pin vddd 0.5
-vref_src vref_pin 0 0.6
-rvref vref_pin vref 1k
+.include supplies.inc
 
 * CLOCK AND ENABLE
 * the clock stays low in the window, so the code holds at 10000
 * d_cosim does not run at the operating point, so the reset code reaches the DAC in the transient; enable waits 3 ns for it
-vclk clk_pin 0 pulse(0 {vddd} 20n 50p 50p 4.95n 10n)
+vclk clk_pin board pulse(0 {vddd} 20n 50p 50p 4.95n 10n)
 rclk clk_pin clk 50
-ven en_pin 0 pwl(0 0 2.975n 0 3.025n {vddd})
+ven en_pin board pwl(0 0 2.975n 0 3.025n {vddd})
 ren en_pin en 50
 
 * DEVICE AND LOADS

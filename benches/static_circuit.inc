@@ -1,13 +1,7 @@
 * whole analog circuit at a static code, the logic's drives stood in by kit inverters
 * included by the .ac decks and the sweep; each deck drives en and closes or breaks a1 to a3 (the base side of each L_b)
 
-* SUPPLIES AND REFERENCE
-vcc_src vcc_pin 0 {vdd}
-rvcc vcc_pin vcc 0.05
-vddd_src vddd_pin 0 {vddd}
-rvddd vddd_pin vddd 0.5
-vref_src vref_pin 0 0.6
-rvref vref_pin vref 1k
+.include supplies.inc
 
 * CODE
 * each bit from the bench through a kit inverter, as the logic drives the DAC
@@ -32,6 +26,10 @@ xbuf vcc 0 x ibuf bq vbx co rfout gt_buffer
 * comparator held in reset, its clock high, as a load on the detector
 xcmp vddd 0 det rep vddd cmp gt_comparator
 ccmp cmp 0 5f
+
+* DECOUPLING
+xdecap_core vcc vddd 0 gt_supply
+xdecap_buf vcc vddd 0 gt_supply
 
 * COILS AND PAD
 xcoils vcc 0 vl c1 c2 c3 p1 p2 p3 a1 a2 a3 x t bq vbx co rfout gt_coils

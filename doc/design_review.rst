@@ -106,3 +106,72 @@ how bad it was, what changed, and the run that now covers it. Results of those r
      - The OTA tail is fed from VCC through an rhigh resistor, independent of I0.
      - ``bias_startup`` deck, VCC ramped from zero with no initial conditions at every corner (own row
        ``bias_startup``)
+   * - R12
+     - f3 sat 0.34 % above 118 GHz at ss_hot and 0.67 % below 134 GHz at ff_cold on the schematic.
+       Extraction only adds capacitance, so ss_hot would fail once drawn.
+     - Breaks f3
+     - Compact floorplan (HBTs around X, emitter straps of 10 um or less, coil ports at the tank MIMs,
+       tails outside the stage sectors), then L_d trimmed in 0.1 pH steps on the extracted core so the
+       margins at ss_hot and ff_cold are equal.
+     - ``core_f3`` of ``gt_core`` at five corners on the extracted core; f3 of ``cal`` at five corners
+       with the extracted core
+   * - R13
+     - The ``cal`` window read f3 0.40 % low against a trapezoidal run at 0.1 ps fixed steps, because
+       trapezoidal integration warps the frequency with the step. The error exceeded the margin it judged.
+     - Breaks f3 (the figure was wrong)
+     - The FFT windows of ``cal`` and ``ring`` run at reltol 5e-5 with trtol 1, which hold f3 within
+       0.05 % and P3 within 0.1 dB of the fixed-step reference. The window is 2 ns long.
+     - Reference runs of ``ring`` and ``cal`` at tt, recorded in ``doc/review-runs.md``
+   * - R14
+     - One ``cal`` run cost 28 to 41 CPU-minutes and one whole sign-off 3856 s on 8 cores. ngspice sets
+       trtol to 1 whenever an XSPICE device is present.
+     - Degrades the 30-minute CI aim
+     - Phased run: coarse tolerance with xtrtol 7 between decisions, the fine settings for 2.5 ns before
+       each strobe and over the FFT window, through ``stop when`` and ``resume``.
+     - ``make cal-phasing`` (phased against fine throughout, tt and ss_hot); run times in CI's log
+   * - R15
+     - The buffer's bias mirror was out of saturation at every corner, and the gain units ran at 0.72 to
+       1.29 mA against 1.4 mA, weakest at ss_hot.
+     - Degrades p3 by 1 to 2 dB
+     - Mirror devices resized to stay saturated with margin at every corner; see
+       ``doc/notes/buffer-bias-headroom.md``.
+     - ``buffer_bias`` deck at five corners (own rows ``buffer_mirror_margin`` and ``buffer_current``);
+       ``cal`` prints the buffer current
+   * - R16
+     - The IP had no decoupling and every bench fed VCC from an ideal source. A bond wire is 175 ohm at
+       42 GHz, and the in-phase damping assumed VCC to be an AC ground.
+     - Can break the in-phase mode and P3 on silicon
+     - Whole-circuit benches feed VCC, VDDD and ground through bond-wire models. ``gt_supply`` holds MIM
+       decoupling with a damping branch beside the core feed and beside L_o; see
+       ``doc/notes/supply-bond-wires.md``.
+     - ``inphase`` and ``cal`` with the bond wires in; ``make supply`` (under 1 ohm at 42 and 126 GHz)
+   * - R17
+     - The comparator bench held its input common mode at 0.30 V, where REP sits between 0.24 and 0.49 V
+       over the corners.
+     - The figure was wrong
+     - The comparator bench takes its common mode from the bias and the replica followers themselves.
+     - ``comparator_offset`` (30 samples at tt) and ``comparator_hold`` at every corner
+   * - R18
+     - Supply power was a plain mean over uneven time steps, and the window held one clock edge.
+     - The figure could be wrong
+     - Time-weighted mean over the last whole clock cycle.
+     - ``tests/test_cal_post.py``, a case with uneven steps that a plain mean reads 65 % high
+   * - R19
+     - swing_error compared the swing with VR - VD of the same run, so errors of the on-chip target
+       cancelled out.
+     - The figure hid an error
+     - Compared with the nominal 2 VREF / 3 = 0.400 V, with VR - VD printed beside it.
+     - swing_error of ``cal`` at five corners and eight samples; ``tests/test_cal_post.py``
+   * - R20
+     - Two project tests applied the planted patches, which repeats the sign-off's own fault check. The
+       bias fault removed the only tail source, so it did not test start-up.
+     - Repeated a sign-off check; the fault tested nothing special
+     - The tests were removed. The bias fault now mirrors the OTA tail from the loop's own current, a
+       self-biased loop whose zero-current state only a supply ramp reaches.
+     - the ``[[fault]]`` ``bias_tail_from_loop`` on ``bias_startup``
+   * - R21
+     - Emitter straps and collector routes carry inductance that a capacitance-only extraction cannot
+       see, about 0.5 pH per um between a tank MIM and its coil port.
+     - Can move f3 and P3 on silicon unseen
+     - The floorplan of R12, and a note that estimates the inductances from the drawn geometry.
+     - ``doc/notes/core-inductance.md``

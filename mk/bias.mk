@@ -1,7 +1,7 @@
 BIAS_RUNS := build/bias
 SIM_JOBS ?= 2
 
-.PHONY: bias bias-dead
+.PHONY: bias buffer-bias
 
 # LOOP AND START-UP AT EVERY CORNER
 bias:
@@ -11,6 +11,10 @@ bias:
 	    | sed "s|^|$$(basename $$(dirname $$log)) |"; \
 	done
 
-# START-UP PATH REMOVED, THE LOOP MUST STAY DEAD
-bias-dead:
-	$(PYTHON) -m pytest -q tests/test_bias_startup.py
+# BUFFER CURRENT AND MIRROR HEADROOM AT EVERY CORNER
+buffer-bias:
+	$(SIGNOFF) sim $(CONFIG) buffer_bias -j $(SIM_JOBS) --out build/buffer_bias
+	for log in build/buffer_bias/spec/buffer_bias/*/run.log; do \
+	  grep -E "^(buffer_ma|mirror_ma|mirror_margin_mv|xmp2_margin_mv|vbx_mv) =" $$log \
+	    | sed "s|^|$$(basename $$(dirname $$log)) |"; \
+	done

@@ -7,15 +7,14 @@ SIM_JOBS ?= 2
 comparator-hold:
 	$(SIGNOFF) sim $(CONFIG) comparator --corner ff_cold,ss_hot --samples 0 -j $(SIM_JOBS) --out $(COMPARATOR_RUNS)/hold
 	for corner in ff_cold ss_hot; do \
-	  echo "comparator $$corner, vcm 0.30 V:"; \
+	  echo "comparator $$corner, at the replica common mode:"; \
 	  $(PYTHON) scripts/comparator_offset.py $(COMPARATOR_RUNS)/hold/spec/comparator/$$corner/comparator.txt || exit 1; \
 	done
 
-# OFFSET AT THE DETECTOR COMMON MODE OF EACH EXTREME
+# OFFSET AT THE REPLICA COMMON MODE OF THE LOWEST AND HIGHEST CORNERS
 comparator-cm:
-	$(SIGNOFF) sim $(CONFIG) comparator --corner ss_cold --samples 0 --at vcm=0.20 -j $(SIM_JOBS) --out $(COMPARATOR_RUNS)/cm_ss_cold
-	$(SIGNOFF) sim $(CONFIG) comparator --corner ff_hot --samples 0 --at vcm=0.45 -j $(SIM_JOBS) --out $(COMPARATOR_RUNS)/cm_ff_hot
+	$(SIGNOFF) sim $(CONFIG) comparator --corner ss_cold,ff_hot --samples 0 -j $(SIM_JOBS) --out $(COMPARATOR_RUNS)/cm
 	for corner in ss_cold ff_hot; do \
-	  echo "comparator $$corner at its own common mode:"; \
-	  $(PYTHON) scripts/comparator_offset.py $$(ls -d $(COMPARATOR_RUNS)/cm_$$corner/spec/comparator/*/ | head -n 1)comparator.txt || exit 1; \
+	  echo "comparator $$corner, at the replica common mode:"; \
+	  $(PYTHON) scripts/comparator_offset.py $(COMPARATOR_RUNS)/cm/spec/comparator/$$corner/comparator.txt || exit 1; \
 	done

@@ -25,3 +25,14 @@ selectivity:
 
 inphase:
 	$(SIGNOFF) sim $(CONFIG) inphase --corner $(CORNERS) --at code=0,16,31 -j $(SIM_JOBS) --out build/inphase
+
+# PHASED CALIBRATION RUN AGAINST FINE SETTINGS THROUGHOUT
+# code, cycle count and DET - REP at each strobe must agree; the fine run takes about three times as long
+.PHONY: cal-phasing
+cal-phasing: rtl
+	$(SIGNOFF) sim records/records.toml cal cal_fine --corner tt,ss_hot --samples 0 -j 4 --out build/cal_phasing
+
+# SUPPLY IMPEDANCE AT THE CHIP
+.PHONY: supply
+supply:
+	$(SIGNOFF) sim records/records.toml supply --corner $(CORNERS) -j $(SIM_JOBS) --out build/supply

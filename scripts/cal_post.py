@@ -10,11 +10,15 @@ import numpy as np
 import rawfile
 import spectrum
 
-WINDOW = 3e-9
+WINDOW = 2e-9
 LOAD = 50.0
+# nominal swing target 2 VREF / 3 at VREF = 0.600 V, so errors of the on-chip target show in the figure
+TARGET = 0.400
 NODES = {
     "output": "v(load)",
     "target": ("v(xdut.vr)", "v(xdut.vd)"),
+    "detector": ("v(xdut.det)", "v(xdut.rep)"),
+    "buffer": tuple(f"i(@q.xdut.xbuf.xq{unit}.qnpn13g2[ic])" for unit in "abcde"),
     "clock": "v(clk)",
     "enable": "v(en)",
     "done": "v(done)",
@@ -45,6 +49,35 @@ def search_cycles(time, clock, enable, done, high):
     return int(np.sum(edges > start)) + 1, None
 
 
+def falling_crossings(time, signal, level):
+    return spectrum.rising_crossings(time, -np.asarray(signal, float), -level)
+
+
+def strobe_levels(time, clock, det, rep, high, start, stop, ahead=20e-12):
+    """DET - REP just before each falling clock edge between start and stop: the comparator's input at each decision."""
+    strobes = falling_crossings(time, clock, high / 2)
+    strobes = strobes[(strobes > start) & (strobes < stop)]
+    return np.interp(strobes - ahead, time, np.asarray(det, float) - np.asarray(rep, float))
+
+
+def time_mean(time, values, start, stop):
+    """Mean of a nonuniformly sampled signal over [start, stop], weighted by time."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"averaging window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.concatenate([np.interp([start], time, values), values[inside], np.interp([stop], time, values)])
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def supply_power(data, start, stop):
+    """Power from VCC and VDDD, time-weighted over [start, stop]."""
+    time = vector(data, "time")
+    power = sum(-vector(data, amps) * vector(data, volts) for volts, amps in NODES["supplies"])
+    return time_mean(time, power, start, stop)
+
+
 def ring_figures(data, window=WINDOW, prefix="xdut."):
     """Output spectrum, core swing and supply power over the last window of the run."""
     time = vector(data, "time")
@@ -58,9 +91,7 @@ def ring_figures(data, window=WINDOW, prefix="xdut."):
     p1 = spectrum.dbm(phasors[3][1], LOAD)
     p3 = spectrum.dbm(phasors[3][3], LOAD)
 
-    power = 0.0
-    for volts, amps in NODES["supplies"]:
-        power += float(np.mean(-vector(data, amps)[inside] * vector(data, volts)[inside]))
+    power = supply_power(data, time[-1] - window, time[-1])
 
     return {
         "f3_ghz": 3 * f0 / 1e9,
@@ -78,22 +109,38 @@ def figures(data, window=WINDOW):
     time = vector(data, "time")
     inside = time >= time[-1] - window
     vr, vd = (vector(data, name)[inside] for name in NODES["target"])
-    target = float(np.mean(vr - vd))
-    if target <= 0:
-        raise ValueError(f"swing target VR - VD is {target:.4g} V")
+    on_chip_target = float(np.mean(vr - vd))
     swing = result["swing_mv"] / 1e3
 
     high = float(np.max(vector(data, NODES["supplies"][1][0])))
-    cycles, done_time = search_cycles(time, vector(data, NODES["clock"]), vector(data, NODES["enable"]),
+    clock = vector(data, NODES["clock"])
+    cycles, done_time = search_cycles(time, clock, vector(data, NODES["enable"]),
                                       vector(data, NODES["done"]), high)
     if done_time is not None and done_time > time[-1] - window:
         raise ValueError(f"done rose at {done_time * 1e9:.3f} ns, inside the measurement window")
     bits = [vector(data, name)[-1] > high / 2 for name in NODES["code"]]
 
+    # the search runs from the second rising edge after enable to done
+    rising = spectrum.rising_crossings(time, clock, high / 2)
+    search_start = rising[rising > spectrum.rising_crossings(time, vector(data, NODES["enable"]), high / 2)[0]]
+    if len(search_start) < 2:
+        raise ValueError("fewer than two clock edges after enable")
+    levels = strobe_levels(time, clock, *(vector(data, name) for name in NODES["detector"]), high,
+                           search_start[1], done_time if done_time is not None else time[-1])
+    for number, level in enumerate(levels, 1):
+        result[f"decision{number}_mv"] = level * 1e3
+
+    # power over the last whole clock cycle, so every edge's charge counts once
+    edges = spectrum.rising_crossings(time, clock, high / 2)
+    if len(edges) < 2:
+        raise ValueError("fewer than two clock edges, so no whole cycle for the power")
+    result["power_mw"] = supply_power(data, edges[-2], edges[-1]) * 1e3
+    buffer = sum(vector(data, name)[inside] for name in NODES["buffer"])
     result.update({
-        "target_mv": target * 1e3,
-        "swing_error_pct": abs(swing - target) / target * 100,
-        "swing_signed_pct": (swing - target) / target * 100,
+        "vr_vd_mv": on_chip_target * 1e3,
+        "buffer_ma": time_mean(time[inside], buffer, time[inside][0], time[inside][-1]) * 1e3,
+        "swing_error_pct": abs(swing - TARGET) / TARGET * 100,
+        "swing_signed_pct": (swing - TARGET) / TARGET * 100,
         "cal_cycles": cycles,
         "done_seen": int(done_time is not None),
         "code": int("".join("1" if bit else "0" for bit in bits), 2),

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-COLUMNS = ("time", "v(clk)", "v(cmp)", "vdiff", "supply")
+COLUMNS = ("time", "v(clk)", "v(cmp)", "vdiff", "vcm", "supply")
 MIN_HOLD_PHASES = 4
 
 
@@ -50,21 +50,22 @@ def crossings(time, signal, threshold, rising):
 
 
 def decisions(wave, skip):
-    """Differential input at each falling edge, and the CMP level that the next rising edge sees."""
+    """Differential input and common mode at each falling edge, and the CMP level that the next rising edge sees."""
     time = wave["time"]
     threshold = 0.5 * float(np.median(wave["supply"]))
     falls = crossings(time, wave["v(clk)"], threshold, rising=False)
     rises = crossings(time, wave["v(clk)"], threshold, rising=True)
 
-    inputs, levels = [], []
+    inputs, common, levels = [], [], []
     for fall in falls[skip:]:
         later = rises[rises > fall]
         if later.size == 0:
             break
         sample = np.searchsorted(time, later[0]) - 1
         inputs.append(np.interp(fall, time, wave["vdiff"]))
+        common.append(np.interp(fall, time, wave["vcm"]))
         levels.append(wave["v(cmp)"][sample] > threshold)
-    return np.array(inputs), np.array(levels, dtype=bool)
+    return np.array(inputs), np.array(common), np.array(levels, dtype=bool)
 
 
 def trip_point(inputs, levels):
@@ -86,6 +87,12 @@ def trip_point(inputs, levels):
     if best[0] == 0 or best[-1] == x.size:
         raise BenchDataError("the trip point lies at the edge of the window")
     return float(np.mean(edges[best]))
+
+
+def common_mode_at(inputs, common, trip):
+    """Input common mode at the trip point, interpolated between the decisions either side."""
+    order = np.argsort(inputs)
+    return float(np.interp(trip, inputs[order], common[order]))
 
 
 def hold_glitches(wave, skip):
@@ -153,8 +160,9 @@ def main(argv=None):
 
     try:
         wave = read_waveforms(data)
-        inputs, levels = decisions(wave, args.skip)
+        inputs, common, levels = decisions(wave, args.skip)
         offset = trip_point(inputs, levels)
+        vcm = common_mode_at(inputs, common, offset)
         glitches = hold_glitches(wave, args.skip)
         delay = slowest_decision(wave, args.skip)
     except BenchDataError as error:
@@ -163,6 +171,7 @@ def main(argv=None):
 
     print(f"decisions = {inputs.size}")
     print(f"offset_mv = {offset * 1e3:.4f}")
+    print(f"vcm_mv = {vcm * 1e3:.2f}")
     print(f"cmp_glitches = {glitches}")
     print(f"decision_ns = {delay * 1e9:.4f}")
     return 0

@@ -13,6 +13,11 @@ xdac VCC VSS IDAC DN4 DN3 DN2 DN1 DN0 VTG gt_dac
 * RING CORE
 xcore VCC VSS VL VBB ENB1 ENB2 ENB3 VTG C1 C2 C3 P1 P2 P3 B1 B2 B3 X T gt_core
 
+* DECOUPLING
+* one bank beside the core's coil feed and one beside the buffer's L_o
+xdecap_core VCC VDDD VSS gt_supply
+xdecap_buf VCC VDDD VSS gt_supply
+
 * COILS
 xcoils VCC VSS VL C1 C2 C3 P1 P2 P3 B1 B2 B3 X T BQ VBX CO RFOUT gt_coils
 

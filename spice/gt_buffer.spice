@@ -18,11 +18,14 @@ xqe CO BQ VSS VSS npn13G2 Nx=1
 xcm CO RFO cap_cmim w=5.2u l=5.2u
 
 * BIAS
-* IBUF is multiplied by 14 in MOS mirrors, so the reference unit runs at the gain units' density
-xmn1 IBUF IBUF VSS VSS sg13_lv_nmos w=4u l=1u ng=2 ad=0.7p as=1.2p pd=5u ps=8u
-xmn2 NB IBUF VSS VSS sg13_lv_nmos w=56u l=1u ng=28 ad=8p as=9p pd=60u ps=64u
-xmp1 NB NB VCC VCC sg13_lv_pmos w=40u l=0.5u ng=8 ad=6p as=7p pd=44u ps=48u
-xmp2 VBX NB VCC VCC sg13_lv_pmos w=40u l=0.5u ng=8 ad=6p as=7p pd=44u ps=48u
+* IBUF is copied 1:1 and scaled by 13.3 in the PMOS pair. The gain units sit at VCC and the
+* reference unit at one V_BE, which adds about 5 %, so the units run at 1.4 mA at tt.
+* xmp2 is left with VCC less one V_BE (0.18 V at ss_cold), so it is wide enough to run in weak
+* inversion, where its V_DSAT is near 0.1 V.
+xmn1 IBUF IBUF VSS VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmn2 NB IBUF VSS VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmp1 NB NB VCC VCC sg13_lv_pmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.4u pd=186.8u
+xmp2 VBX NB VCC VCC sg13_lv_pmos w=2400u l=0.5u ng=240 as=459p ad=456p ps=2512u pd=2491u
 * reference unit, diode connected, sets VBX for the gain units through L_x
 xqr VBX VBX VSS VSS npn13G2 Nx=1
 * VBX decoupling, so L_x ends at an AC ground

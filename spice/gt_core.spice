@@ -52,18 +52,4 @@ xrb3 S3 B3 VSS rppd w=1u l=0.6u
 xsp3 S3 ENB3 VBB VCC sg13_lv_pmos w=10u l=0.13u ng=2 ad=2.4p as=3.6p pd=14u ps=21u
 xsn3 S3 ENB3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmt3 T VTG VSS VSS sg13_lv_nmos w=1400u l=0.5u ng=70 ad=200p as=220p pd=1430u ps=1460u
-
-* WIRE LOAD ESTIMATES
-* removed once the core is drawn and extracted
-cw_c1 C1 VSS 8f
-cw_c2 C2 VSS 8f
-cw_c3 C3 VSS 8f
-cw_b1 B1 VSS 4f
-cw_b2 B2 VSS 4f
-cw_b3 B3 VSS 4f
-cw_p1 P1 VSS 3f
-cw_p2 P2 VSS 3f
-cw_p3 P3 VSS 3f
-cw_x X VSS 10f
-cw_t T VSS 20f
 .ends gt_core

@@ -33,11 +33,18 @@ def run(amplitudes=(0.40, 0.40, 0.40), a1=1e-3, a3=0.05, target=0.40, done_at=65
     data["v(xdut.vr)"] = np.full_like(time, 1.19)
     data["v(xdut.vd)"] = np.full_like(time, 1.19 - target)
     data["v(xdut.t)"] = np.full_like(time, 0.21)
+    # DET - REP steps to -5, +4, -3, +2, -1 mV in the cycles that end at the falling edges 20 to 60 ns
+    data["v(xdut.rep)"] = np.full_like(time, 0.35)
+    data["v(xdut.det)"] = 0.35 + 1e-3 * np.interp(time, [0, 15e-9, 15.1e-9, 25e-9, 25.1e-9, 35e-9, 35.1e-9,
+                                                        45e-9, 45.1e-9, 55e-9, 55.1e-9, 80e-9],
+                                                  [9, 9, -5, -5, 4, 4, -3, -3, 2, 2, -1, -1])
     data["v(clk)"] = square(time, PERIOD, 5e-9)
     data["v(en)"] = np.where(time > 2e-9, 1.2, 0.0)
     data["v(done)"] = np.where(time > done_at, 1.2, 0.0) if done_at else np.zeros_like(time)
     for bit in range(5):
         data[f"v(code{bit})"] = np.full_like(time, 1.2 if code >> bit & 1 else 0.0)
+    for unit in "abcde":
+        data[f"i(@q.xdut.xbuf.xq{unit}.qnpn13g2[ic])"] = np.full_like(time, 1.4e-3)
     data["v(vcc)"] = np.full_like(time, 1.2)
     data["i(vcc_src)"] = np.full_like(time, -30e-3)
     data["v(vddd)"] = np.full_like(time, 1.2)
@@ -56,6 +63,30 @@ def test_known_spectrum():
     assert result["power_mw"] == pytest.approx(30e-3 * 1.2e3 + 0.5e-3 * 1.2e3)
     assert result["code"] == 0b10110
     assert result["tail_vds_mv"] == pytest.approx(210)
+    assert result["buffer_ma"] == pytest.approx(7.0)
+
+
+def test_power_is_weighted_by_time_over_the_last_cycle():
+    # 10 mA in the first half of each cycle on coarse steps, 50 mA in the second half on fine steps;
+    # a plain mean of the samples would read near 50 mA
+    data = run()
+    time = data["time"]
+    phase = np.mod(time - 5e-9, PERIOD) / PERIOD
+    data["i(vcc_src)"] = np.where(phase < 0.5, -10e-3, -50e-3)
+    data["i(vddd_src)"] = np.zeros_like(time)
+    keep = (phase > 0.495) | (phase < 0.005) | (np.arange(len(time)) % 50 == 0)
+    data = {name: values[keep] for name, values in data.items()}
+    assert cal_post.figures(data)["power_mw"] == pytest.approx(30e-3 * 1.2e3, rel=0.01)
+
+
+def test_time_mean_known_answer():
+    time = np.array([0.0, 1.0, 1.1, 1.2, 4.0])
+    values = np.array([0.0, 1.0, 1.0, 1.0, 1.0])
+    # ramp to 1 over the first second, then flat: the mean over 0 to 4 is 3.5 / 4
+    assert cal_post.time_mean(time, values, 0.0, 4.0) == pytest.approx(3.5 / 4)
+    assert cal_post.time_mean(time, values, 0.5, 1.0) == pytest.approx(0.75)
+    with pytest.raises(ValueError):
+        cal_post.time_mean(time, values, 1.0, 5.0)
 
 
 def test_swing_is_the_mean_of_unequal_stages_in_both_orders():
@@ -69,6 +100,23 @@ def test_swing_error_sign_and_magnitude():
     result = cal_post.figures(run(amplitudes=(0.30, 0.30, 0.30), target=0.40))
     assert result["swing_signed_pct"] == pytest.approx(-25, abs=0.3)
     assert result["swing_error_pct"] == pytest.approx(25, abs=0.3)
+    result = cal_post.figures(run(amplitudes=(0.50, 0.50, 0.50), target=0.40))
+    assert result["swing_signed_pct"] == pytest.approx(25, abs=0.3)
+
+
+def test_swing_error_is_against_the_nominal_target():
+    # an on-chip target 10 % low must show as error, not cancel out
+    result = cal_post.figures(run(amplitudes=(0.36, 0.36, 0.36), target=0.36))
+    assert result["vr_vd_mv"] == pytest.approx(360)
+    assert result["swing_error_pct"] == pytest.approx(10, abs=0.3)
+
+
+def test_decision_levels_at_falling_edges_in_order():
+    # edges rise at 5, 15 ... ns, so the search starts at 15 ns and the strobes fall at 20, 30, 40, 50, 60 ns
+    result = cal_post.figures(run())
+    levels = [result.get(f"decision{number}_mv") for number in range(1, 7)]
+    assert levels[:5] == pytest.approx([-5, 4, -3, 2, -1], abs=0.01)
+    assert levels[5] is None
 
 
 def test_cycles_count_rising_edges_to_done():

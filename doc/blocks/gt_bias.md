@@ -10,7 +10,7 @@ gt_bias turns the bench reference VREF (0.600 V through 1 kohm) into the referen
 | VREF | in | 0.600 V, 1 kohm source, drives one OTA gate |
 | EN | in | CMOS at VDDD, high turns VBB on |
 | IDAC | out | sinks I0 from the DAC reference diode (0.5 to 0.71 V) |
-| IBUF | out | sources 2 I0 into the buffer reference diode (near 0.9 V) |
+| IBUF | out | sources 2 I0 into the NMOS reference diode of gt_buffer |
 | IDET | out | sources I0 into the detector reference diode (near 0.5 V) |
 | VR | out | VCC through 80 ohm, replica bases |
 | VD | out | VR - V_T, detector base bias |
@@ -27,13 +27,17 @@ gt_bias turns the bench reference VREF (0.600 V through 1 kohm) into the referen
 
 ## Testbenches
 
-Both decks load each output with a stand-in for its next stage: a PMOS diode (20/1 um) at IDAC, an npn13G2 diode at IBUF, an NMOS diode (10/1 um) at IDET, a 10 kohm rppd into an npn13G2 follower at VD and at VR, and a 1.2 kohm rppd at VBB, which draws 1 mA.
+Both decks load each output with a stand-in for its next stage: a PMOS diode (20/1 um) at IDAC, the NMOS diode of gt_buffer (8/2 um) at IBUF, an NMOS diode (10/1 um) at IDET, a 10 kohm rppd into an npn13G2 follower at VD and at VR, and a 1.2 kohm rppd at VBB, which draws 1 mA.
 
 `benches/bias_loop.sp` runs an .ac analysis with VREF as the input. The loop is a unity-gain follower from VREF to F, so the loop gain is T = H / (1 - H) with H = v(F) / v(VREF), and the cell stays as it is. A run on a copy of the cell with the OTA input broken by 1 GH and fed through 1 F gave a phase margin within 1 deg of this method at tt and ff_cold.
 
 `benches/bias_startup.sp` ramps VCC and VREF from 0 in 1 us through 1 ohm and 1 kohm, with uic, so no operating point can supply the live state. EN rises at 2 us. I0 is read at 2.9 to 3 us as v(F) divided by R1, with R1 taken from a replica rppd pair in the testbench that shares the corner. The supply current is taken at 1.9 to 2 us, before EN, and includes IBUF and IDET but not IDAC, which flows from the DAC supply.
 
-`tests/test_bias_startup.py` applies `tests/faults/bias_no_startup.patch` to a copy of the project. The patch removes the tail resistor, and the test requires i0_ua below 1 uA from the same deck. It reads 0.0005 uA, so the deck fails a dead loop.
+The IBUF source also feeds `benches/buffer_bias.sp`, whose ibuf_margin_mv is the saturation margin of XMP1 and XMP2 with the real buffer load (282 mV or more at the five corners, see the gt_buffer notes).
+
+## Start-up fault
+
+The fault bias_tail_from_loop (`tests/faults/bias_tail_from_loop.patch`) replaces XRB by a PMOS copy of OG (8/2 um, about 5 uA at tt) into the tail diode, so the OTA tail follows I0. The loop then has a second state in which no current flows anywhere. An operating point from zero starts with OG low and every PMOS on, so it finds the working state, while a supply ramp with no initial conditions stays in the dead one. On a copy of the project with the patch applied (`signoff sim` of both decks at the five corners, schematic), bias_startup read 0.00002 to 0.057 uA at the five corners and bias_loop kept a phase margin of 69.3 to 76.5 deg. Only the ramp catches the slip, and signoff's fault check runs it on bias_startup.
 
 ## Results
 
@@ -41,15 +45,15 @@ Schematic, from `make bias` (`signoff sim` of bias_loop and bias_startup at the 
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| phase_margin_deg | 76.3 | 75.8 | 79.4 | 71.8 | 76.4 |
-| unity_gain_mhz | 7.5 | 7.4 | 5.1 | 11.8 | 8.0 |
-| i0_ua | 50.09 | 45.94 | 45.03 | 56.18 | 55.15 |
+| phase_margin_deg | 76.5 | 76.0 | 79.6 | 72.0 | 76.7 |
+| unity_gain_mhz | 7.4 | 7.3 | 5.0 | 11.7 | 7.9 |
+| i0_ua | 50.09 | 45.93 | 45.03 | 56.18 | 55.15 |
 | vt_mv | 401.2 | 395.5 | 399.5 | 402.6 | 403.9 |
-| idac_ua | 51.8 | 46.0 | 45.5 | 59.7 | 58.0 |
-| ibuf_ua | 100.7 | 91.7 | 90.9 | 112.3 | 111.1 |
-| idet_ua | 51.3 | 47.3 | 46.1 | 57.5 | 56.2 |
+| idac_ua | 51.9 | 46.1 | 45.7 | 59.8 | 58.2 |
+| ibuf_ua | 102.0 | 94.1 | 91.7 | 114.6 | 111.9 |
+| idet_ua | 51.4 | 47.4 | 46.3 | 57.7 | 56.4 |
 | vr_drop_mv | 4.2 | 4.1 | 4.0 | 4.3 | 4.2 |
 | vbb_drop_mv | 10.4 | 10.3 | 11.7 | 8.6 | 9.6 |
-| supply_ua | 314 | 283 | 282 | 354 | 353 |
+| supply_ua | 316 | 286 | 283 | 357 | 354 |
 
-I0 follows the rppd sheet resistance (plus or minus 10 % at wcs and bcs), as it must. With IDAC the block draws 366 uA at tt against the 0.4 mA budget.
+I0 follows the rppd sheet resistance (plus or minus 10 % at wcs and bcs), as it must. With IDAC the block draws 368 uA at tt against the 0.4 mA budget.

@@ -7,8 +7,8 @@ gt_comparator decides, once per clock cycle, whether the averaged detector holds
 | Port | Direction | Notes |
 |---|---|---|
 | VDDD, VSS | supply | 1.14 to 1.26 V |
-| INP | in | DET, 3.3 kohm and 0.3 pF source |
-| INN | in | REP, same source |
+| INP | in | DET, 3.3 kohm from 0.3 pF of holds with three 10 uA sinks |
+| INN | in | REP, 3.3 kohm from 0.3 pF of holds with three 85 uA sinks |
 | CLK | in | 100 MHz from a kit standard cell, high is reset and hold |
 | CMP | out | drives one sg13g2_buf_1 input |
 
@@ -22,26 +22,28 @@ gt_comparator decides, once per clock cycle, whether the averaged detector holds
 
 ## Testbench
 
-`benches/comparator.sp` feeds each input from a hold MIM of 0.3 pF behind a 3.3 kohm rppd, the Thevenin source of DET and REP. A 10 kohm rppd from the bench source stands in for the followers that charge the holds, so kickback stays on the hold for about 3 ns. The common mode is the parameter `vcm` (0.3 V, the tt balance point). CLK comes from a 50 ohm source with 50 ps edges through an sg13g2_buf_1, and CMP drives an sg13g2_buf_1. The bench cells run from their own supply.
+`benches/comparator.sp` drives the comparator from the circuit's own detector. gt_bias, fed with VREF through 1 kohm, makes VR and IDET, and the replica followers of gt_detector make REP from VR at INN, so the common mode is the replica's own at every corner and mismatch sample. The detector followers see no swing, so their base line is driven from the bench through an rppd instead of from VD. Before the transient, two operating points move that drive until DET sits on REP. DET at INP then ramps against REP from -25 to +15 mV over 60 cycles (0.67 mV a cycle). The window lies below zero because of the kickback described in the note on detector kickback. Both inputs see the detector's own followers, holds and averaging resistors (Thevenin 3.3 kohm and 0.3 pF). CLK comes from a 50 ohm source with 50 ps edges through an sg13g2_buf_1, and CMP drives an sg13g2_buf_1. The bench cells run from their own supply.
 
-The differential input ramps from -15 to +15 mV over 60 cycles (0.5 mV a cycle). `scripts/comparator_offset.py` reads the waveforms the deck writes and takes, for each cycle after the first two, the hold difference at the CLK falling edge and the CMP level just before the next rising edge. The offset is the threshold that misclassifies the fewest decisions, because kickback left on the holds can make one decision next to the trip point disagree with its neighbours. The script also counts CMP crossings during every CLK-high phase and reports the longest delay from a falling edge to the CMP change it caused. It fails when a column is missing or garbled, when fewer than four cycles are complete, or when the trip point is not inside the window.
+`scripts/comparator_offset.py` reads the waveforms the deck writes and takes, for each cycle after the first two, DET - REP at the pins at the CLK falling edge and the CMP level just before the next rising edge. The offset is the threshold that misclassifies the fewest decisions, because kickback left on the holds can make one decision next to the trip point disagree with its neighbours. The common mode is interpolated at the trip point. The script also counts CMP crossings during every CLK-high phase and reports the longest delay from a falling edge to the CMP change it caused. It fails when a column is missing or garbled, when fewer than four cycles are complete, or when the trip point is not inside the window.
 
 | Figure | Meaning |
 |---|---|
-| offset_mv | input-referred trip point, signed, at the holds |
+| offset_mv | input-referred trip point, signed, DET - REP at the pins |
+| vcm_mv | input common mode at the trip point |
 | cmp_glitches | CMP changes while CLK is high |
 | decision_ns | slowest CLK fall to CMP change in the window |
 | comparator_ua | mean VDDD current at 100 MHz |
 
 ## Results
 
-Schematic. The offset sigma is over the 30 fixed-seed mismatch samples at tt (`signoff sim` with `--samples 30`). The other corners come from `make comparator-hold` (ff_cold and ss_hot at 0.3 V) and `make comparator-cm` (ss_cold at 0.20 V and ff_hot at 0.45 V, the detector balance points there).
+Schematic. The offset sigma is over the 30 fixed-seed mismatch samples at tt (`signoff sim` of comparator with `--samples 30`). The five corners come from `signoff sim` of comparator with `--samples 0` (`make comparator-hold` runs ff_cold and ss_hot, and `make comparator-cm` runs ss_cold and ff_hot).
 
-| Figure | tt, 30 samples | ss_cold, 0.20 V | ss_hot, 0.30 V | ff_cold, 0.30 V | ff_hot, 0.45 V |
-|---|---|---|---|---|---|
-| offset_mv | 2.31 sigma, -0.64 mean | 0.02 | -0.20 | -0.09 | -0.17 |
-| cmp_glitches | 0 in every sample | 0 | 0 | 0 | 0 |
-| decision_ns | 2.13 to 2.56 | 2.55 | 3.08 | 1.60 | 1.97 |
-| comparator_ua | 35.6 to 35.9 | 31.7 | 31.4 | 40.9 | 39.6 |
+| Figure | tt, 30 samples | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| vcm_mv | 358.9 to 366.7 | 364.3 | 239.3 | 357.3 | 361.7 | 484.5 |
+| offset_mv | 1.68 sigma, -8.34 mean | -8.38 | -7.14 | -8.69 | -8.19 | -10.27 |
+| cmp_glitches | 0 in every sample | 0 | 0 | 0 | 0 | 0 |
+| decision_ns | 2.05 to 3.05 | 2.14 | 2.80 | 3.50 | 1.65 | 2.10 |
+| comparator_ua | 35.7 to 36.0 | 35.9 | 32.7 | 31.1 | 41.8 | 40.6 |
 
-The corner runs have no mismatch, so their offset is the systematic part, mostly kickback left on the holds. The offset limit is the specification's comparator offset row (sigma of at most 5 mV before trim). Every run holds CMP through every CLK-high phase of its window. The current stays below a third of the 0.1 mA allowed at 100 MHz.
+The corner runs have no mismatch, so their offset is the systematic part, which is mostly the kickback of the evaluation held longer on DET than on REP. The offset limit is the specification's comparator offset row (sigma of at most 5 mV before trim). Every run holds CMP through every CLK-high phase of its window. The current stays below half of the 0.1 mA allowed at 100 MHz.
