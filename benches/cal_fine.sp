@@ -1,9 +1,9 @@
 goringtripler calibration run at fine settings throughout, whole circuit with the search logic
 .include cal_circuit.inc
 
-* the settings and step limit of the phased run's decision windows, held over the whole run; a record for the phasing, not in CI
-.option method=trap reltol=3e-3
-.tran 2p 71.5n 0 4p
+* the settings and step limit of the phased run's decision phases, held over the whole run; a record for the phasing, not in CI
+.option method=gear reltol=3e-3
+.tran 2p 71.5n 0 2p
 
 .control
 run

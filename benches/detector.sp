@@ -5,6 +5,7 @@
 .param f0=42g
 .param tstep=6n
 .param tramp=0.2n
+.param trise=1n
 
 * SUPPLIES
 vvcc vcc 0 {vdd}
@@ -20,9 +21,11 @@ cvbb vbb 0 0.2p
 
 * COLLECTOR SINES
 * stage amplitudes (1+skew, 1, 1-skew) x amp, envelope steps by dstep at tstep
-bs1 s1 0 v = vdd + amp*(1+skew)*(1+dstep*min(max((time-tstep)/tramp,0),1))*sin(6.283185307*f0*time)
-bs2 s2 0 v = vdd + amp*(1+dstep*min(max((time-tstep)/tramp,0),1))*sin(6.283185307*f0*time-2.094395102)
-bs3 s3 0 v = vdd + amp*(1-skew)*(1+dstep*min(max((time-tstep)/tramp,0),1))*sin(6.283185307*f0*time-4.188790205)
+* The swing grows from zero over trise, so that the operating point sees every collector at VCC
+* and the coupling MIMs start with the charge they hold in the circuit.
+bs1 s1 0 v = vdd + amp*min(time/trise,1)*(1+skew)*(1+dstep*min(max((time-tstep)/tramp,0),1))*sin(6.283185307*f0*time)
+bs2 s2 0 v = vdd + amp*min(time/trise,1)*(1+dstep*min(max((time-tstep)/tramp,0),1))*sin(6.283185307*f0*time-2.094395102)
+bs3 s3 0 v = vdd + amp*min(time/trise,1)*(1-skew)*(1+dstep*min(max((time-tstep)/tramp,0),1))*sin(6.283185307*f0*time-4.188790205)
 rs1 s1 c1 50
 rs2 s2 c2 50
 rs3 s3 c3 50

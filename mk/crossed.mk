@@ -12,11 +12,13 @@ SIM_JOBS ?= 2
 # copied into doc/crossed.md by hand, with the rows or budgets that judge them.
 crossed: rtl
 	@mkdir -p $(dir $(CROSSED_RUNS))
-	$(SIGNOFF) sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 \
-	  -j $(SIM_JOBS) --out $(CROSSED_RUNS) > $(CROSSED_RUNS).log || { cat $(CROSSED_RUNS).log; exit 1; }
-	grep -E "^row " $(CROSSED_RUNS).log || true
+	status=0; \
+	$(SIGNOFF) sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --schematic --samples 0 \
+	  -j $(SIM_JOBS) --out $(CROSSED_RUNS) > $(CROSSED_RUNS).log || status=1; \
+	grep -E "^(row |.*ngspice: )" $(CROSSED_RUNS).log; \
 	for folder in $(CROSSED_RUNS)/spec/*/*/; do \
 	  run=$$(basename $$(dirname $$folder))/$$(basename $$folder); \
-	  cat $$folder/run.log $$(ls $$folder/post.log 2>/dev/null) | grep -E "^($(CROSSED_FIGURES)) = " \
-	    | sed "s|^|$$run |" || { echo "$$run: no figures"; exit 1; }; \
-	done
+	  figures=$$(cat $$folder/run.log $$(ls $$folder/post.log 2>/dev/null) | grep -E "^($(CROSSED_FIGURES)) = "); \
+	  if [ -n "$$figures" ]; then echo "$$figures" | sed "s|^|$$run |"; else echo "$$run: no figures"; status=1; fi; \
+	done; \
+	exit $$status

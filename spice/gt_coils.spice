@@ -3,9 +3,9 @@
 
 * CORE
 * L_d tunes the collector tank to 42 GHz with the core's tank MIM
-xld1 VL C1 VSS gt_coil l=26.4p f=42g
-xld2 VL C2 VSS gt_coil l=26.4p f=42g
-xld3 VL C3 VSS gt_coil l=26.4p f=42g
+xld1 VL C1 VSS gt_coil l=26.7p f=42g
+xld2 VL C2 VSS gt_coil l=26.7p f=42g
+xld3 VL C3 VSS gt_coil l=26.7p f=42g
 * L_b lifts base drive to about the collector swing; its activity-condition optimum lies near 420 pH
 xlb1 P1 A2 VSS gt_coil l=219p f=42g
 xlb2 P2 A3 VSS gt_coil l=219p f=42g

@@ -22,7 +22,7 @@ gt_dac sets the ring tail current. A PMOS reference diode takes the 50 uA that g
 
 ## Currents
 
-Steering keeps all 47 units flowing at every code, so the supply current is 4.4 mA at every code (4.35 mA at tt). This is 0.9 mA above the 3.5 mA planned for the DAC. It adds 1.1 mW at tt, and the supply power row still has a wide margin. Series switches would meet the current but collapse the branch sources when off, and their turn-on kick on the IDAC line left more than 0.1 LSB at the strobe.
+Steering keeps all 47 units flowing at every code, so the supply current is 4.4 mA at every code (4.35 mA at tt). This is 0.9 mA above the 3.5 mA planned for the DAC. It adds 1.1 mW at tt, and the supply power row still has a wide margin. Series switches would meet the current but collapse the branch sources when off, and their kick on the IDAC line leaves one LSB or more at the strobe. The attempts are recorded in `doc/notes/dac-supply-current.md`.
 
 The master current at code 16 is 2.93 mA at tt and 2.84 mA at ss_cold, a few percent below 32 units, because the reference diode runs at a higher VSD than the branches. The search absorbs this gain error, but the top of the range at ss_cold is 4.16 mA instead of 4.4 mA.
 
@@ -58,4 +58,4 @@ The residual is the total tail current 2.5 ns after the step, less its value at 
 | vsd_src_mv_31 | 310.1 | 492.9 |
 <!-- dac corners end -->
 
-The tail gates load VTG with more than the 19 pF that the plan assumed, so tau is 0.41 to 0.53 ns. The master is already in weak inversion, where gm cannot grow at a given current, so only more master current or a buffered VTG would make it faster. The 16 to 8 step at ss_hot leaves 0.2 LSB at the strobe, about 1 % of swing at code 8.
+The tail gates load VTG with more than the 19 pF that the plan assumed, so tau is 0.41 to 0.54 ns over these two corners and the six crossed corners of `doc/crossed.md`, above 0.5 ns at the hot ones. The master is already in weak inversion, where gm cannot grow at a given current, so only more master current or a buffered VTG would make it faster. The 16 to 8 step at ss_hot leaves 0.2 LSB at the strobe, about 1 % of swing at code 8.

@@ -1,14 +1,15 @@
 # gt_detector
 
-gt_detector compares the core swing with the target V_T = VR - VD. Each collector drives its own npn13G2 emitter follower through a coupling MIM C_s, and each follower charges its own hold MIM, so the three holds are peak detectors. Three equal rppd resistors average the holds into DET. Three replica followers with their bases near VR run at 8.5 times the detector current density, and their emitters are averaged the same way into REP. DET crosses REP when the mean collector peak amplitude equals V_T.
+gt_detector compares the core swing with the target V_T = VR - VD. Each collector drives its own npn13G2 emitter follower through a coupling MIM C_s, and each follower charges its own hold MIM, so the three holds are peak detectors. Three equal rppd resistors average the holds into DET. Three replica followers with their bases near VR run at 5.3 times the detector current density, and their emitters are averaged the same way into REP. DET crosses REP when the mean collector peak amplitude equals V_T.
 
 ## Design
 
-- A follower conducts only near its peak, so its hold sits below the base peak by V_BE at the mean current plus about U_T ln sqrt(2 pi A / U_T). At A = 0.3 V this is U_T ln 8.5 at 27 C and moves between U_T ln 7.8 (85 C) and U_T ln 9.7 (-40 C). The replica runs 85 uA against 10 uA in equal Nx = 1 devices, so it subtracts U_T ln 8.5 and the leftover is within 3 mV over temperature.
-- C_s is 100 fF, about 16 times the follower input capacitance with its bias resistor. The base then sees 94 % of the collector swing. The tank sees C_s in series with the follower input, about 6 fF per collector.
-- The remaining divider loss, and the mean of the hold ripple, are made up by a shift of the replica bases. A 10 uA copy of IDET and the replica base currents flow through a 1.9 kohm rppd from VR, which holds the bases about 25 mV below VR. The shift is a mirrored I0 in an rppd, like V_T itself, so it follows V_T over the resistor corners.
-- The detector bases are biased from VD through 20 kohm rppd. VR supplies 13 to 13.6 uA over the corners, 10 uA for the shift sink and the rest as replica base current.
-- Each hold MIM is 0.1 pF with a 10 uA NMOS sink, so a falling hold slews at 100 mV/ns. The sinks use L = 1 um and stay saturated at 0.15 V when cold.
+- A follower conducts only near its peak, so its hold sits below the base peak by V_BE at the mean current plus about U_T ln sqrt(2 pi A / U_T). The replica runs 80 uA against 15 uA in equal Nx = 1 devices and subtracts U_T ln 5.3. The difference of the two terms is then stationary in temperature near A = 0.4 V, and the trip moves by at most 0.4 % of V_T between -40 and 85 C. The constant rest is taken up by the base shift below.
+- C_s is 300 fF, about 50 times the follower input capacitance with its bias resistor. The base then sees 98 % of the collector swing. The tank sees C_s in series with the follower input, about 6 fF per collector.
+- The remaining divider loss, the peak shortfall left over by N and the mean of the hold ripple are made up by a shift of the replica bases. A 10 uA copy of IDET and the replica base currents flow through an rppd of 0.5 by 5 um from VR. The shift is a mirrored I0 in an rppd, like V_T itself, so it follows V_T over the resistor corners.
+- The detector bases are biased from VD through 20 kohm rppd.
+- Each hold MIM is 0.1 pF with a 15 uA NMOS sink, so a falling hold slews at 150 mV/ns. The sinks use L = 1 um and stay saturated at 0.15 V when cold.
+- Both dividers that set the trip are ratios of npn13G2 capacitance to MIM: C_s against the follower input, and the hold against the base-emitter capacitance, which carries part of the base swing onto the hold. They move the trip when the MIM corner and the npn13G2 corner part, by about 1 % at each end (see the crossed corners in `doc/crossed.md`).
 - DET and REP each see three 10 kohm rppd from three 0.1 pF holds (Thevenin 3.3 kohm and 0.3 pF).
 
 ## Ports
@@ -27,8 +28,8 @@ gt_detector compares the core swing with the target V_T = VR - VD. Each collecto
 
 | Branch | Current |
 |---|---|
-| Detector followers | 3 x 10 uA |
-| Replica followers | 3 x 85 uA |
+| Detector followers | 3 x 15 uA |
+| Replica followers | 3 x 80 uA |
 | Replica base shift | 10 uA |
 | Total from VCC | 0.295 mA |
 
@@ -36,7 +37,7 @@ The 50 uA of IDET is counted in gt_bias.
 
 ## Trip test
 
-The testbench (`benches/detector.sp`) drives C1 to C3 from three 42 GHz sines at VCC, 120 degrees apart, each through 50 ohm with 40 fF at the pin. VR, VD and IDET come from gt_bias, fed with VREF through 1 kohm, so V_T is 0.400 V. The other outputs of gt_bias see stand-ins of their loads. DET and REP are loaded by 15 fF for the comparator gates.
+The testbench (`benches/detector.sp`) drives C1 to C3 from three 42 GHz sines at VCC, 120 degrees apart, each through 50 ohm with 40 fF at the pin. The sines grow from zero over the first nanosecond, so the operating point sees every collector at VCC, as the circuit does before enable. VR, VD and IDET come from gt_bias, fed with VREF through 1 kohm, so V_T is 0.400 V. The other outputs of gt_bias see stand-ins of their loads. DET and REP are loaded by 15 fF for the comparator gates.
 
 Each case runs three 8 ns transients: two amplitudes that bracket the trip, then one at the secant estimate. Every run takes the mean peak amplitude of the three pins and the mean of DET - REP over its last nanosecond. The trip is the pin amplitude at which DET - REP crosses zero, found from the last run and the nearer bracket. The error is taken against the VR - VD present in the same run. The stage amplitudes are equal in the first case and 1.05, 1.0, 0.95 times and 0.95, 1.0, 1.05 times the mean in the other two.
 
@@ -59,21 +60,16 @@ A last run drops the amplitude from 1.1 to 0.9 times the trip in 0.2 ns, and DET
 <!-- detector corners begin -->
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| trip_mv | 399.8 | 398.1 | 396.8 | 402 | 398.8 |
-| vt_mv | 400.5 | 394.8 | 399.1 | 401.9 | 403.3 |
-| trip_error_pct | -0.17 | 0.8581 | -0.5911 | 0.02973 | -1.125 |
-| trip_error_pct_105_95 | -0.389 | 0.5875 | -0.895 | -0.1274 | -1.303 |
-| trip_error_pct_95_105 | -0.05484 | 1.016 | -0.4051 | 0.09937 | -1.045 |
-| balance_v | 0.369 | 0.2434 | 0.3623 | 0.3663 | 0.4903 |
-| det_tau_ns | 0.6636 | 0.7972 | 0.8716 | 0.4895 | 0.5544 |
-| det_settle_ns | 1.459 | 1.698 | 2.001 | 1.022 | 1.246 |
+| trip_mv | 401.1 | 396.7 | 402.1 | 399.3 | 402.4 |
+| vt_mv | 400.7 | 394.9 | 399.5 | 402 | 403.4 |
+| trip_error_pct | 0.1064 | 0.4533 | 0.6631 | -0.6654 | -0.2675 |
+| trip_error_pct_105_95 | 0.07724 | 0.4243 | 0.6297 | -0.6891 | -0.2968 |
+| trip_error_pct_95_105 | 0.0773 | 0.4242 | 0.6296 | -0.6891 | -0.2969 |
+| balance_v | 0.3735 | 0.2474 | 0.3672 | 0.3704 | 0.4951 |
+| det_tau_ns | 0.4761 | 0.5626 | 0.6212 | 0.3524 | 0.4026 |
+| det_settle_ns | 1.049 | 1.196 | 1.412 | 0.7466 | 0.9054 |
 <!-- detector corners end -->
 
-With V_T = 0.400 V from gt_bias, the trip lies between -1.3 % and +1.0 % of V_T over the five corners, inside the 2 % budget. It follows the mean of unequal stages in both orders to within 0.4 %, and DET at balance lies between 0.24 and 0.49 V. At ss_hot DET needs 2.0 ns to come within 5 % after a 20 % fall in swing, so the 1.5 ns allowance of the half cycle is missed there. DAC, ring and detector then need about 5.5 ns against the 5 ns half cycle, and a decision at ss_hot can see DET a few percent of one code step short of its final value.
+With V_T = 0.400 V from gt_bias, the trip lies between -0.7 % and +0.7 % of V_T over the five corners, inside the 2 % budget. It follows the mean of unequal stages in both orders to within 0.03 %, and DET at balance lies between 0.25 and 0.50 V. At ss_hot DET needs 1.41 ns to come within 5 % after a 20 % fall in swing, inside the 1.5 ns allowance of the half cycle.
 
-The spread comes from two sources:
-
-- U_T ln N does not follow the peak shortfall exactly over temperature, which leaves the cold corners high and the hot corners low by about 3 mV each.
-- The MIM and junction corners move the C_s divider, which puts the ff corners about 1 % above the ss corners.
-
-The shortfall term is flat in temperature when ln N is 0.5 less than its present value, that is N near 5.2 instead of 8.5. That setting leaves a constant offset of about 13 mV, which the replica base shift can take up. It would also free about 100 uA of replica current, which could go into the detector sinks and shorten the settling. This has not been run yet.
+The ss corners trip about 1 % above the ff corners at the same temperature, because the npn13G2 capacitances move the two dividers. The crossed corners, where the MIM corner runs against the npn13G2 corner, widen this to -1.7 % and +1.8 %.

@@ -1,8 +1,18 @@
 # Run time of the calibration deck
 
-Cause. The `cal` deck simulates 71.5 ns of a 42 GHz ring with the whole analog circuit (about 190 PSP devices, 30 npn13G2 and 40 kit resistors) and the logic in d_cosim. The first version, with Gear at reltol 1e-4 and 0.5 ps steps, had not finished after 30 minutes of CPU and was stopped by signoff's time-out. Two things set the cost:
+Cause. The `cal` deck simulates 71.5 ns of a 42 GHz ring with the whole analog circuit and the logic in d_cosim. The first cut ran it trapezoidal at reltol 3e-3 with a 2 ps step limit throughout, which cost 28 to 41 CPU-minutes a run and 3856 s for a whole sign-off on 8 cores. Device evaluation takes about 85 % of the time, and most of it goes to MOS devices that sit still between clock edges. Two things set the step count:
 
-- Device evaluation takes about 85 % of the run, 2 to 3 ms per Newton iteration.
-- Any XSPICE instance in the circuit, even one idle adc_bridge, made ngspice take about 1.6 times as many steps in exploratory copies of the `ring` deck (schematic, not kept) (0.3 ps on average in the ring), with about a fifth of them rejected. trtol and itl4 had no effect on this; reltol did.
+- ngspice sets trtol to 1 whenever an XSPICE device is in the circuit, which about doubles the steps of an oscillator.
+- Only two stretches of the run need accuracy: the comparator's input just before each strobe, and the FFT window at the end.
 
-Fix. Trapezoidal integration at reltol 3e-3 with a 2 ps step limit. On a copy of the `ring` deck with one idle bridge (exploratory, schematic) this read f3 0.16 % and P3 0.4 dB low, and the swing 1.5 % low, against a 0.5 ps Gear run at reltol 1e-4, with 55 % of the steps. The enable and the first clock edge were moved to 0.5 and 1 ns, which takes 6.5 ns off the run. The time of one run on one core is recorded in `doc/review-runs.md`. It does not meet the 8 minutes of the plan, so that aim stays open in `signoff/pending`.
+Fix. The deck is phased. tmax cannot change inside a run, so `stop when` and `resume` switch the tolerances, which ngspice reads again at every resume. The whole run is Gear with a 2 ps step limit (see the note on "timestep too small").
+
+| Phase | Span | reltol | trtol |
+|---|---|---|---|
+| coarse | up to 2.5 ns before each strobe, and from 0.3 ns after it | 1e-2 | 7 (xtrtol) |
+| decision | 2.5 ns before each strobe at 16, 26, 36, 46 and 56 ns, to 0.3 ns after | 3e-3 | 1 |
+| FFT window | 69 to 71.5 ns, around the 2 ns window | 5e-5 | 1 |
+
+The coarse phases run at the step limit. Gear's damping shrinks the ring there to about half its swing, and it regrows within 0.3 ns of each decision phase. A phase that ends short quits the run with an error, so a failed run never starts over.
+
+With the extracted core, one run took 609 s of wall time at tt, 599 s at ss_hot and 882 s at ff_cold, three runs side by side on the 8-core machine (`signoff sim` of `cal`). `make cal-phasing` runs the phased deck and a deck at the decision settings throughout at tt and ss_hot, and compares the code, the cycle count and DET - REP at every strobe (results in `doc/review-runs.md`). CI prints the wall time of every bench run and of the whole of `.ci/run`.
