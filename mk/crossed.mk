@@ -8,8 +8,8 @@ SIM_JOBS ?= 2
 .PHONY: crossed
 
 # SHORTEST BENCH OF EACH BLOCK AT THE CROSSED CORNERS
-# The ring bench runs at its own code 16. Figures go to the terminal and are
-# copied into doc/crossed.md by hand, with the rows or budgets that judge them.
+# The ring bench runs at its own code 16. Figures go to the terminal, and
+# doc/crossed.md keeps them with the rows or budgets that judge them.
 crossed: rtl
 	@mkdir -p $(dir $(CROSSED_RUNS))
 	status=0; \

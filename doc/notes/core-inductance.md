@@ -20,7 +20,7 @@ The emitter paths are the larger concern. About 19 pH a stage is 5.0 ohm at 42 G
 
 ## Effect in exploratory runs
 
-To size the effect, lumped inductors were added by hand to copies of the extracted ring runs at L_d = 26.4 pH and code 16 (19 pH from each stage's emitters to X, and L_b raised from 219 to 250 pH), and ngspice was run on them directly. These runs are not kept and are no signoff figure.
+To size the effect, lumped inductors were added to copies of the extracted ring runs at L_d = 26.4 pH and code 16 (19 pH from each stage's emitters to X, and L_b raised from 219 to 250 pH), and ngspice was run on them directly. These runs are not kept and are no signoff figure.
 
 | Run | ss_hot f3 (GHz) | ss_hot P3 (dBm) | ff_cold f3 (GHz) | ff_cold P3 (dBm) |
 |---|---|---|---|---|
