@@ -1,12 +1,14 @@
 goringtripler calibration run, whole circuit with the search logic
 .include cal_circuit.inc
 
-* The run ends 10.5 ns after the seventh edge, so eight edges follow enable and the FFT window sees a settled code.
-* tmax cannot change inside a run, so the run is phased by its tolerances alone: coarse between decisions, fine for
-* 2.5 ns before each comparator strobe and over the last 2.5 ns, which hold the 2 ns FFT window. The whole run is
-* Gear, because trapezoidal runs stopped with "timestep too small" in the npn13G2 model at strobes and code steps.
-* Gear's damping shrinks the ring in the coarse phases, and it regrows within 0.3 ns of each fine phase.
-* ngspice sets trtol to 1 whenever an XSPICE device is present, and xtrtol puts it back in the coarse phases.
+* The run ends 10.5 ns after the seventh edge, so eight edges follow enable and a search that never ends shows.
+* tmax cannot change inside a run, so the run is phased by its tolerances alone: coarse between decisions, fine from
+* 2.5 ns before each comparator strobe to 1.5 ns after it, while the latch resolves, and fine over the 2 ns FFT window
+* that ends just before the last clock edge. The whole run is Gear, and every clock edge that falls in no decision
+* phase is crossed at coarse settings, because the npn13G2 model stopped trapezoidal runs, and Gear runs at small
+* steps, with "timestep too small" at strobes and code steps. Gear's damping shrinks the ring in the coarse phases,
+* and it regrows within 0.3 ns of each fine phase. ngspice sets trtol to 1 whenever an XSPICE device is present, and
+* xtrtol puts it back in the coarse phases.
 .option method=gear reltol=1e-2
 .tran 2p 71.5n 0 2p
 
@@ -23,14 +25,14 @@ if reached < 13.5e-9
   quit 1
 end
 
-* FINE BEFORE THE STROBE
+* FINE AROUND THE STROBE
 set xtrtol=1
 option reltol=3e-3
-stop when time > 16.3n
+stop when time > 17.5n
 resume
 delete all
 let reached = time[length(time) - 1]
-if reached < 16.3e-9
+if reached < 17.5e-9
   quit 1
 end
 
@@ -45,14 +47,14 @@ if reached < 23.5e-9
   quit 1
 end
 
-* FINE BEFORE THE STROBE
+* FINE AROUND THE STROBE
 set xtrtol=1
 option reltol=3e-3
-stop when time > 26.3n
+stop when time > 27.5n
 resume
 delete all
 let reached = time[length(time) - 1]
-if reached < 26.3e-9
+if reached < 27.5e-9
   quit 1
 end
 
@@ -67,14 +69,14 @@ if reached < 33.5e-9
   quit 1
 end
 
-* FINE BEFORE THE STROBE
+* FINE AROUND THE STROBE
 set xtrtol=1
 option reltol=3e-3
-stop when time > 36.3n
+stop when time > 37.5n
 resume
 delete all
 let reached = time[length(time) - 1]
-if reached < 36.3e-9
+if reached < 37.5e-9
   quit 1
 end
 
@@ -89,14 +91,14 @@ if reached < 43.5e-9
   quit 1
 end
 
-* FINE BEFORE THE STROBE
+* FINE AROUND THE STROBE
 set xtrtol=1
 option reltol=3e-3
-stop when time > 46.3n
+stop when time > 47.5n
 resume
 delete all
 let reached = time[length(time) - 1]
-if reached < 46.3e-9
+if reached < 47.5e-9
   quit 1
 end
 
@@ -111,31 +113,42 @@ if reached < 53.5e-9
   quit 1
 end
 
-* FINE BEFORE THE STROBE
+* FINE AROUND THE STROBE
 set xtrtol=1
 option reltol=3e-3
-stop when time > 56.3n
+stop when time > 57.5n
 resume
 delete all
 let reached = time[length(time) - 1]
-if reached < 56.3e-9
+if reached < 57.5e-9
   quit 1
 end
 
 * COARSE
 set xtrtol=7
 option reltol=1e-2
-stop when time > 69n
+stop when time > 68.45n
 resume
 delete all
 let reached = time[length(time) - 1]
-if reached < 69e-9
+if reached < 68.45e-9
   quit 1
 end
 
 * FINE OVER THE FFT WINDOW
 set xtrtol=1
 option reltol=5e-5
+stop when time > 70.95n
+resume
+delete all
+let reached = time[length(time) - 1]
+if reached < 70.95e-9
+  quit 1
+end
+
+* COARSE ACROSS THE LAST CLOCK EDGE
+set xtrtol=7
+option reltol=1e-2
 resume
 let reached = time[length(time) - 1]
 if reached < 71.499e-9

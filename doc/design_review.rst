@@ -20,7 +20,7 @@ how bad it was, what changed, and the run that now covers it. Results of those r
        ``U_T ln I0(A/U_T)`` short of the peak. A replica that only cancels V_BE lets the search settle
        16 to 22 % above target, depending on temperature.
      - Breaks swing_error
-     - Replica followers run at about eight times the detector's current density, so
+     - Replica followers run at 5.3 times the detector's current density (8.5 in the first cut), so
        ``U_T ln N`` tracks the shortfall. C_s is more than ten times the follower input.
      - ``detector`` deck at the five corners (``make detector``), trip amplitude against VR - VD
    * - R2
@@ -119,15 +119,17 @@ how bad it was, what changed, and the run that now covers it. Results of those r
      - The ``cal`` window read f3 0.40 % low against a trapezoidal run at 0.1 ps fixed steps, because
        trapezoidal integration warps the frequency with the step. The error exceeded the margin it judged.
      - Breaks f3 (the figure was wrong)
-     - The FFT windows of ``cal`` and ``ring`` run at reltol 5e-5 with trtol 1, which hold f3 within
-       0.05 % and P3 within 0.1 dB of the fixed-step reference. The window is 2 ns long.
+     - The FFT windows of ``cal`` and ``ring`` run in Gear at reltol 5e-5 with trtol 1, which hold f3
+       within 0.05 % and P3 within 0.1 dB of the fixed-step reference. The window is 2 ns long.
      - Reference runs of ``ring`` and ``cal`` at tt, recorded in ``doc/review-runs.md``
    * - R14
      - One ``cal`` run cost 28 to 41 CPU-minutes and one whole sign-off 3856 s on 8 cores. ngspice sets
        trtol to 1 whenever an XSPICE device is present.
      - Degrades the 30-minute CI aim
-     - Phased run: coarse tolerance with xtrtol 7 between decisions, the fine settings for 2.5 ns before
-       each strobe and over the FFT window, through ``stop when`` and ``resume``.
+     - Phased Gear run: coarse tolerance with xtrtol 7 between decisions, fine settings from 2.5 ns before
+       each strobe to 1.5 ns after it and over the FFT window, through ``stop when`` and ``resume``. The
+       phased run still differs from one at fine settings throughout by 0.1 to 0.3 LSB at the strobes,
+       which stands in ``signoff/pending``.
      - ``make cal-phasing`` (phased against fine throughout, tt and ss_hot); run times in CI's log
    * - R15
      - The buffer's bias mirror was out of saturation at every corner, and the gain units ran at 0.72 to

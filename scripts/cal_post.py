@@ -78,10 +78,11 @@ def supply_power(data, start, stop):
     return time_mean(time, power, start, stop)
 
 
-def ring_figures(data, window=WINDOW, prefix="xdut."):
-    """Output spectrum, core swing and supply power over the last window of the run."""
+def ring_figures(data, window=WINDOW, prefix="xdut.", end=None):
+    """Output spectrum, core swing and supply power over the window that ends at `end` (default: the run's end)."""
     time = vector(data, "time")
-    inside = time >= time[-1] - window
+    end = time[-1] if end is None else end
+    inside = (time >= end - window) & (time <= end)
     t = time[inside]
 
     collectors = [vector(data, f"v({prefix}c{k})")[inside] for k in (1, 2, 3)]
@@ -91,7 +92,7 @@ def ring_figures(data, window=WINDOW, prefix="xdut."):
     p1 = spectrum.dbm(phasors[3][1], LOAD)
     p3 = spectrum.dbm(phasors[3][3], LOAD)
 
-    power = supply_power(data, time[-1] - window, time[-1])
+    power = supply_power(data, end - window, end)
 
     return {
         "f3_ghz": 3 * f0 / 1e9,
@@ -105,23 +106,28 @@ def ring_figures(data, window=WINDOW, prefix="xdut."):
 
 
 def figures(data, window=WINDOW):
-    result = ring_figures(data, window)
     time = vector(data, "time")
-    inside = time >= time[-1] - window
+    high = float(np.max(vector(data, NODES["supplies"][1][0])))
+    clock = vector(data, NODES["clock"])
+
+    # the window ends 0.1 ns before the last rising clock edge, whose events the deck crosses at coarse settings
+    rising = spectrum.rising_crossings(time, clock, high / 2)
+    if not len(rising):
+        raise ValueError("the clock never rose")
+    end = rising[-1] - 0.1e-9
+    result = ring_figures(data, window, end=end)
+    inside = (time >= end - window) & (time <= end)
     vr, vd = (vector(data, name)[inside] for name in NODES["target"])
     on_chip_target = float(np.mean(vr - vd))
     swing = result["swing_mv"] / 1e3
 
-    high = float(np.max(vector(data, NODES["supplies"][1][0])))
-    clock = vector(data, NODES["clock"])
     cycles, done_time = search_cycles(time, clock, vector(data, NODES["enable"]),
                                       vector(data, NODES["done"]), high)
-    if done_time is not None and done_time > time[-1] - window:
+    if done_time is not None and done_time > end - window:
         raise ValueError(f"done rose at {done_time * 1e9:.3f} ns, inside the measurement window")
     bits = [vector(data, name)[-1] > high / 2 for name in NODES["code"]]
 
     # the search runs from the second rising edge after enable to done
-    rising = spectrum.rising_crossings(time, clock, high / 2)
     search_start = rising[rising > spectrum.rising_crossings(time, vector(data, NODES["enable"]), high / 2)[0]]
     if len(search_start) < 2:
         raise ValueError("fewer than two clock edges after enable")
@@ -131,10 +137,9 @@ def figures(data, window=WINDOW):
         result[f"decision{number}_mv"] = level * 1e3
 
     # power over the last whole clock cycle, so every edge's charge counts once
-    edges = spectrum.rising_crossings(time, clock, high / 2)
-    if len(edges) < 2:
+    if len(rising) < 2:
         raise ValueError("fewer than two clock edges, so no whole cycle for the power")
-    result["power_mw"] = supply_power(data, edges[-2], edges[-1]) * 1e3
+    result["power_mw"] = supply_power(data, rising[-2], rising[-1]) * 1e3
     buffer = sum(vector(data, name)[inside] for name in NODES["buffer"])
     result.update({
         "vr_vd_mv": on_chip_target * 1e3,

@@ -55,7 +55,7 @@ The specification's rows that are not met yet, and the parts not built yet, are 
 
 | Block | File | Function |
 |---|---|---|
-| gt_core | spice/gt_core.spice | three stages of six npn13G2 units, coupling MIMs, base feeds with staggered enable switches, tail mirrors, emitter combiner node |
+| gt_core | spice/gt_core.spice, layout/gt_core.py | three stages of six npn13G2 units, coupling MIMs, base feeds with staggered enable switches, tail mirrors, emitter combiner node; drawn, and simulated from its extraction |
 | gt_coil | spice/gt_coil.spice | lumped coil with Q = 15 at its working frequency and 5 fF at each end |
 | gt_coils | spice/gt_coils.spice | the coils around the core and the buffer (L_d, L_b, L_e, L_x, L_o, L_m) |
 | gt_buffer | spice/gt_buffer.spice | npn13G2 common-emitter stage with its bias mirror and output match |
@@ -65,13 +65,16 @@ The specification's rows that are not met yet, and the parts not built yet, are 
 | gt_comparator | spice/gt_comparator.spice | PMOS-input StrongARM with a NOR SR latch |
 | gt_cal | rtl/gt_cal.sv | SAR search, two-flop enable synchroniser |
 | gt_cal_io, gt_enable | spice/gt_cal_io.spice, spice/gt_enable.spice | kit standard cells at the logic's bridges, staggered enable drives |
+| gt_supply | spice/gt_supply.spice | MIM decoupling of VCC and VDDD with a damping branch, one beside the core feed and one beside L_o |
 | goringtripler | spice/goringtripler.spice | top netlist, included by the decks |
 
-Design notes are in `doc/` (block notes in `doc/blocks/`, design failures in `doc/notes/`, the review table in `doc/design_review.rst`).
+Design notes are in `doc/` (block notes in `doc/blocks/`, design failures in `doc/notes/`, the review table in `doc/design_review.rst` with its runs in `doc/review-runs.md`, the crossed corners in `doc/crossed.md`).
+
+![gt_core as drawn (make layout-png)](doc/layout.png)
 
 ## Tools
 
-The project needs ngspice 45 with the kit's OSDI models, Icarus Verilog, Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run signoff/goringtripler.toml` judges every row of the specification at every corner; its last line is the verdict, and only SIGNOFF PASS is signed off.
+The project needs ngspice 45 with the kit's OSDI models, Icarus Verilog, KLayout, Magic and Netgen, Python 3 with the packages in `requirements.txt` (gdstk draws the core), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run signoff/goringtripler.toml` judges every row of the specification at every corner, and `signoff run signoff/gt_core.toml` judges the drawn core (DRC, LVS, extraction and core_f3). The last line of each is the verdict, and only SIGNOFF PASS is signed off.
 
 On a fresh machine:
 
@@ -80,7 +83,7 @@ python3 -m pip install -r requirements.txt && make typ      # the whole circuit 
 make test                                                     # the project's tests
 ```
 
-`.ci/run` builds everything, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+`.ci/run` builds everything (the logic and the core's GDS and extraction), runs `make test`, runs `signoff run` on each configuration in `signoff/` side by side, prints each bench run's wall time and `signoff/pending`, and ends with its own wall time.
 
 ## Make targets
 
@@ -96,3 +99,8 @@ make test                                                     # the project's te
 | `make detector`, `make dac-step` | detector trip amplitude, DAC step settling |
 | `make bias`, `make comparator-hold`, `make comparator-cm` | bias loop and start-up, comparator at the corner common modes |
 | `make logic-bench` | Icarus self-checking bench and reset test of gt_cal |
+| `make gds` | the core's PCells, the gdstk drawing, Magic's extraction and the merged netlist in `build/layout/` |
+| `make layout`, `make layout-drc`, `make layout-png` | the kit's DRC on one thread and `signoff run signoff/gt_core.toml`; the layout plot |
+| `make buffer-bias`, `make supply` | buffer bias headroom and current; supply impedance with the bond wires |
+| `make cal-phasing` | the phased calibration deck against its decision settings throughout, at tt and ss_hot |
+| `make crossed` | each block's shortest bench at the crossed corners (`crossed/crossed.toml`, not run in CI) |

@@ -1,10 +1,10 @@
 # Runs for the design review findings
 
-Each finding of the design review (see `doc/design_review.rst`) has a run. The figures below come from schematic simulations of the first cut, with estimated wire loads and no drawn block. Each line names the make target or bench that made it. Misses are written down as they came out.
+Each finding of the design review (see `doc/design_review.rst`) has a run. The sections up to the in-phase mode hold the runs of the first cut (schematic, with estimated wire loads), except where a later run is named. The last sections hold the runs for the review of the first cut (R12 to R21), made with the drawn core extracted unless they say otherwise. Each line names the make target or bench that made it. Misses are written down as they came out.
 
 ## Detector (R1, R2)
 
-`make detector`: three 120-degree 42 GHz sines through 50 ohm and 40 fF into the detector, VR, VD and IDET from gt_bias, amplitude searched for DET = REP. The trip lies between -1.3 % and +1.0 % of V_T (0.400 V) over the five corners, against the 2 % budget. With stage amplitudes of 1.05, 1.0, 0.95 and 0.95, 1.0, 1.05 times the mean, the trip moves by at most 0.4 %, so it follows the mean and not the largest stage. The table is in `doc/blocks/gt_detector.md`.
+`make detector`: three 120-degree 42 GHz sines through 50 ohm and 40 fF into the detector, VR, VD and IDET from gt_bias, amplitude searched for DET = REP. In the first cut the trip lay between -1.3 % and +1.0 % of V_T (0.400 V) over the five corners. After the detector changes for the crossed corners (300 fF coupling, 15 uA sinks, replica at 5.3 times the density) it lies between -0.67 % and +0.66 %, against the 2 % budget. With stage amplitudes of 1.05, 1.0, 0.95 and 0.95, 1.0, 1.05 times the mean, the trip moves by at most 0.03 %, so it follows the mean and not the largest stage. DET settles within 5 % in 1.41 ns at ss_hot, inside its 1.5 ns share. The table is in `doc/blocks/gt_detector.md`.
 
 ## Start-up (R3)
 
@@ -19,7 +19,7 @@ The specification's limit is 2 ns at ss_cold.
 
 ## Comparator (R4, R8)
 
-`make comparator-hold` (ff_cold and ss_hot) and the comparator row at every corner count CMP changes while CLK is high: none in any run. `make comparator-cm` gives an offset of 0.02 mV at the ss_cold balance point (0.20 V) and -0.17 mV at the ff_hot balance point (0.45 V), without mismatch. The offset sigma over 30 samples at tt is 2.31 mV. The table is in `doc/blocks/gt_comparator.md`.
+`make comparator-hold` (ff_cold and ss_hot) and the comparator row at every corner count CMP changes while CLK is high: none in any run. The first cut drove the comparator at a fixed 0.30 V (sigma 2.31 mV over 30 samples). Since R17 the bench takes its common mode from gt_bias and the replica followers, and DET comes from the detector's own outputs. At that common mode (358.9 to 366.7 mV at tt) the sigma over 30 samples at tt is 1.68 mV with a mean of -8.34 mV (`signoff sim` of `comparator`, schematic, before the detector changes). The table is in `doc/blocks/gt_comparator.md`.
 
 ## Frequency, swing and P3 against code (R5, R7, R9)
 
@@ -42,3 +42,69 @@ The `cal` run at tt took 1752 s of wall time and 1700 s of CPU (`signoff sim` of
 ## In-phase mode and bias start-up
 
 The `inphase` bench in `signoff run`: the largest in-phase loop gain from 1 to 300 GHz is 0.45 to 0.74 over the five corners at codes 0, 16 and 31 (highest at ff_cold, code 31). `make bias`: after VCC ramps from zero with no initial conditions, I0 reaches 45.0 to 56.2 uA at the five corners, and the loop's phase margin is 71.8 to 79.5 deg.
+
+## Drawn core and f3 margins (R12)
+
+`make layout` draws gt_core (22,440 um^2), and `signoff run signoff/gt_core.toml` finds no DRC error in the kit's deck and an LVS match of 37 devices and 19 ports. The extraction holds 907.5 fF of wiring, and X carries 65 fF against the 10 fF that the schematic estimated. L_d was trimmed from 28.6 to 26.4 pH on the extracted core at the reset code, and again to 26.7 pH once the FFT window settings of R13 were fixed, so that the margins of `cal` at the codes the search picks are near equal at ss_hot and ff_cold.
+
+| Run, extracted core, L_d 26.7 pH | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| core_f3 at code 16 (GHz), `signoff sim signoff/gt_core.toml ring` | 125.62 | 120.33 | 119.67 | 132.02 | 131.95 |
+| f3 of `cal` (GHz), `signoff sim` of `cal` | 125.33 | | 119.55 | 132.82 | |
+| code found by `cal` | 24 | | 31 | 7 | |
+
+So the margins are 1.67 GHz (ss_hot) and 1.98 GHz (ff_cold) at the reset code, and 1.55 and 1.18 GHz at the searched codes. The sign-off figures at every corner are in the README. Note that ss_hot now needs the top code: the extracted core swings 356 mV at code 16 there, and 411 mV at code 31.
+
+The layout symmetry rows read a spread of 0.000 % for C1 to C3 (9.64 fF to ground each), B1 to B3 (7.23 fF) and P1 to P3 (4.90 fF) (bench `symmetry` of `signoff/gt_core.toml`).
+
+## FFT window accuracy (R13)
+
+The reference is trapezoidal at 0.1 ps fixed steps and reltol 1e-4. All runs are at tt, ngspice run directly on copies of decks that `signoff sim` wrote (exploratory), with a 2 ns window.
+
+| Deck and settings | f3 against the reference | P3 against the reference |
+|---|---|---|
+| `ring`, first-cut settings of `cal` (trapezoidal, reltol 3e-3, 2 ps limit), 3 ns window | -0.40 % | +0.08 dB |
+| `ring`, trapezoidal coarse phase, then reltol 5e-5 and trtol 1 over the last 2.5 ns | -0.022 % | -0.015 dB |
+| `ring`, Gear at reltol 3e-3, then 5e-5 and trtol 1 over the last 2.5 ns (the deck as it stands) | -0.022 % | -0.036 dB |
+| `ring`, Gear over the last 2.5 ns at reltol 1e-4 | -0.062 % | +0.008 dB |
+
+For `cal` a fixed-step reference could not be had: the trapezoidal run at 0.1 ps stopped with "timestep too small" at 31.3 ns, and a Gear run at 0.1 ps steps at 21.3 ns (see `doc/notes/cal-trap-timestep.md`). Instead the Gear window of `cal` was compared with a trapezoidal window at reltol 5e-5 on the same netlist, where both searches ended at code 24: f3 differs by +0.013 % and P3 by -0.045 dB. With the `ring` comparison above, that puts the `cal` window within 0.05 % and 0.1 dB of the reference, by way of the trapezoidal window.
+
+## Run time and phasing (R14)
+
+The phased deck (`doc/notes/cal-run-time.md`), in the version whose decision phases ended 0.3 ns after each strobe and whose FFT phase ran to the end, ran in 585 s at tt and 554 s at ss_hot, against 1057 s and 991 s for a Gear deck at the decision settings throughout (`make cal-phasing`, extracted core, four runs side by side). The comparison at the strobes:
+
+| Corner, deck | DET - REP at the five strobes (mV) | code | cycles |
+|---|---|---|---|
+| tt, phased | -20.06, -2.74, +5.70, +5.72, +5.10 | 24 | 7 |
+| tt, decision settings throughout | -19.32, -1.98, -5.31, -8.06, -6.05 | 18 | 7 |
+| ss_hot, phased | -60.42, -34.68, -22.06, -15.20, -11.40 | 31 | 7 |
+| ss_hot, decision settings throughout | -60.11, -34.13, -21.32, -14.45, -10.70 | 31 | 7 |
+
+The cycle counts agree, and the ss_hot codes agree. DET - REP sits 0.3 to 0.8 mV lower in the phased run, which is 0.1 to 0.3 LSB (one LSB moves DET - REP by about 2.2 mV at tt and 3.3 mV at ss_hot), against the 0.1 LSB aimed at. At tt the second decision lay within 0.7 mV of the comparator's trip, so the two searches parted there and ended at codes 24 and 18 (swing error +6.6 % and -0.1 %). Two attempts to close the gap, by hand on the same netlists: a 1 ps step limit in the coarse phases stopped with "timestep too small" at a code step at tt, and a 4.5 ns fine lead before each strobe left DET - REP 0.6 to 0.7 mV (tt) and 0.3 to 0.5 mV (ss_hot) apart, at 40 % more run time. The shift stays the same from the first strobe to the last, which points at a slow state, such as the transistors' self-heating, that the damped coarse phases leave colder. The miss stands in `signoff/pending`.
+
+## Buffer bias (R15)
+
+`make buffer-bias` (bench `buffer_bias`, schematic): the gain units draw 7.08 mA at tt, 5.86 mA at ss_cold, 6.05 mA at ss_hot, 8.43 mA at ff_cold and 8.45 mA at ff_hot, and the smallest V_DS - V_DSAT over the bias mirrors is 84 mV (ss_cold) to 213 mV (ff_cold). With the first cut's sizes the same deck read 3.60 to 6.51 mA and -117 to -192 mV. `cal` prints the buffer current (`buffer_ma`): 7.56 mA at tt and 6.20 mA at ss_hot with the extracted core.
+
+## Supplies and decoupling (R16)
+
+`make supply` (bench `supply`, schematic): 0.46 to 0.57 ohm at 42 GHz and 0.16 to 0.19 ohm at 126 GHz over the five corners, with a damped peak of 7.6 to 10.0 ohm near 1 GHz. With the bond wires in and the extracted core, the in-phase loop gain is 0.41 to 0.45 at tt and ff_cold, codes 0 and 31 (`signoff sim` of `inphase`). See `doc/notes/supply-bond-wires.md`.
+
+## Comparator common mode (R17)
+
+See the comparator section above. At each corner without mismatch the common mode is 239 mV (ss_cold) to 485 mV (ff_hot), and `comparator_hold` counts no change while CLK is high at any corner or sample.
+
+## Power, swing error and the bias fault (R18 to R20)
+
+`tests/test_cal_post.py` holds a case whose current steps between 10 and 50 mA with coarse steps in the low half of each cycle. The time-weighted mean over the last whole cycle reads 36 mW, and a plain mean of the samples would read 59 mW. A second case sets VR - VD 10 % below the nominal 0.400 V with the swing equal to it, and swing_error reads 10 %.
+
+The planted `bias_tail_from_loop` patch, applied to a copy of the project: `bias_startup` reads 0.00002 to 0.057 uA at the five corners, while `bias_loop` still passes with 69.3 to 76.5 deg (`signoff sim`, schematic). Only the supply ramp catches it.
+
+## Strap and route inductance (R21)
+
+`doc/notes/core-inductance.md` estimates about 19 pH in each emitter path and 31 pH on each P and B line from the drawn lengths. Exploratory runs with these lumped into copies of the extracted ring decks (L_d 26.4 pH, code 16) gave 116.91 GHz at ss_hot and 126.38 GHz at ff_cold, so on silicon f3 could fall below 118 GHz at ss_hot. No sign-off bench sees it, and it stands in `signoff/pending`.
+
+## Crossed corners
+
+`make crossed` ran each block's shortest bench at six crossings of process, supply, temperature and the passive corners (`doc/crossed.md`, schematic). Everything held its row except the `ring` deck, which stopped with "timestep too small" at ff_hot_lv and ff_hot_rcslow while it was trapezoidal. Since the ring decks run Gear, the extracted ring completes at those two and at ss_hot_rcfast, with f3 of 131.99, 122.43 and 129.07 GHz at code 16 (`signoff sim crossed/crossed.toml ring`). The DAC's tau (0.52 to 0.54 ns at the hot crossings) and supply current (4.22 to 4.46 mA), and the comparator's offset at ss_hot_rcfast (-8.2 mV), miss plan budgets and stand in `signoff/pending`.

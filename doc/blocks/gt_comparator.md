@@ -7,8 +7,8 @@ gt_comparator decides, once per clock cycle, whether the averaged detector holds
 | Port | Direction | Notes |
 |---|---|---|
 | VDDD, VSS | supply | 1.14 to 1.26 V |
-| INP | in | DET, 3.3 kohm from 0.3 pF of holds with three 10 uA sinks |
-| INN | in | REP, 3.3 kohm from 0.3 pF of holds with three 85 uA sinks |
+| INP | in | DET, 3.3 kohm from 0.3 pF of holds with three 15 uA sinks |
+| INN | in | REP, 3.3 kohm from 0.3 pF of holds with three 80 uA sinks |
 | CLK | in | 100 MHz from a kit standard cell, high is reset and hold |
 | CMP | out | drives one sg13g2_buf_1 input |
 

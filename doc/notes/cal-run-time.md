@@ -9,9 +9,9 @@ Fix. The deck is phased. tmax cannot change inside a run, so `stop when` and `re
 
 | Phase | Span | reltol | trtol |
 |---|---|---|---|
-| coarse | up to 2.5 ns before each strobe, and from 0.3 ns after it | 1e-2 | 7 (xtrtol) |
-| decision | 2.5 ns before each strobe at 16, 26, 36, 46 and 56 ns, to 0.3 ns after | 3e-3 | 1 |
-| FFT window | 69 to 71.5 ns, around the 2 ns window | 5e-5 | 1 |
+| coarse | between the decision phases, and across the last clock edge at 71 ns | 1e-2 | 7 (xtrtol) |
+| decision | from 2.5 ns before each strobe at 16, 26, 36, 46 and 56 ns to 1.5 ns after it, while the latch resolves | 3e-3 | 1 |
+| FFT window | 68.45 to 70.95 ns, around the 2 ns window that ends 0.1 ns before the last clock edge | 5e-5 | 1 |
 
 The coarse phases run at the step limit. Gear's damping shrinks the ring there to about half its swing, and it regrows within 0.3 ns of each decision phase. A phase that ends short quits the run with an error, so a failed run never starts over.
 
