@@ -49,11 +49,11 @@ The `inphase` bench in `signoff run`: the largest in-phase loop gain from 1 to 3
 
 | Run, extracted core, L_d 26.7 pH | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| core_f3 at code 16 (GHz), `signoff sim signoff/gt_core.toml ring` | 125.62 | 120.33 | 119.67 | 132.02 | 131.95 |
-| f3 of `cal` (GHz), `signoff sim` of `cal` | 125.33 | | 119.55 | 132.82 | |
-| code found by `cal` | 24 | | 31 | 7 | |
+| core_f3 at code 16 (GHz), `ring` of `signoff/gt_core.toml` in CI | 125.62 | 120.33 | 119.67 | 132.02 | 131.95 |
+| f3 of `cal` (GHz), `signoff run` in CI | 125.6 | 120.0 | 119.55 | 132.86 | 132.0 |
+| code found by `cal` | 18 | 25 | 31 | 5 | 16 |
 
-So the margins are 1.67 GHz (ss_hot) and 1.98 GHz (ff_cold) at the reset code, and 1.55 and 1.18 GHz at the searched codes. The sign-off figures at every corner are in the README. Note that ss_hot now needs the top code: the extracted core swings 356 mV at code 16 there, and 411 mV at code 31.
+So the margins are 1.67 GHz (ss_hot) and 1.98 GHz (ff_cold) at the reset code, and 1.55 and 1.14 GHz at the searched codes. The sign-off figures at every corner are in the README. Note that ss_hot now needs the top code: the extracted core swings 356 mV at code 16 there, and 411 mV at code 31.
 
 The layout symmetry rows read a spread of 0.000 % for C1 to C3 (9.64 fF to ground each), B1 to B3 (7.23 fF) and P1 to P3 (4.90 fF) (bench `symmetry` of `signoff/gt_core.toml`).
 
@@ -81,7 +81,7 @@ The phased deck (`doc/notes/cal-run-time.md`), in the version whose decision pha
 | ss_hot, phased | -60.42, -34.68, -22.06, -15.20, -11.40 | 31 | 7 |
 | ss_hot, decision settings throughout | -60.11, -34.13, -21.32, -14.45, -10.70 | 31 | 7 |
 
-The cycle counts agree, and the ss_hot codes agree. DET - REP sits 0.3 to 0.8 mV lower in the phased run, which is 0.1 to 0.3 LSB (one LSB moves DET - REP by about 2.2 mV at tt and 3.3 mV at ss_hot), against the 0.1 LSB aimed at. At tt the second decision lay within 0.7 mV of the comparator's trip, so the two searches parted there and ended at codes 24 and 18 (swing error +6.6 % and -0.1 %). Two attempts to close the gap, by hand on the same netlists: a 1 ps step limit in the coarse phases stopped with "timestep too small" at a code step at tt, and a 4.5 ns fine lead before each strobe left DET - REP 0.6 to 0.7 mV (tt) and 0.3 to 0.5 mV (ss_hot) apart, at 40 % more run time. The shift stays the same from the first strobe to the last, which points at a slow state, such as the transistors' self-heating, that the damped coarse phases leave colder. The miss stands in `signoff/pending`.
+The cycle counts agree, and the ss_hot codes agree. DET - REP sits 0.3 to 0.8 mV lower in the phased run, which is 0.1 to 0.3 LSB (one LSB moves DET - REP by about 2.2 mV at tt and 3.3 mV at ss_hot), against the 0.1 LSB aimed at. At tt the second decision lay within 0.7 mV of the comparator's trip, so the two searches parted there and ended at codes 24 and 18 (swing error +6.6 % and -0.1 %). Two attempts to close the gap, run directly with ngspice on copies of the same decks: a 1 ps step limit in the coarse phases stopped with "timestep too small" at a code step at tt, and a 4.5 ns fine lead before each strobe left DET - REP 0.6 to 0.7 mV (tt) and 0.3 to 0.5 mV (ss_hot) apart, at 40 % more run time. The shift stays the same from the first strobe to the last, which points at a slow state, such as the transistors' self-heating, that the damped coarse phases leave colder. The deck as it now stands, whose decision phases run on to 1.5 ns after each strobe, found code 18 at tt in CI, but it was not compared with the fine deck again. The miss stands in `signoff/pending`.
 
 ## Buffer bias (R15)
 

@@ -15,4 +15,4 @@ Fix. The deck is phased. tmax cannot change inside a run, so `stop when` and `re
 
 The coarse phases run at the step limit. Gear's damping shrinks the ring there to about half its swing, and it regrows within 0.3 ns of each decision phase. A phase that ends short quits the run with an error, so a failed run never starts over.
 
-With the extracted core, one run took 609 s of wall time at tt, 599 s at ss_hot and 882 s at ff_cold, three runs side by side on the 8-core machine (`signoff sim` of `cal`). `make cal-phasing` runs the phased deck and a deck at the decision settings throughout at tt and ss_hot, and compares the code, the cycle count and DET - REP at every strobe (results in `doc/review-runs.md`). CI prints the wall time of every bench run and of the whole of `.ci/run`.
+With the extracted core, three mismatch samples at tt took 815 to 861 s of CPU each, run directly with ngspice from the sign-off's decks. In CI's `signoff run`, with ten runs sharing the 8-core machine, the 13 runs took 943 to 1640 s of wall time each (ff_hot the longest), and the whole `.ci/run` 2302 s, over the 30 minutes aimed at. An earlier version whose decision phases ended 0.3 ns after each strobe took 585 s at tt. `make cal-phasing` runs the phased deck and a deck at the decision settings throughout at tt and ss_hot, and compares the code, the cycle count and DET - REP at every strobe (results in `doc/review-runs.md`). CI prints the wall time of every bench run and of the whole of `.ci/run`.
