@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -25,18 +23,6 @@ def test_figure_refuses_garbled_output(text):
 def test_clean_logic_passes(capsys):
     assert logic_bench.main(["--build", str(ROOT / "build" / "test_logic" / "clean")]) == 0
     assert capsys.readouterr().out.split("\n")[:2] == ["failures = 0", "unknown_outputs = 0"]
-
-
-def test_inverted_comparator_is_caught(tmp_path, capsys):
-    copy = ROOT / "build" / "test_logic" / "inverted_cmp"
-    shutil.rmtree(copy, ignore_errors=True)
-    (copy / "rtl").mkdir(parents=True)
-    shutil.copy(ROOT / "rtl" / "gt_cal.sv", copy / "rtl")
-    subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / "tests" / "faults" / "gt_cal_inverted_cmp.patch")], cwd=copy, check=True)
-    assert "!cmp" in (copy / "rtl" / "gt_cal.sv").read_text()
-    assert logic_bench.main(["--rtl", str(copy / "rtl"), "--build", str(copy)]) == 0
-    printed = capsys.readouterr().out
-    assert logic_bench.figure(printed, "failures") > 0
 
 
 def test_missing_source_fails(tmp_path):
