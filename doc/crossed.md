@@ -50,7 +50,7 @@ The comparator bench takes its inputs from gt_bias and gt_detector, so its offse
 
 ## Findings
 
-- **Ring bench.** At ff_hot_lv and ff_hot_rcslow ngspice stopped with "timestep too small" in an npn13G2 of the core (xcore.xq1a) during the coarse first phase of `benches/ring.sp` (trapezoidal, reltol 1e-2), so no figure was taken there. The startup bench, which runs the same circuit at reltol 1e-3, completed at both. A second run of the ring bench at the six crossings with the extracted core (`signoff sim crossed/crossed.toml ring`, not part of `make crossed`) completed at ff_hot_lv and ff_hot_rcslow but stopped the same way at ss_hot_rcfast (5.40 ns), so the failure is not tied to one corner. It is the failure of `doc/notes/cal-trap-timestep.md`, and the coarse phase of the ring deck is still trapezoidal.
+- **Ring bench.** At ff_hot_lv and ff_hot_rcslow ngspice stopped with "timestep too small" in an npn13G2 of the core (xcore.xq1a) during the coarse first phase of `benches/ring.sp` (trapezoidal, reltol 1e-2), so no figure was taken there. The startup bench, which runs the same circuit at reltol 1e-3, completed at both. A second run of the ring bench at the six crossings with the extracted core (`signoff sim crossed/crossed.toml ring`, not part of `make crossed`) completed at ff_hot_lv and ff_hot_rcslow but stopped the same way at ss_hot_rcfast (5.40 ns), so the failure is not tied to one corner. It is the failure of `doc/notes/cal-trap-timestep.md`. The ring decks have since moved to Gear, and the extracted ring then completed at all three of those crossings, with f3 of 131.99 GHz (ff_hot_lv), 122.43 GHz (ff_hot_rcslow) and 129.07 GHz (ss_hot_rcfast) at code 16 (`signoff sim crossed/crossed.toml ring`, extracted core, L_d 26.7 pH).
 - **f3.** The schematic core runs fast because its coils are tuned for the drawn core, so the 135 GHz of the rcfast crossings says little about the row. Two later runs of the ring bench used L_d of 26.7 pH, a change made while `make crossed` ran, which lowers f3 by about 0.6 %. On the schematic they give 124.5 GHz at ss_cold and 138.1 GHz at ff_hot (`signoff sim crossed/crossed.toml ring --schematic` at the two locked corners). With the extracted core they give 120.3 (ss_cold_hv), 132.0 (ff_hot_lv), 129.4 (ss_cold_rcfast), 123.1 (ff_cold_rcslow) and 122.4 GHz (ff_hot_rcslow) at code 16, all inside 118 to 134 GHz (`signoff sim crossed/crossed.toml ring` at the six crossings).
 - **DAC.** tau is 0.52 to 0.54 ns at the three hot crossings, as at the locked ss_hot corner (0.52 ns), and the supply current misses its budget everywhere. Neither is new to the crossings, and both are tied to the master current (see `doc/notes/dac-supply-current.md`). The residual at the strobe stays within 0.21 LSB.
 - **Detector.** Before the change of `doc/notes/detector-crossed-trip.md`, the trip was +2.90 % at ss_cold_rcfast, -1.77 % (-2.01 % with unequal stages) at ff_cold_rcslow and -2.91 % (-3.17 %) at ff_hot_rcslow. After it, the worst crossings are ss_hot_rcfast (+1.82 %) and ff_cold_rcslow (-1.72 %).
