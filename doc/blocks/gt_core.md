@@ -40,7 +40,7 @@ gt_core is the ring itself: three stages of six npn13G2 units (Nx = 1, separate 
 
 ## Extracted figures
 
-All figures below come from the extracted layout, with L_d at 26.4 pH. The runs are `signoff run signoff/gt_core.toml` (DRC, LVS, wiring and core_f3), `python3 scripts/core_symmetry.py build/layout/gt_core.extracted.spice` after `make gds` (capacitances), and `signoff sim signoff/gt_core.toml ring --corner C --at code=N` (other codes).
+All figures below come from the extracted layout. The ring rows come from CI's `signoff run` with L_d at 26.7 pH and the Gear ring deck; the rest do not depend on L_d. The runs are `signoff run signoff/gt_core.toml` (DRC, LVS, wiring and core_f3), `python3 scripts/core_symmetry.py build/layout/gt_core.extracted.spice` after `make gds` (capacitances), and `signoff sim signoff/gt_core.toml ring --corner C --at code=N` (other codes).
 
 | Figure | Value | Run |
 |---|---|---|
@@ -55,15 +55,13 @@ All figures below come from the extracted layout, with L_d at 26.4 pH. The runs 
 
 | Row, code 16 | tt | ss_cold | ss_hot | ff_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| f3 (GHz), 118 to 134 | 125.75 | 120.70 | 119.88 | 132.18 | 131.54 | `signoff run`, bench `ring` |
-| P3 (dBm) | -4.3 | -9.1 | -11.8 | 1.4 | -1.4 | `signoff run`, bench `ring` |
-| swing (mV) | 395 | 379 | 353 | 417 | 402 | `signoff run`, bench `ring` |
+| f3 (GHz), 118 to 134 | 125.62 | 120.33 | 119.67 | 132.02 | 131.95 | `signoff run`, bench `ring` |
 
-At the codes that the search picks near the corners, f3 is 119.84 GHz at ss_hot and code 18, and 133.07 and 133.20 GHz at ff_cold and codes 8 and 0 (`signoff sim signoff/gt_core.toml ring`).
+At the codes that the search picks, `cal` gives 119.55 GHz at ss_hot (code 31) and 132.86 GHz at ff_cold (code 5) in the same CI run.
 
 ## L_d trim
 
-The extracted wiring lowered f3 by about 3.7 % at tt, and L_d was trimmed from 28.6 to 26.4 pH in 0.1 pH steps until the margins at ss_hot and ff_cold were equal at the reset code: 1.88 GHz above 118 GHz at ss_hot and 1.82 GHz below 134 GHz at ff_cold. At ff_cold the margin shrinks to 0.93 GHz at code 8 and 0.80 GHz at code 0. The capacitance-only extraction sees no inductance in the straps, arms and port lines, and the note on inductance estimates that they lower f3 by more than either margin.
+The extracted wiring lowered f3 by about 3.7 % at tt. L_d was trimmed in 0.1 pH steps, first to 26.4 pH for equal margins at the reset code, and then, once the FFT settings of the ring and calibration decks were corrected, to 26.7 pH for near-equal margins at the codes the search picks: 1.55 GHz above 118 GHz at ss_hot and 1.14 GHz below 134 GHz at ff_cold (see the note on f3 of the extracted core). The capacitance-only extraction sees no inductance in the straps, arms and port lines, and the note on inductance estimates that they lower f3 by more than either margin.
 
 ## Layout fault
 

@@ -11,3 +11,6 @@ Fix. The fixed wiring capacitance also narrows the spread over corners (ff_cold 
 | 26.4 | 119.88 | 132.18 |
 
 At 26.4 pH the margins are 1.88 GHz at ss_hot and 1.82 GHz at ff_cold. The sensitivity is about 1.7 GHz per pH, so 26.3 and 26.5 pH leave the two margins 0.4 and 0.3 GHz apart.
+
+These runs used the first-cut ring deck (trapezoidal at reltol 1e-3), which reads f3 about 0.3 % low against a fixed-step reference. With the ring deck's new FFT settings (see the review runs for R13), 26.4 pH gave 120.23 GHz at ss_hot and 132.53 GHz at ff_cold, and `cal` at the codes the search picks gave margins of 2.07 GHz (ss_hot) and 0.77 GHz (ff_cold). L_d was therefore trimmed once more, to 26.7 pH, for near-equal margins at the searched codes: 1.55 GHz at ss_hot (code 31) and 1.14 GHz at ff_cold (code 5) in CI's `signoff run`, and 1.67 and 1.98 GHz at the reset code (`ring` of `signoff/gt_core.toml` in CI).
+
