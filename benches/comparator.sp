@@ -55,7 +55,10 @@ alter vcenter dc = $level
 destroy all
 
 save v(clk) v(cmp) v(inp) v(inn) v(vddd) i(vddd)
-tran 20p 620n
+* A 100 ps step limit: between the clock edges only the slow ramp moves, and ngspice cuts the steps at
+* every edge of the clock. Against the 20 ps limit the offset of one mismatch sample moved by 0.006 mV
+* at 2.2 times the speed (tt, ngspice run directly on a copy of the deck).
+tran 20p 620n 0 100p
 let vdiff = v(inp) - v(inn)
 let vcm = (v(inp) + v(inn)) / 2
 let supply = v(vddd)

@@ -16,7 +16,7 @@ activity:
 
 # F0, SWING, P3 AND TAIL DRAIN AGAINST CODE
 sweep:
-	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNERS) --at code=0,8,16,24,31 -j $(SIM_JOBS) --out build/sweep
+	$(SIGNOFF) sim records/records.toml ring --corner $(CORNERS) --at code=0,8,16,24,31 -j $(SIM_JOBS) --out build/sweep
 	$(PYTHON) scripts/sweep_table.py build/sweep/spec/ring
 	$(PYTHON) scripts/plot_sweep.py build/sweep/spec/ring
 

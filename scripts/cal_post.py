@@ -10,7 +10,9 @@ import numpy as np
 import rawfile
 import spectrum
 
-WINDOW = 2e-9
+# 1 ns holds 42 ring periods; on the ring at tt a 1 ns and a 2 ns window of the same run gave the same f3 within
+# 0.001 GHz and P3 within 0.02 dB, and the fine phase of each deck that must cover it is 40 % shorter
+WINDOW = 1e-9
 LOAD = 50.0
 # nominal swing target 2 VREF / 3 at VREF = 0.600 V, so errors of the on-chip target show in the figure
 TARGET = 0.400

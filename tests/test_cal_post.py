@@ -21,7 +21,7 @@ def square(time, period, delay, high=1.2, duty=0.5):
 
 def run(amplitudes=(0.40, 0.40, 0.40), a1=1e-3, a3=0.05, target=0.40, done_at=65.2e-9, stop=78e-9, code=0b10110):
     rng = np.random.default_rng(7)
-    # dense where the window lies, the 2 ns that end 0.1 ns before the last rising clock edge
+    # dense where the window lies, the 1 ns that ends 0.1 ns before the last rising clock edge
     time = np.sort(np.concatenate([np.linspace(0, stop, 20001), np.linspace(stop - 6.5e-9, stop, 26001),
                                    rng.uniform(stop - 6.5e-9, stop, 4000)]))
     time = np.unique(time)
@@ -137,9 +137,9 @@ def test_done_never_rising_fails_the_cycle_count():
 
 
 def test_done_inside_window_fails():
-    # the window is 72.9 to 74.9 ns, before the last edge at 75 ns
+    # the window is 73.9 to 74.9 ns, before the last edge at 75 ns
     with pytest.raises(ValueError):
-        cal_post.figures(run(done_at=73.5e-9))
+        cal_post.figures(run(done_at=74.2e-9))
 
 
 def test_window_ends_before_the_last_clock_edge():
