@@ -24,6 +24,7 @@ goringtripler calibration run, whole circuit with the search logic
 compose ends values 13.5 17.5 23.5 27.5 33.5 37.5 43.5 47.5 53.5 57.5 69.5 70.95 71.5
 compose kinds values 1 2 1 2 1 2 1 2 1 2 1 3 1
 let phase = 0
+let lastphase = length(ends) - 1
 while phase < length(ends)
   let kind = kinds[phase]
   let until = ends[phase] * 1e-9
@@ -39,16 +40,30 @@ while phase < length(ends)
     set xtrtol=1
     option method=trap reltol=2e-5
   end
-  stop when time > $&until
+
+* ngspice puts a breakpoint at each stop time, and a "time >" stop comes one short step after it. The window
+* stops on its breakpoint instead, so that short step falls to Gear: a trapezoidal step there once stopped
+* with "timestep too small".
+  if kind = 3
+    stop when time ge $&until
+    let least = until - 1e-16
+  else
+    stop when time > $&until
+    let least = until + 1e-16
+  end
+  if phase = lastphase
+    let least = until - 1e-16
+  end
   if phase = 0
     run
   else
     resume
   end
   delete all
-* a phase that stops short of its end has failed, and the run quits with an error rather than go on
+
+* A run that stops short has failed. Resuming it would start a new run from zero, so quit with an error.
   let reached = time[length(time) - 1]
-  if reached < until - 1e-12
+  if reached < least
     echo "cal: phase $&phase stopped at $&reached s, short of $&until s"
     quit 1
   end

@@ -33,9 +33,10 @@ vclose3 b3 a3 0
 stop when time > 7.5n
 run
 delete all
-* a phase that stops short has failed, and the run quits rather than resume
+* a phase that stops short has failed, and the run quits rather than resume; a stop on the breakpoint
+* itself means the step after it failed
 let reached = time[length(time) - 1]
-if reached < 7.5e-9
+if reached < 7.5e-9 + 1e-16
   quit 1
 end
 option method=trap reltol=2e-5 trtol=1

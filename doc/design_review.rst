@@ -119,18 +119,24 @@ how bad it was, what changed, and the run that now covers it. Results of those r
      - The ``cal`` window read f3 0.40 % low against a trapezoidal run at 0.1 ps fixed steps, because
        trapezoidal integration warps the frequency with the step. The error exceeded the margin it judged.
      - Breaks f3 (the figure was wrong)
-     - The FFT windows of ``cal`` and ``ring`` run in Gear at reltol 5e-5 with trtol 1, which hold f3
-       within 0.05 % and P3 within 0.1 dB of the fixed-step reference. The window is 2 ns long.
-     - Reference runs of ``ring`` and ``cal`` at tt, recorded in ``doc/review-runs.md``
+     - The FFT windows of ``cal`` and ``ring`` run trapezoidal at reltol 2e-5 with trtol 1 over 1.5 ns,
+       which on ``ring`` hold f3 within 0.010 % and P3 within 0.087 dB of the fixed-step reference. The
+       window is 1 ns long. Gear at reltol 5e-5, the earlier setting, read f3 0.057 % low.
+     - Reference run of ``ring`` of ``gt_core`` at tt against seven settings of its window, recorded in
+       ``doc/review-runs.md``; no fixed-step reference of ``cal`` could run
    * - R14
      - One ``cal`` run cost 28 to 41 CPU-minutes and one whole sign-off 3856 s on 8 cores. ngspice sets
        trtol to 1 whenever an XSPICE device is present.
      - Degrades the 30-minute CI aim
-     - Phased Gear run: coarse tolerance with xtrtol 7 between decisions, fine settings from 2.5 ns before
-       each strobe to 1.5 ns after it and over the FFT window, through ``stop when`` and ``resume``. The
-       phased run still differs from one at fine settings throughout by 0.1 to 0.3 LSB at the strobes,
-       which stands in ``signoff/pending``.
-     - ``make cal-phasing`` (phased against fine throughout, tt and ss_hot); run times in CI's log
+     - Phased run: Gear at coarse tolerance with xtrtol 7 between decisions, Gear at the decision settings
+       from 2.5 ns before each strobe to 1.5 ns after it, and a trapezoidal 1.5 ns window, through ``stop
+       when`` and ``resume``. The comparator deck runs at a 100 ps step limit, and the whole-circuit
+       ``ring``, which no row reads, runs only in the records. The phased run still differs from one at
+       decision settings throughout by 0.09 to 0.33 LSB at the strobes, because the detector's VD line
+       settles over about 6 ns; after three recorded attempts this stands in ``signoff/pending`` as out of
+       reach.
+     - ``make cal-phasing`` (phased against decision settings throughout, tt and ss_hot); run times of
+       every bench and of the whole of ``.ci/run`` in CI's log
    * - R15
      - The buffer's bias mirror was out of saturation at every corner, and the gain units ran at 0.72 to
        1.29 mA against 1.4 mA, weakest at ss_hot.

@@ -59,29 +59,45 @@ The layout symmetry rows read a spread of 0.000 % for C1 to C3 (9.64 fF to groun
 
 ## FFT window accuracy (R13)
 
-The reference is trapezoidal at 0.1 ps fixed steps and reltol 1e-4. All runs are at tt, ngspice run directly on copies of decks that `signoff sim` wrote (exploratory), with a 2 ns window.
+The reference is `ring` of `gt_core` at tt (extracted core, code 16) run trapezoidal at 0.1 ps fixed steps and reltol 1e-4 throughout (f3 125.689 GHz, P3 -4.645 dBm, 1 ns window ending at 9 ns). Every other run is the same deck with its phases changed, ngspice run directly on copies of the deck that `signoff sim` wrote (exploratory, several runs side by side). The phase before the window is the same in each row unless the row says otherwise.
 
-| Deck and settings | f3 against the reference | P3 against the reference |
-|---|---|---|
-| `ring`, first-cut settings of `cal` (trapezoidal, reltol 3e-3, 2 ps limit), 3 ns window | -0.40 % | +0.08 dB |
-| `ring`, trapezoidal coarse phase, then reltol 5e-5 and trtol 1 over the last 2.5 ns | -0.022 % | -0.015 dB |
-| `ring`, Gear at reltol 3e-3, then 5e-5 and trtol 1 over the last 2.5 ns (the deck as it stands) | -0.022 % | -0.036 dB |
-| `ring`, Gear over the last 2.5 ns at reltol 1e-4 | -0.062 % | +0.008 dB |
+| Settings of the last phase (and the phase before) | f3 against the reference | P3 against the reference | run time |
+|---|---|---|---|
+| Gear, reltol 5e-5, trtol 1, from 6.5 ns (the deck before this change) | -0.057 % | +0.078 dB | 422 s |
+| trapezoidal, reltol 1e-4, trtol 1, from 6.5 ns | -0.105 % | +0.235 dB | 314 s |
+| trapezoidal, reltol 5e-5, trtol 1, from 6.5 ns | -0.058 % | +0.131 dB | 396 s |
+| trapezoidal, reltol 5e-5, trtol 1, from 7.5 ns | -0.056 % | +0.091 dB | 273 s |
+| trapezoidal, reltol 2e-5, trtol 1, from 7.5 ns (the deck as it stands) | +0.010 % | -0.087 dB | 358 s |
+| trapezoidal 5e-5 from 7.5 ns, after trapezoidal or Gear at 1e-3 or 3e-3 from 0 or 4 ns (four runs) | -0.055 % | +0.069 to +0.079 dB | 252 to 318 s |
+| Gear at 0.1 ps fixed steps and reltol 1e-4 throughout | -0.074 % | +0.131 dB | 957 s |
 
-For `cal` a fixed-step reference could not be had: the trapezoidal run at 0.1 ps stopped with "timestep too small" at 31.3 ns, and a Gear run at 0.1 ps steps at 21.3 ns (see `doc/notes/cal-trap-timestep.md`). Instead the Gear window of `cal` was compared with a trapezoidal window at reltol 5e-5 on the same netlist, where both searches ended at code 24: f3 differs by +0.013 % and P3 by -0.045 dB. With the `ring` comparison above, that puts the `cal` window within 0.05 % and 0.1 dB of the reference, by way of the trapezoidal window.
+A window of 1 ns and one of 2 ns taken from the same run give f3 within 0.001 GHz and P3 within 0.02 dB, so the windows are now 1 ns and the fine phases 1.5 ns. The history before the window hardly matters: what moves f3 is the integration of the last phase itself. Every Gear run, and the trapezoidal runs at reltol 5e-5 and looser, settle with the tail node 4.7 mV above the reference and f3 0.055 % or more low; the trapezoidal run at reltol 2e-5 settles within 0.6 mV of the reference's tail node. A trapezoidal run at 0.05 ps fixed steps, which would show whether the reference itself has settled, was stopped unfinished to free the cores for CI.
+
+For `cal` a fixed-step reference could not be had: the trapezoidal run at 0.1 ps stopped with "timestep too small" at 31.3 ns, and a Gear run at 0.1 ps steps at 21.3 ns (see `doc/notes/cal-trap-timestep.md`). The `cal` window now runs at the settings of the `ring` window above (trapezoidal, reltol 2e-5, trtol 1, 1 ns window after a 0.4 ns lead), on the same circuit, so the `ring` comparison is the evidence for it; no run compares the `cal` window itself with a reference.
 
 ## Run time and phasing (R14)
 
-The phased deck (`doc/notes/cal-run-time.md`), in the version whose decision phases ended 0.3 ns after each strobe and whose FFT phase ran to the end, ran in 585 s at tt and 554 s at ss_hot, against 1057 s and 991 s for a Gear deck at the decision settings throughout (`make cal-phasing`, extracted core, four runs side by side). The comparison at the strobes:
+`make cal-phasing` compares the phased deck with a Gear deck at the decision settings (reltol 3e-3, trtol 1) throughout. The decision phases of the deck as it stands are the ones below: coarse to 2.5 ns before each strobe, decision settings to 1.5 ns after it. These runs were made with `signoff sim` on copies of both decks that save a few more nodes (extracted core, tt and ss_hot, up to ten runs side by side); the phased deck then still ran its FFT window in Gear at 5e-5, which lies after the last decision and changes none of the figures below.
 
-| Corner, deck | DET - REP at the five strobes (mV) | code | cycles |
-|---|---|---|---|
-| tt, phased | -20.06, -2.74, +5.70, +5.72, +5.10 | 24 | 7 |
-| tt, decision settings throughout | -19.32, -1.98, -5.31, -8.06, -6.05 | 18 | 7 |
-| ss_hot, phased | -60.42, -34.68, -22.06, -15.20, -11.40 | 31 | 7 |
-| ss_hot, decision settings throughout | -60.11, -34.13, -21.32, -14.45, -10.70 | 31 | 7 |
+| Corner, deck | DET - REP at the five strobes (mV) | code | cycles | analysis time |
+|---|---|---|---|---|
+| tt, phased | -20.06, -2.63, -6.00, -8.68, -6.76 | 18 | 7 | 1327 s |
+| tt, decision settings throughout | -19.32, -1.98, -5.31, -8.06, -6.05 | 18 | 7 | 2202 s |
+| ss_hot, phased | -60.42, -34.63, -21.95, -15.07, -11.30 | 31 | 7 | about 1310 s |
+| ss_hot, decision settings throughout | -60.11, -34.13, -21.32, -14.45, -10.70 | 31 | 7 | 2037 s |
 
-The cycle counts agree, and the ss_hot codes agree. DET - REP sits 0.3 to 0.8 mV lower in the phased run, which is 0.1 to 0.3 LSB (one LSB moves DET - REP by about 2.2 mV at tt and 3.3 mV at ss_hot), against the 0.1 LSB aimed at. At tt the second decision lay within 0.7 mV of the comparator's trip, so the two searches parted there and ended at codes 24 and 18 (swing error +6.6 % and -0.1 %). Two attempts to close the gap, run directly with ngspice on copies of the same decks: a 1 ps step limit in the coarse phases stopped with "timestep too small" at a code step at tt, and a 4.5 ns fine lead before each strobe left DET - REP 0.6 to 0.7 mV (tt) and 0.3 to 0.5 mV (ss_hot) apart, at 40 % more run time. The shift stays the same from the first strobe to the last, which points at a slow state, such as the transistors' self-heating, that the damped coarse phases leave colder. The deck as it now stands, whose decision phases run on to 1.5 ns after each strobe, found code 18 at tt in CI, but it was not compared with the fine deck again. The miss stands in `signoff/pending`.
+Codes and cycle counts agree. DET - REP sits 0.62 to 0.73 mV lower in the phased run at tt (0.28 to 0.33 LSB, at 2.2 mV per LSB) and 0.31 to 0.63 mV lower at ss_hot (0.09 to 0.19 LSB, at 3.3 mV per LSB), against the 0.1 LSB aimed at.
+
+What holds the shift. Both runs save the slow nodes, and at every strobe the detector followers' bias line VD sits 0.52 to 0.57 mV lower in the phased run, and DET 0.72 to 0.77 mV lower, while VR, VTG, IDET and the ring swing agree within 0.1 mV. VD hangs from VR on 8 kohm of R_T with 0.6 pF across it (about 5 ns), and feeds each follower base through 20.6 kohm with 300 fF to its collector (about 6 ns); it carries the followers' base current, which depends on the shape of the collector peaks. The coarse phases compute those peaks wrongly (Gear at the 2 ps limit halves the swing), so VD drifts during every coarse phase and only partly returns in the decision phase. The core transistors also run 0.07 to 0.28 K hotter in the phased run, but that shift shrinks from strobe to strobe while the DET shift does not.
+
+The attempts to close the gap, three in all: the first two come from the first review of this deck, a 1 ps step limit in the coarse phases (it stopped with "timestep too small" at a code step at tt) and a 4.5 ns lead (it left 0.6 to 0.7 mV at tt and 0.3 to 0.5 mV at ss_hot); the third was run now, trapezoidal coarse phases with Gear only across each clock edge and a 1.0 ns lead (tt, `signoff sim` on a copy of the deck): DET - REP 1.16 to 1.27 mV low and code 19 against 18, at 1461 s. The ring keeps its swing in trapezoidal phases, but VD drifts further.
+
+Two runs on the cost side, which bear on the same gap:
+
+- A 1.0 ns lead with the Gear coarse phases (ss_hot): DET - REP 7.7 mV low at the first strobe (2.3 LSB), because DET had not climbed back from the coarse phase. In the tt runs above DET comes within 1 mV of the fine run 1.8 ns into the decision phase and is still 5 mV off after 0.8 ns, which is why the lead stays 2.5 ns.
+- Gear coarse phases at reltol 3e-3 or 5e-3 instead of 1e-2 (0 to 8 ns, tt and ff_hot): the ring keeps 95 % of its swing at 3e-3, but the coarse phases cost 1.8 times as much at tt, so a phased deck built that way would cost about what the fine deck costs.
+
+Closing the gap needs VD computed at the decision settings for about three of its time constants before each strobe, which is most of the run. The miss stands in `signoff/pending` as out of reach with its best figure, 0.09 to 0.33 LSB. A lower impedance at VD would shorten its settling on silicon too; it is not made.
 
 ## Buffer bias (R15)
 

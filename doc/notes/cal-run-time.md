@@ -5,14 +5,18 @@ Cause. The `cal` deck simulates 71.5 ns of a 42 GHz ring with the whole analog c
 - ngspice sets trtol to 1 whenever an XSPICE device is in the circuit, which about doubles the steps of an oscillator.
 - Only two stretches of the run need accuracy: the comparator's input just before each strobe, and the FFT window at the end.
 
-Fix. The deck is phased. tmax cannot change inside a run, so `stop when` and `resume` switch the tolerances, which ngspice reads again at every resume. The whole run is Gear with a 2 ps step limit (see the note on "timestep too small").
+Fix. The deck is phased. tmax cannot change inside a run, so `stop when` and `resume` switch the tolerances and the integration method, which ngspice reads again at every resume; a `while` loop in the deck walks a table of phase ends and kinds. Every clock edge is crossed in Gear (see the note on "timestep too small").
 
-| Phase | Span | reltol | trtol |
-|---|---|---|---|
-| coarse | between the decision phases, and across the last clock edge at 71 ns | 1e-2 | 7 (xtrtol) |
-| decision | from 2.5 ns before each strobe at 16, 26, 36, 46 and 56 ns to 1.5 ns after it, while the latch resolves | 3e-3 | 1 |
-| FFT window | 68.45 to 70.95 ns, around the 2 ns window that ends 0.1 ns before the last clock edge | 5e-5 | 1 |
+| Phase | Span | method | reltol | trtol |
+|---|---|---|---|---|
+| coarse | from the start to the first decision phase, between decision phases, and from 57.5 ns to the window; and across the last clock edge at 71 ns | Gear | 1e-2 | 7 (xtrtol) |
+| decision | from 2.5 ns before each strobe at 16, 26, 36, 46 and 56 ns to 1.5 ns after it, while the latch resolves | Gear | 3e-3 | 1 |
+| window | 69.5 to 70.95 ns, around the 1 ns FFT window that ends 0.1 ns before the last clock edge | trapezoidal | 2e-5 | 1 |
 
-The coarse phases run at the step limit. Gear's damping shrinks the ring there to about half its swing, and it regrows within 0.3 ns of each decision phase. A phase that ends short quits the run with an error, so a failed run never starts over.
+The coarse phases run at the step limit. Gear's damping shrinks the ring there to about half its swing, and it regrows within 0.3 ns of each decision phase; DET takes longer, about 1.8 ns to come within 1 mV, which sets the 2.5 ns lead. A phase that ends short quits the run with an error, so a failed run never starts over.
 
-With the extracted core, three mismatch samples at tt took 815 to 861 s of CPU each, run directly with ngspice from the sign-off's decks. In CI's `signoff run`, with ten runs sharing the 8-core machine, the 13 runs took 943 to 1640 s of wall time each (ff_hot the longest), and the whole `.ci/run` 2302 s, over the 30 minutes aimed at. An earlier version whose decision phases ended 0.3 ns after each strobe took 585 s at tt. `make cal-phasing` runs the phased deck and a deck at the decision settings throughout at tt and ss_hot, and compares the code, the cycle count and DET - REP at every strobe (results in `doc/review-runs.md`). CI prints the wall time of every bench run and of the whole of `.ci/run`.
+Where the time goes (tt, extracted core, `signoff sim` with up to ten runs side by side, Gear window at 5e-5 over 2.5 ns as the deck stood before this change): 109 s for the first coarse phase, 103 to 142 s for each 4 ns decision phase, 37 to 47 s for each 6 ns coarse phase, 62 s from the last decision to the window, and 360 s for the window, 1327 s in all. At ff_hot the coarse phases take three times as long (11 Newton iterations a time point against 5 at tt). The window now runs trapezoidal over 1.45 ns instead of Gear over 2.5 ns.
+
+What else was tried. A 1.0 ns lead left DET - REP 7.7 mV low at the first strobe at ss_hot. Trapezoidal coarse phases keep the ring's swing but cost 12 to 19 s per ns at tt and 44 s per ns at ff_hot, against 6 to 9 s for Gear. A 3 ps or 4 ps step limit cuts the coarse phases by a quarter or by half, but the ring falls to 0.49 or 0.31 of its swing and DET climbs back more slowly. Coarse Gear at reltol 3e-3 costs 1.8 times as much at tt and 0.75 times as much at ff_hot. See `doc/review-runs.md` (R14) for the phasing comparison.
+
+The sign-off's other long runs were cut too: the comparator deck's step limit went from 20 ps to 100 ps (its 35 runs from about 105 s to about 48 s each, offset of one sample within 0.006 mV), the whole-circuit `ring` bench, which no row reads, moved to the records, and the `ring` deck of `gt_core` runs its window trapezoidal over 1.5 ns instead of Gear over 2.5 ns.

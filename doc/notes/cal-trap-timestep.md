@@ -2,7 +2,7 @@
 
 Cause. With the bond-wire supplies, the decoupling and the drawn core in the circuit, trapezoidal runs of `cal` stopped with "Timestep too small ... trouble with npn13g2" in a core transistor, always at a clock event: the first strobe (6.0 ns, ss_hot), the end of a decision phase (16.3 and 46.3 ns), a strobe inside a decision phase (46.0 ns, tt), and code steps (31.3 ns at 0.1 ps fixed steps and reltol 1e-4, 51.3 ns at reltol 3e-3 and a 2 ps limit). Loosening itl4 to 40 or taking out the bond-wire inductors did not help. A Gear run at 0.1 ps fixed steps also stopped, at the code step of 21.3 ns. The same settings sometimes passed, so the failure depends on the step sequence. The trapezoidal deck that stopped at 6.0 ns at ss_hot ran to the end once every core npn13G2 had `selft=0`, which points at the transistors' self-heating node (a thermal time constant of about 5 ns, with the devices near zero current for part of each cycle). Every run named here was exploratory: ngspice run directly on copies of decks that `signoff sim` wrote.
 
-Fix. The self-heating stays in the model, because it warms each core unit by about 14 K at tt. The calibration deck runs Gear throughout at a 2 ps step limit, which rode through every event in the runs since (`signoff sim` of `cal` at tt, ss_hot and ff_cold with the extracted core). Gear in the FFT window at reltol 5e-5 reads f3 0.023 % and P3 0.055 dB below the 0.1 ps trapezoidal reference on the `ring` bench. Each phase checks that it reached its stop time and otherwise quits with an error, so a stopped run fails at once rather than start over. The `ring` decks, which hold no clock events after enable, stay trapezoidal.
+Fix. The self-heating stays in the model, because it warms each core unit by about 14 K at tt. The calibration deck crosses every clock event in Gear at a 2 ps step limit, which rode through every event in the runs since (`signoff sim` of `cal` at tt, ss_hot and ff_cold with the extracted core). Only its FFT window, 69.5 to 70.95 ns, where no clock edge falls, runs trapezoidal, at reltol 2e-5; the `ring` decks likewise run Gear to 7.5 ns, past enable, and trapezoidal over their last 1.5 ns (accuracy in `doc/review-runs.md`, R13). Each phase checks that it reached its stop time and otherwise quits with an error, so a stopped run fails at once rather than start over.
 
 In the first whole sign-off with the Gear deck, 3 of the 13 `cal` runs still stopped: two mismatch samples at 70.975 ns, the start of the last clock edge, inside the fine FFT phase, and one at 16.3 ns, the first step of a coarse phase 0.3 ns after a strobe. Since then the FFT window ends 0.1 ns before the last clock edge, which is crossed at coarse settings, and each decision phase runs on to 1.5 ns after its strobe, so the latch has resolved before the step grows. The same three samples then ran to the end (ngspice run directly on copies of the sign-off's decks).
 
