@@ -57,7 +57,9 @@ destroy all
 save v(clk) v(cmp) v(inp) v(inn) v(vddd) i(vddd)
 * A 100 ps step limit: between the clock edges only the slow ramp moves, and ngspice cuts the steps at
 * every edge of the clock. Against the 20 ps limit the offset of one mismatch sample moved by 0.006 mV
-* at 2.2 times the speed (tt, ngspice run directly on a copy of the deck).
+* at 2.2 times the speed (tt, ngspice run directly on a copy of the deck); in the sign-off the offsets
+* without mismatch moved by up to 0.7 mV, about one step of the ramp, and the sigma over 30 samples by
+* less than 0.01 mV.
 tran 20p 620n 0 100p
 let vdiff = v(inp) - v(inn)
 let vcm = (v(inp) + v(inn)) / 2

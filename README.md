@@ -24,30 +24,30 @@ goringtripler is a 126 GHz D-band LO source on IHP SG13G2. A three-stage npn13G2
 
 ## Results
 
-The figures below come from the `signoff run` of both configurations in one `.ci/run` on a clean clone at commit 3a1558f (2302 s of wall time on the 8-core machine). In every whole-circuit bench gt_core is simulated from its extracted layout, and the other blocks from their schematics, so each figure is extracted in that sense. Core swing is the mean fundamental amplitude at the three collectors, and the swing error is taken against the nominal target 2 VREF / 3 = 0.400 V.
+The figures below come from the `signoff run` of both configurations in one `.ci/run` on a clean clone at commit 31cf17f (2841 s of wall time on the 8-core machine). In every whole-circuit bench gt_core is simulated from its extracted layout, and the other blocks from their schematics, so each figure is extracted in that sense. Core swing is the mean fundamental amplitude at the three collectors, and the swing error is taken against the nominal target 2 VREF / 3 = 0.400 V. The `cal` figures are read in a 1 ns window that ends 0.1 ns before the last clock edge.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| f3 (GHz) | 118 to 134 | 125.6 | 120.0 | 119.6 | 132.9 | 132.0 | `cal` |
-| P3 into 50 ohm (dBm) | at least -20 | -3.9 | -5.0 | -7.5 | -2.8 | -1.7 | `cal` |
-| fundamental below P3 (dB), no mismatch | at least 15 | 77.0 | 77.5 | 73.7 | 80.7 | 76.2 | `cal` |
-| swing error after the search (%) | at most 15 | 2.4 | 1.0 | 2.8 | 1.5 | 5.3 | `cal` |
+| f3 (GHz) | 118 to 134 | 125.7 | 120.1 | 119.7 | 132.9 | 132.1 | `cal` |
+| P3 into 50 ohm (dBm) | at least -20 | -4.1 | -5.1 | -7.9 | -2.7 | -1.9 | `cal` |
+| fundamental below P3 (dB), no mismatch | at least 15 | 76.6 | 79.1 | 73.4 | 77.0 | 74.1 | `cal` |
+| swing error after the search (%) | at most 15 | 2.7 | 1.2 | 2.9 | 1.7 | 5.9 | `cal` |
 | code found | | 18 | 25 | 31 | 5 | 16 | `cal` |
 | search cycles | at most 8 | 7 | 7 | 7 | 7 | 7 | `cal` |
-| supply power (mW) | at most 72 at tt | 47.0 | 41.2 | 44.1 | 47.1 | 56.3 | `cal` |
-| buffer current after the search (mA) | | 7.4 | 6.1 | 6.2 | 8.9 | 9.1 | `cal` |
+| supply power (mW) | at most 72 at tt | 47.0 | 41.2 | 44.2 | 47.0 | 56.3 | `cal` |
+| buffer current after the search (mA) | | 7.4 | 6.2 | 6.2 | 8.9 | 9.0 | `cal` |
 | enable to 90 % swing (ns) | at most 2 at ss_cold | | 0.74 | | | | `startup` |
 | comparator offset (mV) | sigma at most 5 | sigma 1.63 over 30 samples | | | | | `comparator` |
-| comparator offset, no mismatch (mV) | | -6.5 | -5.4 | -6.8 | -6.2 | -7.5 | `comparator` |
+| comparator offset, no mismatch (mV) | | -6.4 | -5.4 | -6.2 | -6.1 | -8.2 | `comparator` |
 | bias loop phase margin (deg) | at least 60 | 76.5 | 76.0 | 79.6 | 72.0 | 76.7 | `bias_loop` |
 | I0 after a supply ramp (uA) | 40 to 60 | 50.1 | 45.9 | 45.0 | 56.2 | 55.2 | `bias_startup` |
 | in-phase loop gain, worst of codes 0, 16, 31 | below 1 (project row) | 0.45 | 0.47 | 0.44 | 0.45 | 0.37 | `inphase` |
 | buffer mirror margin (mV) | at least 50 (project row) | 172 | 84 | 130 | 213 | 190 | `buffer_bias` (schematic) |
 | buffer current at idle (mA) | 5.5 to 9.0 (project row) | 7.08 | 5.86 | 6.05 | 8.43 | 8.45 | `buffer_bias` (schematic) |
-| core f3 at code 16 (GHz) | 118 to 134 | 125.6 | 120.3 | 119.7 | 132.0 | 132.0 | `ring` of `signoff/gt_core.toml` |
+| core f3 at code 16 (GHz) | 118 to 134 | 125.7 | 120.4 | 119.7 | 132.1 | 132.1 | `ring` of `signoff/gt_core.toml` |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | | | `logic` |
 
-Over the eight fixed-seed mismatch samples at tt, the fundamental lies 57.9 to 86.2 dB below the third harmonic, P3 reads -4.9 to -2.9 dBm, the search ends at codes 16 to 20 and the swing error stays at or below 4.3 %. Both planted faults of the models configuration were caught. `signoff run signoff/goringtripler.toml` ends SIGNOFF OPEN, with only the model agreement row and the three flow rows failing, all four listed in `signoff/pending`.
+Over the eight fixed-seed mismatch samples at tt, the fundamental lies 57.2 to 81.9 dB below the third harmonic, P3 reads -5.0 to -3.0 dBm, the search ends at codes 16 to 20 and the swing error stays at or below 4.7 %. Both planted faults of the models configuration were caught. `signoff run signoff/goringtripler.toml` ends SIGNOFF OPEN, with only the model agreement row and the three flow rows failing, all four listed in `signoff/pending`. The whole `.ci/run` took 2841 s, against the 30 minutes aimed at. The 13 `cal` runs take 1261 to 2269 s each with the other runs beside them, ff_hot the longest, and they hold about nine tenths of the 360 CPU-minutes of the run (`doc/notes/cal-run-time.md`).
 
 The drawn core (22,440 um^2, 907.5 fF of wiring) passes the kit's DRC deck and LVS, its three stages extract with equal capacitance at C, B and P (0 % spread, project rows), and the planted layout fault is caught by LVS. `signoff run signoff/gt_core.toml` ends SIGNOFF PASS. The capacitance-only extraction sees no inductance in the straps and port lines, and `doc/notes/core-inductance.md` estimates that it would pull f3 below 118 GHz at ss_hot, which stands in `signoff/pending`.
 

@@ -6,3 +6,5 @@ Fix. The self-heating stays in the model, because it warms each core unit by abo
 
 In the first whole sign-off with the Gear deck, 3 of the 13 `cal` runs still stopped: two mismatch samples at 70.975 ns, the start of the last clock edge, inside the fine FFT phase, and one at 16.3 ns, the first step of a coarse phase 0.3 ns after a strobe. Since then the FFT window ends 0.1 ns before the last clock edge, which is crossed at coarse settings, and each decision phase runs on to 1.5 ns after its strobe, so the latch has resolved before the step grows. The same three samples then ran to the end (ngspice run directly on copies of the sign-off's decks).
 
+
+In the first sign-off with the trapezoidal window, one mismatch sample of the 13 stopped with "timestep too small" at 70.95 ns, exactly the end of the window. ngspice puts a breakpoint at every stop time, and a `time >` stop fires one short step after it, so that short step was trapezoidal. The run had reached the stop time, so the phase check let it on, and the next `resume` started a new run from zero, in which the co-simulated logic could not start again and ngspice hung until it was killed. Since then the window stops with `time ge`, on its breakpoint, so the short step after it is taken in Gear, and every other phase must end strictly past its stop time, so a run that fails on the step after a breakpoint quits with an error.
