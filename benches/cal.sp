@@ -24,7 +24,6 @@ goringtripler calibration run, whole circuit with the search logic
 compose ends values 13.5 17.5 23.5 27.5 33.5 37.5 43.5 47.5 53.5 57.5 69.5 70.95 71.5
 compose kinds values 1 2 1 2 1 2 1 2 1 2 1 3 1
 let phase = 0
-let lastphase = length(ends) - 1
 while phase < length(ends)
   let kind = kinds[phase]
   let until = ends[phase] * 1e-9
@@ -44,14 +43,14 @@ while phase < length(ends)
 * ngspice puts a breakpoint at each stop time, and a "time >" stop comes one short step after it. The window
 * stops on its breakpoint instead, so that short step falls to Gear: a trapezoidal step there once stopped
 * with "timestep too small".
+  let least = until + 1e-16
   if kind = 3
     stop when time ge $&until
     let least = until - 1e-16
   else
     stop when time > $&until
-    let least = until + 1e-16
   end
-  if phase = lastphase
+  if phase = length(ends) - 1
     let least = until - 1e-16
   end
   if phase = 0

@@ -73,7 +73,7 @@ The reference is `ring` of `gt_core` at tt (extracted core, code 16) run trapezo
 
 A window of 1 ns and one of 2 ns taken from the same run give f3 within 0.001 GHz and P3 within 0.02 dB, so the windows are now 1 ns and the fine phases 1.5 ns. The history before the window hardly matters: what moves f3 is the integration of the last phase itself. Every Gear run, and the trapezoidal runs at reltol 5e-5 and looser, settle with the tail node 4.7 mV above the reference and f3 0.055 % or more low; the trapezoidal run at reltol 2e-5 settles within 0.6 mV of the reference's tail node. A trapezoidal run at 0.05 ps fixed steps, which would show whether the reference itself has settled, was stopped unfinished to free the cores for CI.
 
-For `cal` a fixed-step reference could not be had: the trapezoidal run at 0.1 ps stopped with "timestep too small" at 31.3 ns, and a Gear run at 0.1 ps steps at 21.3 ns (see `doc/notes/cal-trap-timestep.md`). The `cal` window now runs at the settings of the `ring` window above (trapezoidal, reltol 2e-5, trtol 1, 1 ns window after a 0.4 ns lead), on the same circuit, so the `ring` comparison is the evidence for it; no run compares the `cal` window itself with a reference.
+For `cal` a fixed-step reference could not be had: the trapezoidal run at 0.1 ps stopped with "timestep too small" at 31.3 ns, and a Gear run at 0.1 ps steps at 21.3 ns (see `doc/notes/cal-trap-timestep.md`). The `cal` window now runs at the settings of the `ring` window above (trapezoidal, reltol 2e-5, trtol 1, 1 ns window after a 0.4 ns run-in), on the same circuit, so the `ring` comparison is the evidence for it; no run compares the `cal` window itself with a reference.
 
 ## Run time and phasing (R14)
 
@@ -90,11 +90,11 @@ Codes and cycle counts agree. DET - REP sits 0.62 to 0.73 mV lower in the phased
 
 What holds the shift. Both runs save the slow nodes, and at every strobe the detector followers' bias line VD sits 0.52 to 0.57 mV lower in the phased run, and DET 0.72 to 0.77 mV lower, while VR, VTG, IDET and the ring swing agree within 0.1 mV. VD hangs from VR on 8 kohm of R_T with 0.6 pF across it (about 5 ns), and feeds each follower base through 20.6 kohm with 300 fF to its collector (about 6 ns); it carries the followers' base current, which depends on the shape of the collector peaks. The coarse phases compute those peaks wrongly (Gear at the 2 ps limit halves the swing), so VD drifts during every coarse phase and only partly returns in the decision phase. The core transistors also run 0.07 to 0.28 K hotter in the phased run, but that shift shrinks from strobe to strobe while the DET shift does not.
 
-The attempts to close the gap, three in all: the first two come from the first review of this deck, a 1 ps step limit in the coarse phases (it stopped with "timestep too small" at a code step at tt) and a 4.5 ns lead (it left 0.6 to 0.7 mV at tt and 0.3 to 0.5 mV at ss_hot); the third was run now, trapezoidal coarse phases with Gear only across each clock edge and a 1.0 ns lead (tt, `signoff sim` on a copy of the deck): DET - REP 1.16 to 1.27 mV low and code 19 against 18, at 1461 s. The ring keeps its swing in trapezoidal phases, but VD drifts further.
+The attempts to close the gap, three in all: the first two come from the first review of this deck, a 1 ps step limit in the coarse phases (it stopped with "timestep too small" at a code step at tt) and a 4.5 ns run-in (it left 0.6 to 0.7 mV at tt and 0.3 to 0.5 mV at ss_hot); the third was run now, trapezoidal coarse phases with Gear only across each clock edge and a 1.0 ns run-in (tt, `signoff sim` on a copy of the deck): DET - REP 1.16 to 1.27 mV low and code 19 against 18, at 1461 s. The ring keeps its swing in trapezoidal phases, but VD drifts further.
 
 Two runs on the cost side, which bear on the same gap:
 
-- A 1.0 ns lead with the Gear coarse phases (ss_hot): DET - REP 7.7 mV low at the first strobe (2.3 LSB), because DET had not climbed back from the coarse phase. In the tt runs above DET comes within 1 mV of the fine run 1.8 ns into the decision phase and is still 5 mV off after 0.8 ns, which is why the lead stays 2.5 ns.
+- A 1.0 ns run-in at the decision settings, after the Gear coarse phases (ss_hot): DET - REP 7.7 mV low at the first strobe (2.3 LSB), because DET had not climbed back from the coarse phase. In the tt runs above DET comes within 1 mV of the fine run 1.8 ns into the decision phase and is still 5 mV off after 0.8 ns, which is why the run-in stays 2.5 ns.
 - Gear coarse phases at reltol 3e-3 or 5e-3 instead of 1e-2 (0 to 8 ns, tt and ff_hot): the ring keeps 95 % of its swing at 3e-3, but the coarse phases cost 1.8 times as much at tt, so a phased deck built that way would cost about what the fine deck costs.
 
 The whole sign-off with this deck took 2841 s of wall time on a clean clone (commit 31cf17f), against the 30 minutes aimed at; the run times and the attempts on them are in `doc/notes/cal-run-time.md`.
