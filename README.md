@@ -24,7 +24,7 @@ goringtripler is a 126 GHz D-band LO source on IHP SG13G2. A three-stage npn13G2
 
 ## Results
 
-The figures below come from the `signoff run` of both configurations in one `.ci/run` on a clean clone at commit 31cf17f (2841 s of wall time on the 8-core machine). In every whole-circuit bench gt_core is simulated from its extracted layout, and the other blocks from their schematics, so each figure is extracted in that sense. Core swing is the mean fundamental amplitude at the three collectors, and the swing error is taken against the nominal target 2 VREF / 3 = 0.400 V. The `cal` figures are read in a 1 ns window that ends 0.1 ns before the last clock edge.
+The figures below come from the `signoff run` of both configurations in one `.ci/run` on a fresh clone of main at commit 5468afc beside the shared folder, with an empty HOME (2519 s of wall time on the 8-core machine). In every whole-circuit bench gt_core is simulated from its extracted layout, and the other blocks from their schematics, so each figure is extracted in that sense. Core swing is the mean fundamental amplitude at the three collectors, and the swing error is taken against the nominal target 2 VREF / 3 = 0.400 V. The `cal` figures are read in a 1 ns window that ends 0.1 ns before the last clock edge.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The figures below come from the `signoff run` of both configurations in one `.ci
 | core f3 at code 16 (GHz) | 118 to 134 | 125.7 | 120.4 | 119.7 | 132.1 | 132.1 | `ring` of `signoff/gt_core.toml` |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | | | `logic` |
 
-Over the eight fixed-seed mismatch samples at tt, the fundamental lies 57.2 to 81.9 dB below the third harmonic, P3 reads -5.0 to -3.0 dBm, the search ends at codes 16 to 20 and the swing error stays at or below 4.7 %. Both planted faults of the models configuration were caught. `signoff run signoff/goringtripler.toml` ends SIGNOFF OPEN, with only the model agreement row and the three flow rows failing, all four listed in `signoff/pending`. The whole `.ci/run` took 2841 s, against the 30 minutes aimed at. The 13 `cal` runs take 1261 to 2269 s each with the other runs beside them, ff_hot the longest, and they hold about nine tenths of the 360 CPU-minutes of the run (`doc/notes/cal-run-time.md`).
+Over the eight fixed-seed mismatch samples at tt, the fundamental lies 57.2 to 81.9 dB below the third harmonic, P3 reads -5.0 to -3.0 dBm, the search ends at codes 16 to 20 and the swing error stays at or below 4.7 %. Both planted faults of the models configuration were caught. `signoff run signoff/goringtripler.toml` ends SIGNOFF OPEN, with only the model agreement row and the three flow rows failing, all four listed in `signoff/pending`. The whole `.ci/run` took 2519 s, against the 30 minutes aimed at, so that aim is missed. The 13 `cal` runs take 1140 to 1967 s each with the other runs beside them, ff_hot the longest, and they hold about nine tenths of the CPU time of the run (`doc/notes/cal-run-time.md`).
 
 The drawn core (22,440 um^2, 907.5 fF of wiring) passes the kit's DRC deck and LVS, its three stages extract with equal capacitance at C, B and P (0 % spread, project rows), and the planted layout fault is caught by LVS. `signoff run signoff/gt_core.toml` ends SIGNOFF PASS. The capacitance-only extraction sees no inductance in the straps and port lines, and `doc/notes/core-inductance.md` estimates that it would pull f3 below 118 GHz at ss_hot, which stands in `signoff/pending`.
 

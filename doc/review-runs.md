@@ -97,7 +97,7 @@ Two runs on the cost side, which bear on the same gap:
 - A 1.0 ns run-in at the decision settings, after the Gear coarse phases (ss_hot): DET - REP 7.7 mV low at the first strobe (2.3 LSB), because DET had not climbed back from the coarse phase. In the tt runs above DET comes within 1 mV of the fine run 1.8 ns into the decision phase and is still 5 mV off after 0.8 ns, which is why the run-in stays 2.5 ns.
 - Gear coarse phases at reltol 3e-3 or 5e-3 instead of 1e-2 (0 to 8 ns, tt and ff_hot): the ring keeps 95 % of its swing at 3e-3, but the coarse phases cost 1.8 times as much at tt, so a phased deck built that way would cost about what the fine deck costs.
 
-The whole sign-off with this deck took 2841 s of wall time on a clean clone (commit 31cf17f), against the 30 minutes aimed at; the run times and the attempts on them are in `doc/notes/cal-run-time.md`.
+The whole `.ci/run` with this deck took 2841 s of wall time on a clean clone at commit 31cf17f and 2519 s on a fresh clone at commit 5468afc, against the 30 minutes aimed at; the run times and the attempts on them are in `doc/notes/cal-run-time.md`.
 
 Closing the gap needs VD computed at the decision settings for about three of its time constants before each strobe, which is most of the run. The miss stands in `signoff/pending` as out of reach with its best figure, 0.09 to 0.33 LSB. A lower impedance at VD would shorten its settling on silicon too; it is not made.
 

@@ -23,12 +23,12 @@ The sign-off's other long runs were cut too: the comparator deck's step limit we
 
 ## Whole sign-off time
 
-The whole `.ci/run` on a clean clone at commit 31cf17f took 2841 s and 360 CPU-minutes. The 13 `cal` runs took 1261 to 2269 s each with the other runs beside them (412,000 Newton iterations at tt, against 459,000 for the deck before this change), and the `ring` runs of `gt_core` 406 to 586 s. The runs are ordered by the rows that need them, so the 13 `cal` runs start first, eight at a time, and the run ends with the second wave of mismatch samples. ff_hot alone runs 2269 s, because at ff_hot the coarse phases need about 11 Newton iterations a time point against 5 at tt. The time per Newton iteration of a `cal` run at tt ranged from 2.9 ms (the profile runs, about ten runs side by side) to 4.0 ms (an earlier CI run of this change, stopped when a sample hung) on this machine.
+The whole `.ci/run` on a clean clone at commit 31cf17f took 2841 s and 360 CPU-minutes, and on a fresh clone at commit 5468afc, with the same decks, 2519 s. In the second run the 13 `cal` runs took 1140 to 1967 s each with the other runs beside them (412,000 Newton iterations at tt, against 459,000 for the deck before this change), and the `ring` runs of `gt_core` 257 to 377 s. The runs are ordered by the rows that need them, so the 13 `cal` runs start first, eight at a time, and the run ends with the second wave of mismatch samples. ff_hot alone runs 1967 s, because at ff_hot the coarse phases need about 11 Newton iterations a time point against 5 at tt. The time per Newton iteration of a `cal` run at tt ranged from 2.9 ms (the profile runs, about ten runs side by side) to 4.0 ms (an earlier CI run of this change, stopped when a sample hung) on this machine.
 
 We recorded three attempts at the 30 minutes:
 
 - The phased Gear deck itself took the whole run from 3856 s to 2302 s.
-- This change: a trapezoidal window of 1.45 ns in place of 2.5 ns of Gear at reltol 5e-5, the comparator at a 100 ps step limit, and the whole-circuit `ring`, which no row reads, moved to the records. The `cal` runs need a tenth fewer iterations, but the whole run took 2841 s on the day it ran.
+- This change: a trapezoidal window of 1.45 ns in place of 2.5 ns of Gear at reltol 5e-5, the comparator at a 100 ps step limit, and the whole-circuit `ring`, which no row reads, moved to the records. The `cal` runs need a tenth fewer iterations, but the whole run still took 2519 to 2841 s.
 - The levers that are left, measured on short runs and recorded above: a shorter run-in corrupts the decisions, a 3 or 4 ps step limit or trapezoidal coarse phases either slow DET's return or cost more, and other coarse tolerances trade tt against ff_hot.
 
 So the 30 minutes stay out of reach with 13 whole-circuit calibration runs of 71.5 ns each at these corners, and the item stands in `signoff/pending`.
