@@ -68,3 +68,48 @@ benches/cosim_smoke.sp runs gt_cal_io alone in ngspice with the kit cells, a 100
 | ff_hot | 7 | 13 | 13 | 391 | 22 | 16 |
 
 switch_code is the code read back from DN4..DN0, so it checks the polarity of the DAC drives. The clock-to-DN delay leaves at least 4.4 ns of the half cycle before the strobe for the DAC and detector to settle.
+
+## Physical implementation
+
+gt_cal is placed and routed with the stock OpenROAD-flow-scripts flow for ihp-sg13g2. `make flow` runs flow/run.sh, which copies the RTL, flow/config.mk, the SDC and two small Tcl files into build/flow, runs the flow to its final stage on two cores with a fixed router seed (OR_SEED = 7), and then times the routed netlist with OpenSTA. Synthesis reads the SystemVerilog through the slang frontend. Five runs took 80 to 124 s each on this machine, with other jobs beside them.
+
+The block is small, so the floorplan is set by the power grid and not by the cells. The platform's grid needs a core of at least 100 um a side, and its ring lies in the 20 um margin.
+
+| Item | Value |
+|---|---|
+| Die | 140 x 140 um |
+| Core rows | 99.84 x 94.50 um, 25 rows |
+| Cells | 59 (13 flops, 26 gates, 4 inverters, 3 clock buffers, 1 clock inverter, 12 port and repair buffers), 1032 um² |
+| Utilisation | 10.9 % of the core |
+| Fill | sg13g2_fill_1 and sg13g2_fill_2 only |
+
+Settings that differ from the platform's defaults:
+
+- The flow repairs timing at both corners (CORNERS = slow fast), and repairs hold to 0.1 ns because its own timing has no derate.
+- Liberty's fanout limit of 8 applies to the clock too, so clock-tree clusters hold at most 8 sinks (CTS_CLUSTER_SIZE), with buffers every 100 um (CTS_BUF_DISTANCE).
+- Routing tracks lie on the cell grid (0.48 um in x, 0.42 um in y on Metal1 to Metal5), and global routing uses a layer adjustment of 0.3.
+- Fill goes in after detailed routing. The decap cells draw Metal1 inside the cell, so they are left out.
+
+### Constraints
+
+| Port | Constraint | Reason |
+|---|---|---|
+| clk | 10 ns, uncertainty 0.2 ns (setup) and 0.05 ns (hold), driven by sg13g2_buf_4 | 100 MHz bench clock |
+| cmp | 0.2 to 3.5 ns after the falling edge, driven by sg13g2_buf_1 | launched by the comparator's NOR latch at the falling edge, so it has half a period to the flops. 3.5 ns is the comparator's slowest decision (ss_hot) |
+| en | 10 ns maximum delay that ignores clock latency, no hold check | asynchronous and only on the reset pins. On release only enable_sync[0] samples a new value |
+| code, done | 2.5 ns before the falling edge, 20 fF load | CODE drives the DAC switch inverters and must settle there 2.5 ns ahead of the strobe |
+
+### Timing and routing
+
+flow/sta.tcl reads the final netlist and the flow's OpenRCX parasitics with one Liberty at a time, propagates the clock and applies a 5 % derate (0.95 early, 1.05 late) to cells and nets. The figures below come from the extracted layout of `make flow`.
+
+| Corner | Liberty | Setup slack (ns) | Worst setup path | Hold slack (ns) | Worst hold path |
+|---|---|---|---|---|---|
+| slow | 1.08 V, 125 °C | 0.838 | CMP to code[1] | 0.374 | code[4] to itself |
+| fast | 1.32 V, -40 °C | 1.117 | CMP to code[1] | 0.129 | code[4] to itself |
+
+At slow the EN bound has 9.0 ns of slack and the outputs 1.4 ns. The detailed router left 0 violations (19 after its first iteration, 9 after the second). `make -s flow-bench` prints the worse corner's slacks and the router's count (setup_slack_ns = 0.8378, hold_slack_ns = 0.1289, route_violations = 0), running the flow first when its outputs are older than the RTL or the flow files, and `signoff sim signoff/goringtripler.toml flow --corner tt` judges them against the specification.
+
+Note that the platform's extraction rules have a single corner, so both corners use the same nominal parasitics under the 5 % derate. The flow's LVS target and its KLayout density deck were not part of the run (see the note on density rules).
+
+`scripts/flow_figures.py` reads both timing reports, the router log and the router's DRC report. It fails when a report or a corner is missing, when a figure line is missing or garbled, when a slack shows no constrained path, when routing did not complete, or when the log's count disagrees with the DRC report. tests/test_flow_figures.py checks it on hand-written excerpts.
