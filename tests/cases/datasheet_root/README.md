@@ -1,0 +1,5 @@
+# test
+
+```
+  VREF --> [gt_bias] --> [gt_core] --> RFOUT
+```
