@@ -30,7 +30,7 @@ NETLIST_WORDS = {
     "extracted core": "gt_core from its extracted layout, the other blocks from their schematics",
     "schematic": "the block's schematic",
     "extracted": "gt_core from its extracted layout",
-    "model": "the behavioural model",
+    "model": "the steady-state model, with its parameters from block runs at the same corner",
     "RTL": "the RTL in Icarus",
     "routed layout": "the routed logic",
 }
@@ -54,6 +54,8 @@ PINS = {
 
 MODEL_FIGURES = ("code", "p3_dbm", "p3_transistor_dbm", "p3_error_db", "f3_ghz", "f3_transistor_ghz",
                  "swing_mv", "p1_dbm")
+AGREEMENT = ("corner", "code", "p3_dbm", "p3_transistor_dbm", "p3_signed_error_db", "f3_ghz", "f3_transistor_ghz",
+             "swing_mv", "swing_transistor_mv")
 REJECTION = ("draws", "median_db", "p1_db", "yield_15db", "yield_25db")
 CALIBRATION = ("corner", "sample", "code", "swing_error_pct", "cycles")
 CURVES = ("temp_c", "vdd_v", "p3_dbm", "f3_ghz", "swing_mv", "power_mw")
@@ -190,24 +192,33 @@ def read_model_log(path):
     return values
 
 
-def model_runs(folder):
-    runs = {}
-    for corner in CORNERS:
-        base = Path(folder) / "spec" / "model" / corner
-        logs = [base / name for name in ("command.log", "post.log", "run.log") if (base / name).is_file()]
-        if not logs:
-            raise DatasheetError(f"{base}: no log of the model bench")
-        errors = []
-        for log in logs:
-            try:
-                runs[corner] = read_model_log(log)
-                break
-            except DatasheetError as error:
-                errors.append(str(error))
-        else:
-            raise DatasheetError("; ".join(errors))
-    return runs
+def model_runs(folder, model_dir):
+    """The model against the transistors: tt from the sign-off's own run, the other corners from the records.
 
+    The sign-off judges the agreement row at tt alone and runs the model bench there only, so the other
+    corners come from `make model-records`, which runs the same bench at each corner.
+    """
+    base = Path(folder) / "spec" / "model" / "tt"
+    logs = [base / name for name in ("command.log", "post.log", "run.log") if (base / name).is_file()]
+    if not logs:
+        raise DatasheetError(f"{base}: no log of the model bench")
+    errors = []
+    for log in logs:
+        try:
+            tt = read_model_log(log)
+            break
+        except DatasheetError as error:
+            errors.append(str(error))
+    else:
+        raise DatasheetError("; ".join(errors))
+    runs = {"tt": (tt, f"`model` of goringtripler in {folder}")}
+
+    records = {row["corner"]: row for row in read_table(Path(model_dir) / "agreement.csv", AGREEMENT)}
+    for corner in CORNERS[1:]:
+        if corner not in records:
+            raise DatasheetError(f"{model_dir}/agreement.csv: no row for {corner}")
+        runs[corner] = (records[corner], "`make model-records`")
+    return runs
 
 def read_records(path, names):
     """quantity,value rows (a header and # lines are skipped); each name exactly once."""
@@ -357,7 +368,7 @@ def electrical_table(rows):
 
 
 def model_section(folder, model_dir):
-    runs = model_runs(folder)
+    runs = model_runs(folder, model_dir)
     rejection = read_records(Path(model_dir) / "rejection.csv", REJECTION)
     calibration = read_table(Path(model_dir) / "calibration.csv", CALIBRATION)
     for name in ("yield_15db", "yield_25db"):
@@ -367,11 +378,12 @@ def model_section(folder, model_dir):
     if len(pictures) != 1:
         raise DatasheetError(f"{model_dir}: expected one rejection PNG, found {len(pictures)}")
 
-    lines = [table(("Corner", "Code", "P3 model (dBm)", "P3 transistors (dBm)", "Error (dB)", "f3 model (GHz)",
-                    "f3 transistors (GHz)", "Swing (mV)", "P1 (dBm)"),
+    lines = [table(("Corner", "Code", "P3 model (dBm)", "P3 transistors (dBm)", "Model less transistors (dB)",
+                    "f3 model (GHz)", "f3 transistors (GHz)", "Swing model (mV)", "Run"),
                    [(corner, figure(run["code"]), figure(run["p3_dbm"]), figure(run["p3_transistor_dbm"]),
-                     figure(run["p3_error_db"]), figure(run["f3_ghz"]), figure(run["f3_transistor_ghz"]),
-                     figure(run["swing_mv"]), figure(run["p1_dbm"])) for corner, run in runs.items()])]
+                     figure(run["p3_dbm"] - run["p3_transistor_dbm"]), figure(run["f3_ghz"]),
+                     figure(run["f3_transistor_ghz"]), figure(run["swing_mv"]), source)
+                    for corner, (run, source) in runs.items()])]
 
     summary = []
     for corner in CORNERS:
@@ -476,7 +488,7 @@ The calibration logic is judged once, since RTL simulation and routing have no p
 
 ## Model
 
-The behavioural model (`model` bench of goringtripler, model) against the transistor runs of the same corner, after its own search:
+The steady-state model against a whole-circuit transistor run that its bench makes at the same corner and at the code of the model's own search (gt_core extracted). The specification's agreement row is judged at tt:
 
 {model_table}
 

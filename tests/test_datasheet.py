@@ -22,12 +22,12 @@ def tree(tmp_path):
     run = tmp_path / "run"
     shutil.copytree(CASES / "datasheet_run", run)
     shutil.copytree(CASES / "datasheet_core_run", tmp_path / "core_run")
-    for corner in datasheet.CORNERS:
-        folder = run / "spec" / "model" / corner
-        folder.mkdir(parents=True)
-        shutil.copy(CASES / "datasheet_model_tt.log", folder / "command.log")
+    folder = run / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "datasheet_model_tt.log", folder / "command.log")
     model = tmp_path / "model"
     model.mkdir()
+    shutil.copy(CASES / "datasheet_agreement.csv", model / "agreement.csv")
     shutil.copy(CASES / "datasheet_rejection.csv", model / "rejection.csv")
     shutil.copy(CASES / "datasheet_calibration.csv", model / "calibration.csv")
     (model / "rejection.png").write_bytes(b"png")
@@ -100,6 +100,12 @@ def test_generated_table(tmp_path):
     assert row_of(text, "Comparator offset sigma")[1:4] == ["sigma at most 5", "", "1.63"]
     assert "schematic" in row_of(text, "Comparator offset sigma")[6]
     assert "model" in row_of(text, "Model against transistors")[6]
+    model_rows = {line.split("|")[1].strip(): [cell.strip() for cell in line.strip("|").split("|")]
+                  for line in text.splitlines() if line.count("|") == 10}
+    assert model_rows["tt"][1:5] == ["18", "-4.9", "-4.1", "-0.8"]
+    assert "model-records" not in model_rows["tt"][8]
+    assert model_rows["ff_hot"][1:5] == ["11", "-0.9", "-3.5", "2.6"]
+    assert "model-records" in model_rows["ff_hot"][8]
     assert row_of(text, "Core third-harmonic frequency at code 16")[2] == "119.7 (ss_hot)"
     assert "extracted" in row_of(text, "Core third-harmonic frequency at code 16")[6]
     assert row_of(text, "L(1 MHz) at RFOUT, 126 GHz, estimate")[1] == "-86.9"
@@ -118,10 +124,18 @@ def test_missing_model_record_fails(tmp_path, capsys):
 
 def test_model_figure_missing_fails(tmp_path, capsys):
     args, _ = generate(tmp_path)
-    log = tmp_path / "run" / "spec" / "model" / "ss_hot" / "command.log"
+    log = tmp_path / "run" / "spec" / "model" / "tt" / "command.log"
     log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("p1_dbm")))
     assert datasheet.main(args) == 1
     assert "no p1_dbm" in capsys.readouterr().err
+
+
+def test_model_record_corner_missing_fails(tmp_path, capsys):
+    args, _ = generate(tmp_path)
+    records = tmp_path / "model" / "agreement.csv"
+    records.write_text("\n".join(line for line in records.read_text().splitlines() if not line.startswith("ff_hot")))
+    assert datasheet.main(args) == 1
+    assert "no row for ff_hot" in capsys.readouterr().err
 
 
 def test_missing_row_value_fails(tmp_path, capsys):

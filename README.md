@@ -90,10 +90,11 @@ The specification's rows that are not met yet, the parts not built yet, and the 
 | gt_bias | spice/gt_bias.spice | V-to-I reference loop, mirrors, swing target VR - VD, VBB switch |
 | gt_detector | spice/gt_detector.spice | three AC-coupled emitter followers and three replica followers, each averaged |
 | gt_comparator | spice/gt_comparator.spice | PMOS-input StrongARM with a NOR SR latch |
-| gt_cal | rtl/gt_cal.sv | SAR search, two-flop enable synchroniser |
+| gt_cal | rtl/gt_cal.sv, flow/ | SAR search, two-flop enable synchroniser; placed and routed by the stock OpenROAD flow |
 | gt_cal_io, gt_enable | spice/gt_cal_io.spice, spice/gt_enable.spice | kit standard cells at the logic's bridges, staggered enable drives |
 | gt_supply | spice/gt_supply.spice | MIM decoupling of VCC and VDDD with a damping branch, one beside the core feed and one beside L_o |
 | goringtripler | spice/goringtripler.spice | top netlist, included by the decks |
+| model | model/, scripts/model_bench.py | steady-state model of the harmonic powers, the leakage against mismatch and the search, with its parameters from block runs (`doc/model.md`) |
 
 Design notes are in `doc/` (block notes in `doc/blocks/`, design failures in `doc/notes/`, the review table in `doc/design_review.rst` with its runs in `doc/review-runs.md`, the crossed corners in `doc/crossed.md`).
 
@@ -101,7 +102,7 @@ Design notes are in `doc/` (block notes in `doc/blocks/`, design failures in `do
 
 ## Tools
 
-The project needs ngspice 45 with the kit's OSDI models, Icarus Verilog, KLayout, Magic and Netgen, Python 3 with the packages in `requirements.txt` (gdstk draws the core), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run signoff/goringtripler.toml` judges every row of the specification at every corner, and `signoff run signoff/gt_core.toml` judges the drawn core (DRC, LVS, extraction and core_f3). The last line of each is the verdict, and only SIGNOFF PASS is signed off.
+The project needs ngspice 45 with the kit's OSDI models, Icarus Verilog, KLayout, Magic and Netgen, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, OpenSTA and Yosys (read_slang built in) on the path, Python 3 with the packages in `requirements.txt` (gdstk draws the core, numpy and scipy carry the model), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run signoff/goringtripler.toml` judges every row of the specification at every corner, and `signoff run signoff/gt_core.toml` judges the drawn core (DRC, LVS, extraction and core_f3). The last line of each is the verdict, and only SIGNOFF PASS is signed off.
 
 On a fresh machine:
 
@@ -131,3 +132,8 @@ make test                                                     # the project's te
 | `make buffer-bias`, `make supply` | buffer bias headroom and current; supply impedance with the bond wires |
 | `make cal-phasing` | the phased calibration deck against its decision settings throughout, at tt and ss_hot |
 | `make crossed` | each block's shortest bench at the crossed corners (`crossed/crossed.toml`, not run in CI) |
+| `make flow` | gt_cal through the stock OpenROAD flow for ihp-sg13g2 and OpenSTA at slow and fast with a 5 % derate, in `build/flow/` |
+| `make model` | the model bench at tt: block runs, the steady-state model and its whole-circuit comparison |
+| `make model-records` | the model at the five corners, rejection over 10,000 mismatch draws and the search over offsets, into `doc/model/` (not run in CI) |
+| `make datasheet` | `doc/datasheet.md` and its plots from a finished `signoff run` of both configurations and the records |
+| `make curves`, `make phase-noise` | P3 and f3 over temperature and supply at tt; the phase-noise estimate from .noise, into `doc/datasheet/` |

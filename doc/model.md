@@ -93,6 +93,19 @@ The search draws the comparator's input offset (1.27 mV sigma) together with the
 
 The rejection plot marks the lowest and highest of the eight transistor samples of the sign-off (57.2 and 81.9 dB, `cal` bench at tt). The model's draws lie between 56 and 110 dB, so the two agree in range, but the model's is the area mismatch of the core alone.
 
+## Planted circuit fault
+
+The `[[fault]]` entry `buffer_mirror_half` draws the NMOS copy of IBUF in gt_buffer as one 4 um finger instead of two, so the buffer runs at about half its current. The sign-off catches it on the `buffer_current` row of the short `buffer_bias` bench (3.0 to 4.2 mA at tt, ss_cold and ff_hot against 5.5 to 9.0 mA, `signoff sim` of `buffer_bias` on a copy of the project with the patch applied, schematic). The slip moves the model too, because the model takes the buffer's transfer from its own `combiner_ac` run. One run of `signoff sim signoff/goringtripler.toml model --corner tt` on the patched copy gave:
+
+| Figure | clean | with the slip |
+|---|---|---|
+| code found by the model | 20 | 19 |
+| P3, model (dBm) | -2.56 | -4.38 |
+| P3, transistors (dBm) | -3.43 | -5.84 |
+| model less transistors (dB) | +0.87 | +1.46 |
+
+The clean figures are those of the agreement table above. The model follows the slip within 0.6 dB, and the agreement row still holds, so the fault is aimed at the transistor row that guards the buffer's bias.
+
 ## What the model leaves out
 
 - I_T is the operating point's. In the transistors the tail current rises by about 10 % once the ring swings, because the mean of X rises and the tails gain V_DS (21.9 mA at the operating point against 24.1 mA in the run at tt, code 16).
