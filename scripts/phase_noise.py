@@ -3,13 +3,13 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 import loop_gain
+from figure_log import read_figures
 
 STAGES = 3
 HARMONIC = 3
@@ -109,19 +109,6 @@ def leeson(noise, swing, carrier, q, offset, stages=STAGES):
     if min(noise, swing, carrier, q, offset) <= 0:
         raise ValueError("noise, swing, carrier, Q and offset must be positive")
     return 10 * math.log10(noise / (stages * swing ** 2) * (1 + (carrier / (2 * q * offset)) ** 2))
-
-
-def read_figures(path, names):
-    values = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if not match:
-            raise ValueError(f"{path} line {number}: not a figure: '{line}'")
-        values[match[1]] = float(match[2])
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ValueError(f"{path}: no {', '.join(missing)}")
-    return values
 
 
 def estimate(figures, ring):

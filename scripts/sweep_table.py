@@ -5,22 +5,15 @@ import re
 import sys
 from pathlib import Path
 
+from figure_log import read_figures
+
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 COLUMNS = ("f3_ghz", "swing_mv", "p3_dbm", "h1_rejection_db", "tail_vds_mv", "power_mw")
 FOLDER = re.compile(r"^(?P<corner>[a-z]+_?[a-z]*)_code_(?P<code>\d+)(\.0)?$")
 
 
 def read_log(path):
-    values = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if not match:
-            raise ValueError(f"{path} line {number}: not a figure: '{line}'")
-        values[match[1]] = float(match[2])
-    missing = [name for name in COLUMNS if name not in values]
-    if missing:
-        raise ValueError(f"{path}: no {', '.join(missing)}")
-    return values
+    return read_figures(path, COLUMNS)
 
 
 def collect(folder):
