@@ -93,7 +93,7 @@ def test_generated_table(tmp_path):
     assert row_of(text, "Output third-harmonic frequency")[1:6] == [
         "118 to 134", "119.7 (ss_hot)", "125.7", "132.9 (ff_cold)", "GHz"]
     assert row_of(text, "Core swing error")[1:5] == ["at most 15", "1.2 (ss_cold)", "2.7", "5.9 (ff_hot)"]
-    assert row_of(text, "Fundamental below the third harmonic, over 3 mismatch samples")[2:5] == [
+    assert row_of(text, "Fundamental below the third harmonic (3 samples)")[2:5] == [
         "57.2", "", "81.9"]
     assert row_of(text, "Enable to 90 % swing")[2:5] == ["0.736 (ss_cold)", "", "0.736 (ss_cold)"]
     assert "`cal` of goringtripler, extracted core" in row_of(text, "Output third-harmonic frequency")[6]
@@ -235,3 +235,13 @@ def test_output_harmonics():
     assert power[2] < -80
     ring = {name.replace("xdut.", ""): values for name, values in data.items() if name != "v(clk)"}
     assert plot_spectrum.harmonic_power(ring)[1][2][1] == pytest.approx(-10.0, abs=0.05)
+
+
+def test_row_over_samples_alone():
+    row = {"name": "fundamental_rejection", "min": 15, "samples": 8, "corners": datasheet.CORNERS}
+    found = {"tt sample 1": 65.4, "tt sample 2": 57.2, "tt sample 3": 81.9}
+    picked, samples = datasheet.corner_values(row, found, "case")
+    assert picked == {}
+    assert sorted(samples) == [57.2, 65.4, 81.9]
+    with pytest.raises(datasheet.DatasheetError, match="no value at"):
+        datasheet.corner_values(row, {}, "case")

@@ -91,7 +91,7 @@ The specification's row compares P3 at tt and allows 2 dB, and the model meets i
 
 The search draws the comparator's input offset (1.27 mV sigma) together with the detector followers' own area mismatch (2.1 mV sigma at 27 C), so each corner's codes spread by one or two codes: 19 to 20 at tt, 29 to 31 at ss_cold, 31 at ss_hot, 8 to 9 at ff_cold and 11 to 12 at ff_hot. The transistor search of the sign-off ended at 18, 25, 31, 5 and 16. The model's swing rises faster with code than the transistors', which moves its codes 2 to 5 codes from theirs at every corner but ss_hot.
 
-The rejection plot marks the lowest and highest of the eight transistor samples of the sign-off (57.2 and 81.9 dB, `cal` bench at tt). The model's draws lie between 56 and 110 dB, so the two agree in range, but the model's is the area mismatch of the core alone.
+The rejection plot marks the eight transistor samples of the sign-off (57.2 to 81.9 dB, `cal` bench at tt, in the `.ci/run` at commit aa6acb7), beside the model's draws. The model's draws lie between 56 and 110 dB, with a median of 69.0 dB against 64.2 dB for the eight transistor samples, so the two agree in range, but the model's is the area mismatch of the core alone.
 
 ## Planted circuit fault
 
