@@ -43,9 +43,9 @@ def settings():
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         corner = os.environ["SIGNOFF_CORNER"]
         temp = float(os.environ["SIGNOFF_TEMP"])
+        kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     except (KeyError, ValueError) as error:
         raise BenchError(f"the signoff environment is incomplete: {error}") from error
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     stdcell = kit / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     for path in (header, netlist, stdcell):
         if not path.is_file():

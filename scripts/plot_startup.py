@@ -10,7 +10,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 import rawfile  # noqa: E402
-import spectrum  # noqa: E402
 import startup_post  # noqa: E402
 
 
@@ -26,11 +25,8 @@ def main(argv=None):
         collectors = [data[f"v(xdut.c{k})"] for k in (1, 2, 3)]
         enable = data["v(en)"]
         high = float(np.max(enable))
-        start = spectrum.rising_crossings(time, enable, high / 2)
-        if not len(start):
-            raise ValueError("enable never rose")
-        mids, swings = startup_post.envelope(time, collectors, start[0])
-        t90, final = startup_post.t90(time, collectors, enable, high)
+        start, mids, swings = startup_post.rise(time, collectors, enable, high)
+        t90, final = startup_post.settling(start, mids, swings)
     except KeyError as error:
         print(f"plot_startup: the run saved no vector {error}", file=sys.stderr)
         return 1
@@ -39,7 +35,7 @@ def main(argv=None):
         return 1
 
     figure, axis = plt.subplots(figsize=(6, 3))
-    axis.plot((mids - start[0]) * 1e9, swings * 1e3, marker=".", markersize=3)
+    axis.plot((mids - start) * 1e9, swings * 1e3, marker=".", markersize=3)
     axis.axhline(0.9 * final * 1e3, color="grey", linestyle="--", linewidth=1)
     axis.axvline(t90 * 1e9, color="tab:red", linestyle=":", linewidth=1)
     axis.annotate(f"90 % at {t90 * 1e9:.2f} ns", (t90 * 1e9, 0.45 * final * 1e3), xytext=(6, 0),
@@ -50,8 +46,6 @@ def main(argv=None):
     axis.set_title(args.title or "start-up envelope", fontsize=9)
     figure.tight_layout()
     figure.savefig(args.out, dpi=80)
-    print(f"t90_ns = {t90 * 1e9:.6g}")
-    print(f"final_swing_mv = {final * 1e3:.6g}")
     return 0
 
 

@@ -30,11 +30,20 @@ def envelope(time, collectors, start):
     return np.array(mids), np.array(swings)
 
 
-def t90(time, collectors, enable, high):
+def rise(time, collectors, enable, high):
+    """Enable's rising edge and the swing envelope from it."""
     start = spectrum.rising_crossings(time, enable, high / 2)
     if not len(start):
         raise ValueError("enable never rose")
-    mids, swings = envelope(time, collectors, start[0])
+    return (start[0], *envelope(time, collectors, start[0]))
+
+
+def t90(time, collectors, enable, high):
+    return settling(*rise(time, collectors, enable, high))
+
+
+def settling(start, mids, swings):
+    """Time from enable to 90 % of the final swing, and that final swing."""
     final = float(np.mean(swings[-FINAL_PERIODS:]))
     low = np.nonzero(swings < 0.9 * final)[0]
     if not len(low):
@@ -42,7 +51,7 @@ def t90(time, collectors, enable, high):
     last = low[-1]
     if last >= len(swings) - FINAL_PERIODS:
         raise ValueError("the swing is still below 90 % of its value at the end of the run")
-    return float(mids[last + 1] - start[0]), final
+    return float(mids[last + 1] - start), final
 
 
 def main(argv=None):

@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -42,7 +43,7 @@ def test_every_template_field_is_filled(tmp_path):
 
 
 def tiny_setup(tmp_path):
-    return {"folder": tmp_path, "osdi": Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi")}
+    return {"folder": tmp_path, "osdi": Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"}
 
 
 def test_a_deck_runs_on_one_thread(tmp_path):
