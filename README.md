@@ -24,7 +24,7 @@ goringtripler is a 126 GHz D-band LO source on IHP SG13G2. A three-stage npn13G2
 
 ## Results
 
-The figures below come from the `signoff run` of both configurations in one `.ci/run` on a fresh clone of main at commit aa6acb7 beside the shared folder, with an empty HOME (3159 s of wall time on the 8-core machine). In every whole-circuit bench gt_core is simulated from its extracted layout, and the other blocks from their schematics, so each figure is extracted in that sense. Core swing is the mean fundamental amplitude at the three collectors, and the swing error is taken against the nominal target 2 VREF / 3 = 0.400 V. The `cal` figures are read in a 1 ns window that ends 0.1 ns before the last clock edge. The datasheet, `doc/datasheet.md`, is generated from the same run folders by `make datasheet`.
+The figures below come from the `signoff run` of both configurations in one `.ci/run` on a fresh clone of main at commit 3c7f33b beside the shared folder, with an empty HOME (2804 s of wall time on the 8-core machine). An earlier run at aa6acb7 gave the same figures in 3159 s. In every whole-circuit bench gt_core is simulated from its extracted layout, and the other blocks from their schematics, so each figure is extracted in that sense. Core swing is the mean fundamental amplitude at the three collectors, and the swing error is taken against the nominal target 2 VREF / 3 = 0.400 V. The `cal` figures are read in a 1 ns window that ends 0.1 ns before the last clock edge. The datasheet, `doc/datasheet.md`, is generated from the same run folders by `make datasheet`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The figures below come from the `signoff run` of both configurations in one `.ci
 | gt_cal worst setup and hold slack at slow and fast, 5 % derate (ns) | at least 0 | 0.838, 0.129 | | | | | `flow` (routed layout) |
 | gt_cal routing violations | 0 | 0 | | | | | `flow` (routed layout) |
 
-Over the eight fixed-seed mismatch samples at tt, the fundamental lies 57.2 to 81.9 dB below the third harmonic, P3 reads -5.0 to -3.0 dBm, the search ends at codes 16 to 20 and the swing error stays at or below 4.7 %. The three planted faults of the models configuration (the inverted comparator sense in the logic, the bias OTA tail mirrored from its own loop, and the buffer's IBUF copy drawn at half width) were caught, and `signoff run signoff/goringtripler.toml` ends SIGNOFF PASS. The whole `.ci/run` took 3159 s, against the 30 minutes aimed at, so that aim is missed. The 13 `cal` runs take 1269 to 2503 s each with the other runs beside them, ff_hot the longest, and they hold most of the CPU time of the run (`doc/notes/cal-run-time.md`).
+Over the eight fixed-seed mismatch samples at tt, the fundamental lies 57.2 to 81.9 dB below the third harmonic, P3 reads -5.0 to -3.0 dBm, the search ends at codes 16 to 20 and the swing error stays at or below 4.7 %. The three planted faults of the models configuration (the inverted comparator sense in the logic, the bias OTA tail mirrored from its own loop, and the buffer's IBUF copy drawn at half width) were caught, and `signoff run signoff/goringtripler.toml` ends SIGNOFF PASS. The whole `.ci/run` took 2804 s, against the 30 minutes aimed at, so that aim is missed. The 13 `cal` runs take 1126 to 2153 s each with the other runs beside them, ff_hot the longest, and they hold most of the CPU time of the run (`doc/notes/cal-run-time.md`).
 
 The steady-state model (`doc/model.md`) takes its parameters from block runs at the same corner and agrees with the transistors' P3 within 0.87 dB at tt, the corner where the specification judges it. Its f3 reads 1.3 to 3.4 % below the transistors'. Over 10,000 draws of npn13G2 area mismatch it puts the fundamental a median 69.0 dB and at least 60.8 dB (1 % point) below the third harmonic at tt, and its search over the comparator and follower offsets takes 7 cycles at every corner with at most 5.6 % swing error (`make model-records`, model). The phase noise at RFOUT is estimated from .noise at -86 dBc/Hz at 1 MHz and -106 dBc/Hz at 10 MHz offset (`make phase-noise`, tt, extracted core), an estimate that leaves out flicker up-conversion and the large-signal noise.
 
