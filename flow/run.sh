@@ -53,5 +53,5 @@ for corner in slow fast; do
 done
 echo "flow: done in $(($(date +%s) - start)) s" | tee -a "$BUILD/run_time.txt"
 
-python3 "$ROOT/scripts/flow_figures.py" "$BUILD"
+python3 "$ROOT/flow/flow_figures.py" "$BUILD"
 touch "$BUILD/done"

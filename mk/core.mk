@@ -12,13 +12,13 @@ startup: rtl
 	$(SIGNOFF) sim $(CONFIG) startup --corner $(CORNERS) -j $(SIM_JOBS) --out build/startup
 
 activity:
-	$(PYTHON) scripts/activity.py
+	$(PYTHON) sizing/activity.py
 
 # F0, SWING, P3 AND TAIL DRAIN AGAINST CODE
 sweep:
 	$(SIGNOFF) sim records/records.toml ring --corner $(CORNERS) --at code=0,8,16,24,31 -j $(SIM_JOBS) --out build/sweep
-	$(PYTHON) scripts/sweep_table.py build/sweep/spec/ring
-	$(PYTHON) scripts/plot_sweep.py build/sweep/spec/ring
+	$(PYTHON) benches/post/sweep_table.py build/sweep/spec/ring
+	$(PYTHON) doc/generators/plot_sweep.py build/sweep/spec/ring
 
 selectivity:
 	$(SIGNOFF) sim $(CONFIG) selectivity --corner $(CORNERS) -j $(SIM_JOBS) --out build/selectivity

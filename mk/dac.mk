@@ -1,4 +1,4 @@
 .PHONY: dac-step
 
 dac-step:
-	$(PYTHON) scripts/dac_record.py --config $(CONFIG)
+	$(PYTHON) benches/post/dac_record.py --config $(CONFIG)

@@ -12,13 +12,13 @@ SIM_JOBS ?= 2
 # from a finished signoff run of both configurations, the model's records, and the two records below
 datasheet:
 	mkdir -p $(DATASHEET_DIR)
-	$(PYTHON) scripts/plot_spectrum.py $(DATASHEET_RUN)/spec/cal/tt/cal.raw --out $(DATASHEET_DIR)/spectrum.png \
+	$(PYTHON) doc/generators/plot_spectrum.py $(DATASHEET_RUN)/spec/cal/tt/cal.raw --out $(DATASHEET_DIR)/spectrum.png \
 		--title "output harmonics, cal at tt, extracted core"
-	$(PYTHON) scripts/plot_cal_search.py $(DATASHEET_RUN)/spec/cal/tt/cal.raw --out $(DATASHEET_DIR)/cal_search.png \
+	$(PYTHON) doc/generators/plot_cal_search.py $(DATASHEET_RUN)/spec/cal/tt/cal.raw --out $(DATASHEET_DIR)/cal_search.png \
 		--title "calibration search, cal at tt, extracted core"
-	$(PYTHON) scripts/plot_startup.py $(DATASHEET_RUN)/spec/startup/ss_cold/startup.raw \
+	$(PYTHON) doc/generators/plot_startup.py $(DATASHEET_RUN)/spec/startup/ss_cold/startup.raw \
 		--out $(DATASHEET_DIR)/startup.png --title "start-up envelope, startup at ss_cold, extracted core"
-	$(PYTHON) scripts/datasheet.py $(DATASHEET_RUN) $(DATASHEET_CORE_RUN) --pictures $(DATASHEET_DIR) \
+	$(PYTHON) doc/generators/datasheet.py $(DATASHEET_RUN) $(DATASHEET_CORE_RUN) --pictures $(DATASHEET_DIR) \
 		--out doc/datasheet.md $(if $(DATASHEET_SOURCE),--source "$(DATASHEET_SOURCE)")
 
 # RING AT TT OVER TEMPERATURE AND SUPPLY
@@ -27,7 +27,7 @@ curves:
 	$(SIGNOFF) sim records/records.toml ring --corner tt --at temp=-40,27,85 -j $(SIM_JOBS) --out build/curves/temp
 	$(SIGNOFF) sim records/records.toml ring --corner tt --at vdd=1.14,1.26 -j $(SIM_JOBS) --out build/curves/vdd
 	mkdir -p $(DATASHEET_DIR)
-	$(PYTHON) scripts/plot_curves.py build/curves/temp/spec/ring build/curves/vdd/spec/ring \
+	$(PYTHON) doc/generators/plot_curves.py build/curves/temp/spec/ring build/curves/vdd/spec/ring \
 		--csv $(DATASHEET_DIR)/curves.csv --out $(DATASHEET_DIR)/curves.png
 
 # LEESON ESTIMATE AT TT
@@ -35,4 +35,4 @@ curves:
 phase-noise:
 	$(SIGNOFF) sim records/records.toml phase_noise ring --corner tt -j $(SIM_JOBS) --out build/phase_noise
 	mkdir -p $(DATASHEET_DIR)
-	$(PYTHON) scripts/phase_noise.py build/phase_noise --out $(DATASHEET_DIR)/phase_noise.csv
+	$(PYTHON) doc/generators/phase_noise.py build/phase_noise --out $(DATASHEET_DIR)/phase_noise.csv

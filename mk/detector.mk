@@ -1,4 +1,4 @@
 .PHONY: detector
 
 detector:
-	$(PYTHON) scripts/detector_record.py --config $(CONFIG)
+	$(PYTHON) benches/post/detector_record.py --config $(CONFIG)

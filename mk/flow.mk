@@ -13,4 +13,4 @@ $(FLOW_BUILD)/done: $(FLOW_INPUTS)
 	flow/run.sh >&2
 
 flow-bench: $(FLOW_BUILD)/done
-	@$(PYTHON) scripts/flow_figures.py $(FLOW_BUILD)
+	@$(PYTHON) flow/flow_figures.py $(FLOW_BUILD)

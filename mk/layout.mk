@@ -36,9 +36,9 @@ $(LAYOUT_DIR)/cells/%.gds: mk/layout.mk layout/pcell.py
 $(CORE_GDS): layout/gt_core.py $(PCELL_GDS)
 	$(PYTHON) layout/gt_core.py --cells $(LAYOUT_DIR)/cells --out $@
 
-$(CORE_EXTRACTED): $(CORE_GDS) spice/gt_core.spice scripts/core_extracted.py
+$(CORE_EXTRACTED): $(CORE_GDS) spice/gt_core.spice layout/core_extracted.py
 	$(SIGNOFF) extract $(CORE_CONFIG) gt_core -D own_extraction= --to $(LAYOUT_DIR)/magic --out $(LAYOUT_DIR)/extract
-	$(PYTHON) scripts/core_extracted.py $(LAYOUT_DIR)/magic/gt_core.spice $@
+	$(PYTHON) layout/core_extracted.py $(LAYOUT_DIR)/magic/gt_core.spice $@
 
 # KIT DECK ON ONE THREAD, THEN THE WHOLE SIGN-OFF OF THE DRAWN CORE
 layout-drc: $(CORE_GDS)

@@ -13,4 +13,4 @@ build/rtl/gt_cal_cosim.vvp: $(RTL_SOURCES)
 	iverilog -g2012 -Wall -s gt_cal_cosim -o $@ $(RTL_SOURCES)
 
 logic-bench:
-	@$(PYTHON) scripts/logic_bench.py
+	@$(PYTHON) tb/logic_bench.py

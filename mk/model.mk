@@ -6,4 +6,4 @@ model:
 
 # not run in CI: the model bench at the five corners, then the records in doc/model
 model-records:
-	$(PYTHON) scripts/model_records.py --out build/model-records --folder doc/model
+	$(PYTHON) model/model_records.py --out build/model-records --folder doc/model

@@ -3,4 +3,4 @@
 .PHONY: tables
 
 tables:
-	$(PYTHON) scripts/tables.py
+	$(PYTHON) sizing/tables.py

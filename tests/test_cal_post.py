@@ -198,6 +198,6 @@ def test_rawfile_garbled_fails(tmp_path):
 
 
 def test_command_fails_on_missing_file(tmp_path):
-    script = Path(__file__).resolve().parents[1] / "scripts/cal_post.py"
+    script = Path(__file__).resolve().parents[1] / "benches/post/cal_post.py"
     done = subprocess.run([sys.executable, script, str(tmp_path / "none.raw")], capture_output=True, text=True)
     assert done.returncode != 0

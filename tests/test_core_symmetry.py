@@ -8,7 +8,7 @@ import pytest
 import core_symmetry
 
 CASES = Path(__file__).parent / "cases"
-SCRIPT = Path(__file__).parents[1] / "scripts" / "core_symmetry.py"
+SCRIPT = Path(__file__).parents[1] / "layout" / "core_symmetry.py"
 
 
 def figures(netlist):

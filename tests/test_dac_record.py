@@ -15,7 +15,7 @@ def run(tmp_path, log_text):
     log.write_text(log_text)
     doc = tmp_path / "gt_dac.md"
     doc.write_text(DOC)
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "dac_record.py"), "--log", str(log),
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "dac_record.py"), "--log", str(log),
                              "--doc", str(doc)], capture_output=True, text=True)
     return result, doc.read_text()
 

@@ -54,6 +54,6 @@ def test_garbled_file_fails(tmp_path):
 
 
 def test_command_fails_on_missing_file(tmp_path):
-    script = Path(__file__).resolve().parents[1] / "scripts/loop_gain.py"
+    script = Path(__file__).resolve().parents[1] / "benches/post/loop_gain.py"
     done = subprocess.run([sys.executable, script, "inphase", "--folder", str(tmp_path)], capture_output=True)
     assert done.returncode != 0

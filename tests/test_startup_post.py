@@ -54,6 +54,6 @@ def test_still_growing_at_the_end_fails():
 
 
 def test_command_fails_on_missing_file(tmp_path):
-    script = Path(__file__).resolve().parents[1] / "scripts/startup_post.py"
+    script = Path(__file__).resolve().parents[1] / "benches/post/startup_post.py"
     done = subprocess.run([sys.executable, script, str(tmp_path / "none.raw")], capture_output=True, text=True)
     assert done.returncode != 0

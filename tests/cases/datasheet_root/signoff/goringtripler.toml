@@ -14,7 +14,7 @@ deck = "benches/startup.sp"
 
 [[bench]]
 name = "model"
-command = "python3 scripts/model_bench.py"
+command = "python3 model/model_bench.py"
 
 [[bench]]
 name = "logic"

@@ -2,11 +2,14 @@
 """Swing, P3 and f3 against code from the ring sweep, as a small PNG for the documents."""
 import argparse
 import sys
+from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches" / "post"))
 
 import sweep_table  # noqa: E402
 

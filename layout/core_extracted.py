@@ -92,7 +92,7 @@ def main():
         text = merged(Path(args.source).read_text(), args.cell, args.model.lower(), args.fingers)
     except (OSError, ValueError) as error:
         sys.exit(f"core_extracted: {error}")
-    Path(args.out).write_text(f"* {args.cell}, Magic's extraction with parallel {args.model} fingers merged; written by scripts/core_extracted.py\n"
+    Path(args.out).write_text(f"* {args.cell}, Magic's extraction with parallel {args.model} fingers merged; written by layout/core_extracted.py\n"
                               + text)
     print(f"wrote {args.out}")
 

@@ -2,12 +2,15 @@
 """Core swing envelope from enable, from a startup run's raw file, as a small PNG."""
 import argparse
 import sys
+from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches" / "post"))
 
 import rawfile  # noqa: E402
 import startup_post  # noqa: E402

@@ -2,12 +2,15 @@
 """Harmonics of the output into 50 ohm from a cal or ring run's raw file, as a small PNG."""
 import argparse
 import sys
+from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches" / "post"))
 
 import cal_post  # noqa: E402
 import rawfile  # noqa: E402

@@ -99,7 +99,7 @@ The specification's rows that are not met yet, the parts not built yet, and the 
 | gt_cal_io, gt_enable | spice/gt_cal_io.spice, spice/gt_enable.spice | kit standard cells at the logic's bridges, staggered enable drives |
 | gt_supply | spice/gt_supply.spice | MIM decoupling of VCC and VDDD with a damping branch, one beside the core feed and one beside L_o |
 | goringtripler | spice/goringtripler.spice | top netlist, included by the decks |
-| model | model/, scripts/model_bench.py | steady-state model of the harmonic powers, the leakage against mismatch and the search, with its parameters from block runs (`doc/model.md`) |
+| model | model/, model/model_bench.py | steady-state model of the harmonic powers, the leakage against mismatch and the search, with its parameters from block runs (`doc/model.md`) |
 
 Design notes are in `doc/` (block notes in `doc/blocks/`, design failures in `doc/notes/`, the review table in `doc/design_review.rst` with its runs in `doc/review-runs.md`, the crossed corners in `doc/crossed.md`).
 

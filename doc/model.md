@@ -1,6 +1,6 @@
 # Steady-state model
 
-The model (`model/`, numpy and scipy) describes the oscillator in its steady state: the harmonic powers at the 50 ohm load, the fundamental that leaks to the load when the stages are unequal, and the calibration search. Nothing in it is fitted to a whole-circuit run. Every parameter comes from a block run that the model bench (`scripts/model_bench.py`) makes at the same corner, and the bench then checks the model against a whole-circuit run at the same code.
+The model (`model/`, numpy and scipy) describes the oscillator in its steady state: the harmonic powers at the 50 ohm load, the fundamental that leaks to the load when the stages are unequal, and the calibration search. Nothing in it is fitted to a whole-circuit run. Every parameter comes from a block run that the model bench (`model/model_bench.py`) makes at the same corner, and the bench then checks the model against a whole-circuit run at the same code.
 
 ## Equations
 
@@ -60,7 +60,7 @@ Each run is a plain ngspice deck on one thread, made from the template in `bench
 
 ## Agreement with the transistors
 
-The bench runs the whole circuit of `benches/static_circuit.inc` with the run of `benches/ring_run.inc` at the code that the model's own search finds at the corner, with no comparator offset, and reads it with `ring_figures` of `scripts/cal_post.py`. gt_core is its extracted layout and the other blocks are schematics. The figures below come from `make model-records`, which runs `signoff sim signoff/goringtripler.toml model --corner C` at each corner with every ngspice run on one thread, and `make model` gave the same tt figures.
+The bench runs the whole circuit of `benches/static_circuit.inc` with the run of `benches/ring_run.inc` at the code that the model's own search finds at the corner, with no comparator offset, and reads it with `ring_figures` of `benches/post/cal_post.py`. gt_core is its extracted layout and the other blocks are schematics. The figures below come from `make model-records`, which runs `signoff sim signoff/goringtripler.toml model --corner C` at each corner with every ngspice run on one thread, and `make model` gave the same tt figures.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|

@@ -23,7 +23,7 @@ The specification's limit is 2 ns at ss_cold.
 
 ## Frequency, swing and P3 against code (R5, R7, R9)
 
-`make sweep` runs the `ring` bench (the analog circuit at a fixed code, 0.5 ps steps) at codes 0, 8, 16, 24 and 31 at the five corners, and writes `doc/sweep.md` and the plot `doc/sweep.png` (scripts/sweep_table.py and scripts/plot_sweep.py). The spread of f3 is set by the MIM corner (see `doc/notes/core-frequency-spread.md`). With the final coils f3 reads 118.5 GHz at ss_hot and code 8, about 0.4 % above the specification's lower limit. The review's aim of 119.5 to 132.5 GHz on the schematic is not met.
+`make sweep` runs the `ring` bench (the analog circuit at a fixed code, 0.5 ps steps) at codes 0, 8, 16, 24 and 31 at the five corners, and writes `doc/sweep.md` and the plot `doc/sweep.png` (benches/post/sweep_table.py and doc/generators/plot_sweep.py). The spread of f3 is set by the MIM corner (see `doc/notes/core-frequency-spread.md`). With the final coils f3 reads 118.5 GHz at ss_hot and code 8, about 0.4 % above the specification's lower limit. The review's aim of 119.5 to 132.5 GHz on the schematic is not met.
 
 The tail drain (node T) stays at 291 mV or more at code 31 at ss_cold, against a V_DSAT near 150 mV from `doc/tables.md`. Swing rises with code at every corner, from 259 to 445 mV at ss_cold, so the target of 400 mV lies inside the DAC range.
 
@@ -37,7 +37,7 @@ The tail drain (node T) stays at 291 mV or more at code 31 at ss_cold, against a
 
 ## Run time (R11)
 
-The `cal` run at tt took 1752 s of wall time and 1700 s of CPU (`signoff sim` of `cal` at tt), with seven other ngspice runs sharing the 8-core machine. That is more than three times the 8 minutes of the plan, so the aim stays open in `signoff/pending`. The cause and what was done are in `doc/notes/cal-run-time.md`. CI prints the wall time of every bench run (`scripts/bench_times.py`). In one whole `signoff run` on the 8-core machine, with twice as many jobs as cores, the 13 cal runs took 2951 to 3849 s of wall time each, and the whole run 3856 s.
+The `cal` run at tt took 1752 s of wall time and 1700 s of CPU (`signoff sim` of `cal` at tt), with seven other ngspice runs sharing the 8-core machine. That is more than three times the 8 minutes of the plan, so the aim stays open in `signoff/pending`. The cause and what was done are in `doc/notes/cal-run-time.md`. CI prints the wall time of every bench run (`benches/post/bench_times.py`). In one whole `signoff run` on the 8-core machine, with twice as many jobs as cores, the 13 cal runs took 2951 to 3849 s of wall time each, and the whole run 3856 s.
 
 ## In-phase mode and bias start-up
 

@@ -112,4 +112,4 @@ At slow the EN bound has 9.0 ns of slack and the outputs 1.4 ns. The detailed ro
 
 Note that the platform's extraction rules have a single corner, so both corners use the same nominal parasitics under the 5 % derate. The flow's LVS target and its KLayout density deck were not part of the run (see the note on density rules).
 
-`scripts/flow_figures.py` reads both timing reports, the router log and the router's DRC report. It fails when a report or a corner is missing, when a figure line is missing or garbled, when a slack shows no constrained path, when routing did not complete, or when the log's count disagrees with the DRC report. tests/test_flow_figures.py checks it on hand-written excerpts.
+`flow/flow_figures.py` reads both timing reports, the router log and the router's DRC report. It fails when a report or a corner is missing, when a figure line is missing or garbled, when a slack shows no constrained path, when routing did not complete, or when the log's count disagrees with the DRC report. tests/test_flow_figures.py checks it on hand-written excerpts.

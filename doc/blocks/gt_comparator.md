@@ -24,7 +24,7 @@ gt_comparator decides, once per clock cycle, whether the averaged detector holds
 
 `benches/comparator.sp` drives the comparator from the circuit's own detector. gt_bias, fed with VREF through 1 kohm, makes VR and IDET, and the replica followers of gt_detector make REP from VR at INN, so the common mode is the replica's own at every corner and mismatch sample. The detector followers see no swing, so their base line is driven from the bench through an rppd instead of from VD. Before the transient, two operating points move that drive until DET sits on REP. DET at INP then ramps against REP from -25 to +15 mV over 60 cycles (0.67 mV a cycle). The transient runs at a 100 ps step limit, and ngspice cuts its steps at every clock edge. Against a 20 ps limit, the offsets without mismatch in the sign-off moved by up to 0.7 mV (ss_hot and ff_hot), about one step of the ramp, and the sigma over 30 samples by less than 0.01 mV. The window lies below zero because of the kickback described in the note on detector kickback. Both inputs see the detector's own followers, holds and averaging resistors (Thevenin 3.3 kohm and 0.3 pF). CLK comes from a 50 ohm source with 50 ps edges through an sg13g2_buf_1, and CMP drives an sg13g2_buf_1. The bench cells run from their own supply.
 
-`scripts/comparator_offset.py` reads the waveforms the deck writes and takes, for each cycle after the first two, DET - REP at the pins at the CLK falling edge and the CMP level just before the next rising edge. The offset is the threshold that misclassifies the fewest decisions, because kickback left on the holds can make one decision next to the trip point disagree with its neighbours. The common mode is interpolated at the trip point. The script also counts CMP crossings during every CLK-high phase and reports the longest delay from a falling edge to the CMP change it caused. It fails when a column is missing or garbled, when fewer than four cycles are complete, or when the trip point is not inside the window.
+`benches/post/comparator_offset.py` reads the waveforms the deck writes and takes, for each cycle after the first two, DET - REP at the pins at the CLK falling edge and the CMP level just before the next rising edge. The offset is the threshold that misclassifies the fewest decisions, because kickback left on the holds can make one decision next to the trip point disagree with its neighbours. The common mode is interpolated at the trip point. The script also counts CMP crossings during every CLK-high phase and reports the longest delay from a falling edge to the CMP change it caused. It fails when a column is missing or garbled, when fewer than four cycles are complete, or when the trip point is not inside the window.
 
 | Figure | Meaning |
 |---|---|

@@ -31,7 +31,7 @@ gt_core is the ring itself: three stages of six npn13G2 units (Nx = 1, separate 
 
 | Target | What it runs |
 |---|---|
-| `make gds` | the PCells one at a time in KLayout, the gdstk drawing (`build/layout/gt_core.gds`), Magic's extraction through `signoff extract`, and `scripts/core_extracted.py`, which merges the tail fingers into `build/layout/gt_core.extracted.spice` |
+| `make gds` | the PCells one at a time in KLayout, the gdstk drawing (`build/layout/gt_core.gds`), Magic's extraction through `signoff extract`, and `layout/core_extracted.py`, which merges the tail fingers into `build/layout/gt_core.extracted.spice` |
 | `make layout-drc` | the kit's KLayout deck on one thread |
 | `make layout` | both of the above, then `signoff run signoff/gt_core.toml` |
 | `make layout-png` | `doc/layout.png` |
@@ -40,7 +40,7 @@ gt_core is the ring itself: three stages of six npn13G2 units (Nx = 1, separate 
 
 ## Extracted figures
 
-All figures below come from the extracted layout. The ring rows come from CI's `signoff run` with L_d at 26.7 pH and the Gear ring deck; the rest do not depend on L_d. The runs are `signoff run signoff/gt_core.toml` (DRC, LVS, wiring and core_f3), `python3 scripts/core_symmetry.py build/layout/gt_core.extracted.spice` after `make gds` (capacitances), and `signoff sim signoff/gt_core.toml ring --corner C --at code=N` (other codes).
+All figures below come from the extracted layout. The ring rows come from CI's `signoff run` with L_d at 26.7 pH and the Gear ring deck; the rest do not depend on L_d. The runs are `signoff run signoff/gt_core.toml` (DRC, LVS, wiring and core_f3), `python3 layout/core_symmetry.py build/layout/gt_core.extracted.spice` after `make gds` (capacitances), and `signoff sim signoff/gt_core.toml ring --corner C --at code=N` (other codes).
 
 | Figure | Value | Run |
 |---|---|---|

@@ -8,4 +8,4 @@ Fix. Everything within 8 um of a stage's collector, base and coil-port metal now
 - The switch feed and the tank ground leave each stage straight up for 9 um past the coil ports before they turn towards the south.
 - The stages moved out to 30.02 um from the centre, so no column faces another stage's block.
 
-The three stages now extract alike to the last digit that Magic prints (`python3 scripts/core_symmetry.py build/layout/gt_core.extracted.spice`, spreads 0.0000 %).
+The three stages now extract alike to the last digit that Magic prints (`python3 layout/core_symmetry.py build/layout/gt_core.extracted.spice`, spreads 0.0000 %).
