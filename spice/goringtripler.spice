@@ -27,8 +27,11 @@ xbuf VCC VSS X IBUF BQ VBX CO RFOUT gt_buffer
 xpad RFOUT bondpad
 cw_pad RFOUT VSS 30f
 
+* POWER-ON RESET
+xpor VDDD VSS POR_N gt_por
+
 * CALIBRATION
 xdet VCC VSS C1 C2 C3 VD VR IDET DET REP gt_detector
 xcmp VDDD VSS DET REP CLKC CMP gt_comparator
-xio VDDD VSS CLK EN CMP CLKC DN4 DN3 DN2 DN1 DN0 CODE4 CODE3 CODE2 CODE1 CODE0 DONE ENB1 ENB2 ENB3 gt_cal_io
+xio VDDD VSS CLK EN POR_N CMP CLKC DN4 DN3 DN2 DN1 DN0 CODE4 CODE3 CODE2 CODE1 CODE0 DONE ENB1 ENB2 ENB3 gt_cal_io
 .ends goringtripler

@@ -1,16 +1,25 @@
 * gt_cal_io: kit standard cells around the SAR logic in d_cosim
-.subckt gt_cal_io VDDD VSS CLKIN EN CMP CLKC DN4 DN3 DN2 DN1 DN0 CODE4 CODE3 CODE2 CODE1 CODE0 DONE ENB1 ENB2 ENB3
+.subckt gt_cal_io VDDD VSS CLKIN EN POR_N CMP CLKC DN4 DN3 DN2 DN1 DN0 CODE4 CODE3 CODE2 CODE1 CODE0 DONE ENB1 ENB2 ENB3
 
-* CLOCK TREE
+* STROBE CLOCK
+* The comparator decides at every CLK edge. The XNOR is low from each edge of the buffered clock until its
+* delayed copy follows, two delay gates later (about 0.75 ns at tt, 1.1 ns at ss_cold): the StrongARM
+* evaluates while its clock is low, and the logic registers CMP on the rising edge that ends the evaluation.
 xclock_in clock_buffered CLKIN VDDD VSS sg13g2_buf_2        ; light load on the 50 ohm bench line
-xclock_comparator CLKC clock_buffered VDDD VSS sg13g2_buf_4 ; StrongARM clock gates, tens of fF
-xclock_logic clock_pin clock_buffered VDDD VSS sg13g2_buf_1 ; one flop clock pin and its wire
+xclock_delay1 clock_delay1 clock_buffered VDDD VSS sg13g2_dlygate4sd3_1
+xclock_delay2 clock_delayed clock_delay1 VDDD VSS sg13g2_dlygate4sd3_1
+xstrobe strobe clock_buffered clock_delayed VDDD VSS sg13g2_xnor2_1
+xclock_comparator CLKC strobe VDDD VSS sg13g2_buf_4         ; StrongARM clock gates, tens of fF
+xclock_logic clock_pin strobe VDDD VSS sg13g2_buf_1         ; one flop clock pin and its wire
+cstrobe_wire strobe VSS 3f
 cclock_wire CLKC VSS 10f                                    ; wire to the comparator
 cclock_pin clock_pin VSS 4f                                 ; clock pins of the SAR flops
 
 * ENABLE AND STAGGER
-xenable_in enable_pin EN VDDD VSS sg13g2_buf_1              ; reset pin of the SAR flops
+xenable_in enable_pin EN VDDD VSS sg13g2_buf_1              ; reset gate of the SAR flops
 cenable_pin enable_pin VSS 4f
+xpower_in power_pin POR_N VDDD VSS sg13g2_buf_1             ; the other input of that gate
+cpower_pin power_pin VSS 4f
 xstagger VDDD VSS EN ENB1 ENB2 ENB3 gt_enable
 
 * COMPARATOR INPUT
@@ -23,8 +32,8 @@ ccompare_pin compare_pin VSS 4f
 .model gt_cal_sample adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=5p fall_delay=5p)
 .model gt_cal_drive dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=50p t_fall=50p)
 .model gt_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gt_cal_cosim.vvp"] delay=200p
-asample [clock_pin enable_pin compare_pin] [clock_d enable_d compare_d] gt_cal_sample
-acalibration [clock_d enable_d compare_d] [done_d code4_d code3_d code2_d code1_d code0_d] gt_cal_logic
+asample [clock_pin enable_pin power_pin compare_pin] [clock_d enable_d power_d compare_d] gt_cal_sample
+acalibration [clock_d enable_d power_d compare_d] [done_d code4_d code3_d code2_d code1_d code0_d] gt_cal_logic
 adrive [done_d code4_d code3_d code2_d code1_d code0_d] [done_q code4_q code3_q code2_q code1_q code0_q] gt_cal_drive
 
 * DAC SWITCH DRIVES

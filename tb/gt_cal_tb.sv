@@ -3,11 +3,12 @@
 
 module gt_cal_tb;
 
-  localparam time PERIOD = 10000;  // 100 MHz
-  localparam int EXPECTED_CHECKS = 968;
+  localparam time PERIOD = 5000;  // 200 MHz strobe clock
+  localparam int EXPECTED_CHECKS = 1072;
 
   logic       clk = 1'b0;
   logic       en = 1'b0;
+  logic       por_n = 1'b1;
   logic       cmp = 1'b0;
   logic [4:0] code;
   logic       done;
@@ -16,11 +17,12 @@ module gt_cal_tb;
   int checks = 0;
 
   gt_cal dut (
-      .clk (clk),
-      .en  (en),
-      .cmp (cmp),
-      .code(code),
-      .done(done)
+      .clk  (clk),
+      .en   (en),
+      .por_n(por_n),
+      .cmp  (cmp),
+      .code (code),
+      .done (done)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -109,6 +111,22 @@ module gt_cal_tb;
       #(PERIOD / 4);
       check($sformatf("held after EN low, cut %0d", cut), 6'b010000);
       search(21, 1'b0, 5'b0, PERIOD / 5, 2);
+    end
+
+    // power-on reset pulsed in the middle of a search, EN staying high
+    for (int cut = 1; cut <= 8; cut++) begin
+      en = 1'b1;
+      cmp = 1'b0;
+      repeat (cut) @(posedge clk);
+      #(PERIOD / 3);
+      por_n = 1'b0;
+      #(PERIOD / 20);
+      check($sformatf("power-on reset after %0d cycles", cut), 6'b010000);
+      repeat (2) @(posedge clk);
+      #(PERIOD / 4);
+      check($sformatf("held in power-on reset, cut %0d", cut), 6'b010000);
+      por_n = 1'b1;
+      search(10, 1'b0, 5'b0, PERIOD / 5, 2);
     end
 
     if (checks != EXPECTED_CHECKS) begin
