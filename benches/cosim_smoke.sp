@@ -1,5 +1,6 @@
 * gt_cal_io smoke test: one SAR search in d_cosim against a fixed comparator pattern
 .include sg13g2_stdcell.spice
+.include ../spice/gt_enable.spice
 .include ../spice/gt_cal_io.spice
 .param vddd=1.2
 .param period=10n
@@ -17,11 +18,10 @@ renable enable_source en 50
 xpor vddd 0 por_n gt_por
 
 * COMPARATOR PATTERN
-* The logic registers a decision as each strobe ends, about 0.75 ns after the CLK edges at 25 to 45 ns.
-* Decisions 1 0 0 1 0 for bits 4 to 0 change 2.3 ns after the edges, which leaves code 01101 (13).
-* The toggles after 50 ns must not move the code.
-vcompare compare_source 0 pwl(0 0 22.3n 0 {22.3n+edge} {vddd} 27.3n {vddd} {27.3n+edge} 0 37.3n 0 {37.3n+edge} {vddd}
-+ 42.3n {vddd} {42.3n+edge} 0 52.3n 0 {52.3n+edge} {vddd} 57.3n {vddd} {57.3n+edge} 0)
+* Decisions 1 0 0 1 0 for bits 4 to 0 land 0.3 ns after the falling edges at 30 to 70 ns,
+* which leaves code 01101 (13). The toggles after 75 ns must not move the code.
+vcompare compare_source 0 pwl(0 0 30.3n 0 {30.3n+edge} {vddd} 40.3n {vddd} {40.3n+edge} 0 60.3n 0 {60.3n+edge} {vddd}
++ 70.3n {vddd} {70.3n+edge} 0 80.3n 0 {80.3n+edge} {vddd} 90.3n {vddd} {90.3n+edge} 0)
 rcompare compare_source cmp 2k
 
 * DEVICE UNDER TEST
@@ -47,7 +47,7 @@ cdone done 0 20f
 
 .save v(clkin) v(en) v(done) v(enb1) v(enb2) v(enb3) v(code4) v(code3) v(code2) v(code1) v(code0) v(dn4) v(dn3) v(dn2) v(dn1) v(dn0)
 
-.tran 5p 62n
+.tran 5p 95n
 
 * RESET CODE
 .meas tran reset4 find v(code4) at=11n
@@ -62,22 +62,22 @@ cdone done 0 20f
 .meas tran cal_cycles param='floor((done_time - first_edge) / period) + 1'
 
 * FINAL CODE FROM BOTH OUTPUTS
-.meas tran final4 find v(code4) at=61n
-.meas tran final3 find v(code3) at=61n
-.meas tran final2 find v(code2) at=61n
-.meas tran final1 find v(code1) at=61n
-.meas tran final0 find v(code0) at=61n
+.meas tran final4 find v(code4) at=94n
+.meas tran final3 find v(code3) at=94n
+.meas tran final2 find v(code2) at=94n
+.meas tran final1 find v(code1) at=94n
+.meas tran final0 find v(code0) at=94n
 .meas tran cal_code param='16*(final4>vddd/2) + 8*(final3>vddd/2) + 4*(final2>vddd/2) + 2*(final1>vddd/2) + (final0>vddd/2)'
-.meas tran switch4 find v(dn4) at=61n
-.meas tran switch3 find v(dn3) at=61n
-.meas tran switch2 find v(dn2) at=61n
-.meas tran switch1 find v(dn1) at=61n
-.meas tran switch0 find v(dn0) at=61n
+.meas tran switch4 find v(dn4) at=94n
+.meas tran switch3 find v(dn3) at=94n
+.meas tran switch2 find v(dn2) at=94n
+.meas tran switch1 find v(dn1) at=94n
+.meas tran switch0 find v(dn0) at=94n
 .meas tran switch_code param='16*(switch4<vddd/2) + 8*(switch3<vddd/2) + 4*(switch2<vddd/2) + 2*(switch1<vddd/2) + (switch0<vddd/2)'
 
 * CLOCK TO DAC DRIVE
-* the strobe of the rising edge at 25 ns sets the bit 3 trial, so DN3 falls
-.meas tran code_delay trig v(clkin) val='vddd/2' rise=3 targ v(dn3) val='vddd/2' fall=1
+* edge 3 after EN (35 ns) sets the bit 3 trial, so DN3 falls
+.meas tran code_delay trig v(clkin) val='vddd/2' rise=4 targ v(dn3) val='vddd/2' fall=1
 .meas tran code_delay_ps param='code_delay * 1e12'
 
 * ENABLE STAGGER

@@ -2,7 +2,7 @@
 `timescale 1ps / 1ps
 
 module gt_cal (
-    input  logic       clk,    // strobe clock, rises as each comparator decision ends
+    input  logic       clk,
     input  logic       en,     // asynchronous, active high
     input  logic       por_n,  // power-on reset from VDDD, asynchronous, active low
     input  logic       cmp,    // 1 while the swing is above target

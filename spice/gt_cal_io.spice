@@ -1,17 +1,10 @@
 * gt_cal_io: kit standard cells around the SAR logic in d_cosim
 .subckt gt_cal_io VDDD VSS CLKIN EN POR_N CMP CLKC DN4 DN3 DN2 DN1 DN0 CODE4 CODE3 CODE2 CODE1 CODE0 DONE ENB1 ENB2 ENB3
 
-* STROBE CLOCK
-* The comparator decides at every CLK edge. The XNOR is low from each edge of the buffered clock until its
-* delayed copy follows, two delay gates later (about 0.75 ns at tt, 1.1 ns at ss_cold): the StrongARM
-* evaluates while its clock is low, and the logic registers CMP on the rising edge that ends the evaluation.
+* CLOCK TREE
 xclock_in clock_buffered CLKIN VDDD VSS sg13g2_buf_2        ; light load on the 50 ohm bench line
-xclock_delay1 clock_delay1 clock_buffered VDDD VSS sg13g2_dlygate4sd3_1
-xclock_delay2 clock_delayed clock_delay1 VDDD VSS sg13g2_dlygate4sd3_1
-xstrobe strobe clock_buffered clock_delayed VDDD VSS sg13g2_xnor2_1
-xclock_comparator CLKC strobe VDDD VSS sg13g2_buf_4         ; StrongARM clock gates, tens of fF
-xclock_logic clock_pin strobe VDDD VSS sg13g2_buf_1         ; one flop clock pin and its wire
-cstrobe_wire strobe VSS 3f
+xclock_comparator CLKC clock_buffered VDDD VSS sg13g2_buf_4 ; StrongARM clock gates, tens of fF
+xclock_logic clock_pin clock_buffered VDDD VSS sg13g2_buf_1 ; one flop clock pin and its wire
 cclock_wire CLKC VSS 10f                                    ; wire to the comparator
 cclock_pin clock_pin VSS 4f                                 ; clock pins of the SAR flops
 

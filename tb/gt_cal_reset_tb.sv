@@ -3,7 +3,7 @@
 
 module gt_cal_reset_tb;
 
-  localparam time PERIOD = 5000;
+  localparam time PERIOD = 10000;
   localparam int EXPECTED_SAMPLES = 82;
 
   logic       clk;

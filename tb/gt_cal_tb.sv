@@ -3,7 +3,7 @@
 
 module gt_cal_tb;
 
-  localparam time PERIOD = 5000;  // 200 MHz strobe clock
+  localparam time PERIOD = 10000;  // 100 MHz
   localparam int EXPECTED_CHECKS = 1072;
 
   logic       clk = 1'b0;
