@@ -1,28 +1,46 @@
 goringtripler calibration run, whole circuit with the search logic
 .include cal_circuit.inc
 
-* The run ends 10.5 ns after the seventh edge, so eight edges follow enable and a search that never ends shows.
+* The comparator strobes at the falling edges at 16, 26, 36, 46 and 56 ns, and DONE rises after the seventh
+* edge at 61 ns. The FFT window ends 0.1 ns before the falling edge at 66 ns, 3.6 ns after the last code step,
+* and the run crosses that edge, so a search that has not ended by then shows.
 * tmax cannot change inside a run, so the run is phased by its tolerances and its method alone (ngspice reads them
 * again at every resume):
 *   coarse    Gear, reltol 1e-2, trtol 7, at the 2 ps step limit: from enable to the first decision, between
 *             decisions, and across the last clock edge. ngspice sets trtol to 1 whenever an XSPICE device is
 *             present, and xtrtol puts it back.
-*   decision  Gear, reltol 3e-3, trtol 1: from 2.5 ns before each comparator strobe (16, 26, 36, 46 and 56 ns),
-*             which DET needs to climb back from the coarse phase, to 1.5 ns after it, while the latch resolves a
-*             small input.
-*   window    trapezoidal, reltol 2e-5, trtol 1: from 69.5 ns to 70.95 ns, over the 1 ns FFT window that ends
-*             0.1 ns before the last clock edge; no clock edge falls in it.
+*   decision  Gear, reltol 3e-3, trtol 1: from the run-in before each strobe, which DET needs to climb back from
+*             the coarse phase, until the latch has taken the decision.
+*   window    trapezoidal, reltol 2e-5, trtol 1: from 64.45 to 65.95 ns, over the 1 ns FFT window and the 0.45 ns
+*             the ring needs to regrow from the coarse phase; no clock edge falls in it.
 * Every clock edge is crossed in Gear, because the npn13G2 model stopped trapezoidal runs, and Gear runs at small
 * steps, with "timestep too small" at strobes and code steps. Gear's damping shrinks the ring in the coarse phases,
 * and it regrows within 0.3 ns of each decision or window phase.
 .option method=gear reltol=1e-2
-.tran 2p 71.5n 0 2p
+.tran 2p 66.5n 0 2p
 
 .control
 * PHASES
 * the end of each phase in ns, and its kind: 1 coarse, 2 decision, 3 window
-compose ends values 13.5 17.5 23.5 27.5 33.5 37.5 43.5 47.5 53.5 57.5 69.5 70.95 71.5
-compose kinds values 1 2 1 2 1 2 1 2 1 2 1 3 1
+let runin = 2.5
+let settle = 1.5
+compose strobes values 16 26 36 46 56
+let ends = vector(13)
+let kinds = vector(13)
+let index = 0
+while index < 5
+  let ends[2 * index] = strobes[index] - runin
+  let kinds[2 * index] = 1
+  let ends[2 * index + 1] = strobes[index] + settle
+  let kinds[2 * index + 1] = 2
+  let index = index + 1
+end
+let ends[10] = 64.45
+let kinds[10] = 1
+let ends[11] = 65.95
+let kinds[11] = 3
+let ends[12] = 66.5
+let kinds[12] = 1
 let phase = 0
 while phase < length(ends)
   let kind = kinds[phase]

@@ -153,6 +153,32 @@ def test_window_ends_before_the_last_clock_edge():
     assert result["swing_mv"] == pytest.approx(400, rel=2e-3)
 
 
+def test_window_ends_before_a_last_falling_edge():
+    # the run stops at 72 ns, so its last edge is the falling one at 70 ns and the window is 68.9 to 69.9 ns
+    data = run(stop=72e-9)
+    late = data["time"] > 70.05e-9
+    data["v(load)"] = np.where(late, 0.5, data["v(load)"])
+    data["v(xdut.c1)"] = np.where(late, 0.0, data["v(xdut.c1)"])
+    result = cal_post.figures(data)
+    assert result["p3_dbm"] == pytest.approx(10 * math.log10(0.05 ** 2 / 100 / 1e-3), abs=0.05)
+    assert result["swing_mv"] == pytest.approx(400, rel=2e-3)
+
+
+def test_power_over_the_cycle_that_ends_with_the_window():
+    # 20 mA before 62 ns and 40 mA after: the cycle 59.9 to 69.9 ns holds 2.1 ns of the first and 7.9 ns of the second
+    data = run(stop=72e-9)
+    data["i(vcc_src)"] = np.where(data["time"] < 62e-9, -20e-3, -40e-3)
+    data["i(vddd_src)"] = np.zeros_like(data["time"])
+    assert cal_post.figures(data)["power_mw"] == pytest.approx((0.21 * 20 + 0.79 * 40) * 1.2, rel=0.01)
+
+
+def test_done_too_close_to_the_window_fails():
+    # the window starts at 68.9 ns, so done at 66.5 ns leaves the DAC 2.4 ns, short of 3 ns
+    with pytest.raises(ValueError):
+        cal_post.figures(run(stop=72e-9, done_at=66.5e-9))
+    assert cal_post.figures(run(stop=72e-9, done_at=65.5e-9))["done_seen"] == 1
+
+
 def test_missing_vector_fails():
     data = run()
     del data["v(xdut.c2)"]

@@ -14,6 +14,8 @@ import spectrum
 # 0.001 GHz and P3 within 0.02 dB, and the fine phase of each deck that must cover it is 40 % shorter
 WINDOW = 1e-9
 LOAD = 50.0
+# the DAC's settling from the last code step to the window, seven of its time constants at ss_hot
+SETTLING = 3e-9
 # nominal swing target 2 VREF / 3 at VREF = 0.600 V, so errors of the on-chip target show in the figure
 TARGET = 0.400
 NODES = {
@@ -112,11 +114,12 @@ def figures(data, window=WINDOW):
     high = float(np.max(vector(data, NODES["supplies"][1][0])))
     clock = vector(data, NODES["clock"])
 
-    # the window ends 0.1 ns before the last rising clock edge, whose events the deck crosses at coarse settings
+    # the window ends 0.1 ns before the last clock edge, whose events the deck crosses at coarse settings
     rising = spectrum.rising_crossings(time, clock, high / 2)
-    if not len(rising):
-        raise ValueError("the clock never rose")
-    end = rising[-1] - 0.1e-9
+    if len(rising) < 2:
+        raise ValueError("fewer than two rising clock edges")
+    edges = np.sort(np.concatenate([rising, falling_crossings(time, clock, high / 2)]))
+    end = edges[-1] - 0.1e-9
     result = ring_figures(data, window, end=end)
     inside = (time >= end - window) & (time <= end)
     vr, vd = (vector(data, name)[inside] for name in NODES["target"])
@@ -125,8 +128,9 @@ def figures(data, window=WINDOW):
 
     cycles, done_time = search_cycles(time, clock, vector(data, NODES["enable"]),
                                       vector(data, NODES["done"]), high)
-    if done_time is not None and done_time > end - window:
-        raise ValueError(f"done rose at {done_time * 1e9:.3f} ns, inside the measurement window")
+    if done_time is not None and done_time > end - window - SETTLING:
+        raise ValueError(f"done rose at {done_time * 1e9:.3f} ns, less than {SETTLING * 1e9:.1f} ns "
+                         "before the measurement window")
     bits = [vector(data, name)[-1] > high / 2 for name in NODES["code"]]
 
     # the search runs from the second rising edge after enable to done
@@ -138,10 +142,10 @@ def figures(data, window=WINDOW):
     for number, level in enumerate(levels, 1):
         result[f"decision{number}_mv"] = level * 1e3
 
-    # power over the last whole clock cycle, so every edge's charge counts once
-    if len(rising) < 2:
-        raise ValueError("fewer than two clock edges, so no whole cycle for the power")
-    result["power_mw"] = supply_power(data, rising[-2], rising[-1]) * 1e3
+    # power over the whole clock cycle that ends with the window, so every edge's charge counts once; it holds
+    # the last code step, so it reads high by at most one LSB of tail current for half a cycle
+    period = rising[-1] - rising[-2]
+    result["power_mw"] = supply_power(data, end - period, end) * 1e3
     buffer = sum(vector(data, name)[inside] for name in NODES["buffer"])
     result.update({
         "vr_vd_mv": on_chip_target * 1e3,
