@@ -5,7 +5,7 @@ vclose1 b1 a1 0
 vclose2 b2 a2 0
 vclose3 b3 a3 0
 
-.save v(c1) v(c2) v(c3) v(load) v(t) v(vcc) v(vddd) i(vcc_src) i(vddd_src)
+.save v(c1) v(c2) v(c3) v(b1) v(b2) v(b3) v(load) v(t) v(vcc) v(vddd) i(vcc_src) i(vddd_src)
 * Gear at reltol 3e-3 while the ring starts and settles, then trapezoidal at reltol 2e-5 over the last 1.5 ns,
 * which hold the 1 ns FFT window. Against a trapezoidal run at 0.1 ps fixed steps and reltol 1e-4 at tt, that
 * puts f3 within 0.01 % and P3 within 0.09 dB; reltol 5e-5 left f3 0.056 % low. Gear at the start, because
@@ -31,5 +31,5 @@ if reached < 8.999e-9
   quit 1
 end
 rusage traniter
-write ring.raw v(c1) v(c2) v(c3) v(load) v(t) v(vcc) v(vddd) i(vcc_src) i(vddd_src)
+write ring.raw v(c1) v(c2) v(c3) v(b1) v(b2) v(b3) v(load) v(t) v(vcc) v(vddd) i(vcc_src) i(vddd_src)
 .endc

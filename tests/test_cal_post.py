@@ -201,3 +201,47 @@ def test_command_fails_on_missing_file(tmp_path):
     script = Path(__file__).resolve().parents[1] / "benches/post/cal_post.py"
     done = subprocess.run([sys.executable, script, str(tmp_path / "none.raw")], capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def ring(offsets=(0.10, 0.10, 0.10)):
+    """A ring run at a fixed code with bases saved; each base swings 0.5 V about VCC - 0.02 V, in anti-phase
+    with its collector's 0.4 V, then lifted by its own offset, so stage k's V_BC peaks at 0.88 V + offset."""
+    time = np.linspace(0, 3e-9, 30001)
+    data = {"time": time}
+    for k, offset in enumerate(offsets):
+        phase = 2 * math.pi * F0 * time - 2 * math.pi * k / 3
+        data[f"v(c{k + 1})"] = 1.2 + 0.4 * np.cos(phase)
+        data[f"v(b{k + 1})"] = 1.18 - 0.5 * np.cos(phase) + offset
+    data["v(load)"] = 0.05 * np.cos(2 * math.pi * 3 * F0 * time)
+    data["v(t)"] = np.full_like(time, 0.4)
+    data["v(vcc)"] = np.full_like(time, 1.2)
+    data["i(vcc_src)"] = np.full_like(time, -30e-3)
+    data["v(vddd)"] = np.full_like(time, 1.2)
+    data["i(vddd_src)"] = np.zeros_like(time)
+    return data
+
+
+def test_vbc_peak_known_answer():
+    result = cal_post.ring_figures(ring(), prefix="", bases=True)
+    assert result["vbc_peak_mv"] == pytest.approx(880 + 100, abs=0.5)
+    assert "vbc_peak_mv" not in cal_post.ring_figures(ring(), prefix="")
+
+
+def test_vbc_peak_is_the_largest_stage_in_both_orders():
+    for offsets in ((0.0, 0.05, -0.2), (-0.2, 0.05, 0.0)):
+        assert cal_post.ring_figures(ring(offsets), prefix="", bases=True)["vbc_peak_mv"] == pytest.approx(930, abs=0.5)
+
+
+def test_vbc_peak_sign():
+    # a base that swings in phase with its collector never forward-biases the junction
+    data = ring((0.0, 0.0, 0.0))
+    for k in (1, 2, 3):
+        data[f"v(b{k})"] = 2 * 1.18 - data[f"v(b{k})"]
+    assert cal_post.ring_figures(data, prefix="", bases=True)["vbc_peak_mv"] == pytest.approx(80, abs=0.5)
+
+
+def test_vbc_peak_without_bases_fails():
+    data = ring()
+    del data["v(b3)"]
+    with pytest.raises(ValueError):
+        cal_post.ring_figures(data, prefix="", bases=True)

@@ -80,8 +80,17 @@ def supply_power(data, start, stop):
     return time_mean(time, power, start, stop)
 
 
-def ring_figures(data, window=WINDOW, prefix="xdut.", end=None):
-    """Output spectrum, core swing and supply power over the window that ends at `end` (default: the run's end)."""
+def vbc_peak(data, inside, prefix):
+    """Largest base-collector voltage of any of the three stages inside the window."""
+    return max(float(np.max(vector(data, f"v({prefix}b{k})")[inside] - vector(data, f"v({prefix}c{k})")[inside]))
+               for k in (1, 2, 3))
+
+
+def ring_figures(data, window=WINDOW, prefix="xdut.", end=None, bases=False):
+    """Output spectrum, core swing and supply power over the window that ends at `end` (default: the run's end).
+
+    With bases, also the peak of V_BC, which needs the three bases saved.
+    """
     time = vector(data, "time")
     end = time[-1] if end is None else end
     inside = (time >= end - window) & (time <= end)
@@ -96,7 +105,7 @@ def ring_figures(data, window=WINDOW, prefix="xdut.", end=None):
 
     power = supply_power(data, end - window, end)
 
-    return {
+    result = {
         "f3_ghz": 3 * f0 / 1e9,
         "p3_dbm": p3,
         "p1_dbm": p1,
@@ -105,6 +114,9 @@ def ring_figures(data, window=WINDOW, prefix="xdut.", end=None):
         "power_mw": power * 1e3,
         "tail_vds_mv": float(np.mean(vector(data, f"v({prefix}t)")[inside])) * 1e3,
     }
+    if bases:
+        result["vbc_peak_mv"] = vbc_peak(data, inside, prefix) * 1e3
+    return result
 
 
 def figures(data, window=WINDOW):
@@ -164,7 +176,7 @@ def main(argv=None):
     path = Path(args.raw) if args.raw else Path(os.environ.get("SIGNOFF_DIR", ".")) / name
     try:
         data = rawfile.read(path)
-        result = ring_figures(data, prefix="") if args.ring else figures(data)
+        result = ring_figures(data, prefix="", bases=True) if args.ring else figures(data)
     except (OSError, ValueError) as error:
         print(f"cal_post: {error}", file=sys.stderr)
         return 1
