@@ -11,7 +11,7 @@ ven en_pin board {vddd}
 ren en_pin en 50
 
 * LOOP BREAKS
-* stage n drives break n+1, and each break's injection is step degrees behind the one before it
+* stage n drives break n+1, and each break's injection is turned by step degrees from the one before it
 vinj1 b1 a1 dc 0 ac {vinject} 0
 vinj2 b2 a2 dc 0 ac {vinject} {step}
 vinj3 b3 a3 dc 0 ac {vinject} {2*step}

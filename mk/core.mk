@@ -3,7 +3,7 @@
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 SIM_JOBS ?= 2
 
-.PHONY: typ startup activity sweep selectivity inphase
+.PHONY: typ startup activity sweep selectivity inphase modes
 
 typ: rtl
 	$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0 --out build/typ
@@ -25,6 +25,10 @@ selectivity:
 
 inphase:
 	$(SIGNOFF) sim $(CONFIG) inphase --corner $(CORNERS) --at code=0,16,31 -j $(SIM_JOBS) --out build/inphase
+
+# RETURN RATIOS OF BOTH RING ROTATIONS
+modes:
+	$(SIGNOFF) sim $(CONFIG) modes --corner $(CORNERS) --at code=0,16,31 -j $(SIM_JOBS) --out build/modes
 
 # PHASED CALIBRATION RUN AGAINST FINE SETTINGS THROUGHOUT
 # code, cycle count and DET - REP at each strobe must agree; the fine run takes about three times as long
