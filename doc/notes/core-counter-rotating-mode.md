@@ -45,7 +45,7 @@ For a tank whose response is a circle and a coupling network that adds a fixed l
 
 The best ratio between the modes is 5.0 (L_b 400 pH), half of what is needed, and every point that raises it steps the base swing up, which the base-collector bias (see the note on base-collector forward bias) cannot take. The counter-rotating ratio stays above 1 at ff_cold in every case.
 
-Fix. The fallback of the design review holds instead. The `mode_start` bench drives the three base feeds in series with a 1 V sine at 32.4 GHz, stage 2 lagging by 120 degrees, from enable at the reset code, so that the ring runs in the counter-rotating mode (99 % of its fundamental swing in that rotation over the last 0.1 ns of the drive), and then ramps the drive to zero over 0.2 ns. A band-limited analytic signal of each collector (20 to 55 GHz, so the second harmonic, which rotates the other way, is left out) splits the swing into the two rotations. On the extracted core the wanted rotation holds 90 % of the swing for good 0.11 to 0.24 ns after the release at every corner:
+Fix. The fallback that the design review allows for R26 holds instead. The `mode_start` bench drives the three base feeds in series with a 1 V sine at 32.4 GHz, stage 2 lagging by 120 degrees, from enable at the reset code, so that the ring runs in the counter-rotating mode (99 % of its fundamental swing in that rotation over the last 0.1 ns of the drive), and then ramps the drive to zero over 0.2 ns. A band-limited analytic signal of each collector (20 to 55 GHz, so the second harmonic, which rotates the other way, is left out) splits the swing into the two rotations. On the extracted core the wanted rotation holds 90 % of the swing for good 0.11 to 0.24 ns after the release at every corner:
 
 | Corner | Counter-rotating share, driven | Turn (ns) | Wanted share at the end | Swing at the end (mV) |
 |---|---|---|---|---|
@@ -54,5 +54,7 @@ Fix. The fallback of the design review holds instead. The `mode_start` bench dri
 | ss_hot | 0.996 | 0.24 | 0.991 | 358 |
 | ff_cold | 0.992 | 0.11 | 0.988 | 424 |
 | ff_hot | 0.995 | 0.14 | 0.989 | 409 |
+
+Two checks of the bench itself: with the drive left on to the end of the run the figure reads 4 ns at tt and the row fails, and a drive at ff_cold's own counter-rotating frequency (35.2 GHz) gives 0.22 ns.
 
 So at large swing the counter-rotating mode is no stable state: the saturated stages leave it too little gain, and the wanted mode grows out of it within a few periods. The rows `counter_mode_start` (at most 2 ns) and `counter_mode_held` (at least 0.9) hold this at every corner. The wanted mode's small-signal ratio stays below 3 at ss_hot, codes 0 and 16, and at ss_cold, code 0, which `signoff/pending` records.
