@@ -1,6 +1,6 @@
 gt_comparator offset and hold at the replica common mode
 
-.param span=40m
+.param span=20m
 .param centre=-5m
 
 * SUPPLIES
@@ -32,10 +32,11 @@ xrbb vbb 0 0 rppd w=8u l=36u
 * see the detector's own followers, holds and averaging resistors. The detector followers see
 * no swing, so their base line is driven from the bench instead of VD. The control section
 * moves vcenter until DET sits on REP, and vramp then sweeps DET - REP from centre - span/2
-* to centre + span/2 over the 60 cycles after 20 ns. The window is centred below zero because
-* the evaluation kick lifts DET, held by 10 uA sinks, further than REP.
+* to centre + span/2 over the 30 cycles after 20 ns, 0.67 mV a decision. The window is centred
+* below zero because the evaluation kick lifts DET, held by 10 uA sinks, further than REP, and
+* it spans the offsets of the corners and of 30 mismatch samples with 4 mV to spare.
 vcenter center 0 {vdd - 0.1}
-vramp vd_src center pwl(0 0 10n {centre-span/2} 20n {centre-span/2} 620n {centre+span/2})
+vramp vd_src center pwl(0 0 10n {centre-span/2} 20n {centre-span/2} 320n {centre+span/2})
 xrvd vd_src vd_det 0 rppd w=0.5u l=30.5u
 xdet vcc 0 vcc vcc vcc vd_det vr idet inp inn gt_detector
 
@@ -60,14 +61,14 @@ save v(clk) v(cmp) v(inp) v(inn) v(vddd) i(vddd)
 * at 2.2 times the speed (tt, ngspice run directly on a copy of the deck); in the sign-off the offsets
 * without mismatch moved by up to 0.7 mV, about one step of the ramp, and the sigma over 30 samples by
 * less than 0.01 mV.
-tran 20p 620n 0 100p
+tran 20p 320n 0 100p
 let vdiff = v(inp) - v(inn)
 let vcm = (v(inp) + v(inn)) / 2
 let supply = v(vddd)
 set wr_singlescale
 set wr_vecnames
 wrdata comparator.txt v(clk) v(cmp) vdiff vcm supply
-meas tran idd avg i(vddd) from=20n to=620n
+meas tran idd avg i(vddd) from=20n to=320n
 let comparator_ua = -idd * 1e6
 echo "comparator_ua = $&comparator_ua"
 .endc
