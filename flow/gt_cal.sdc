@@ -6,7 +6,7 @@ set_clock_transition 0.1 [get_clocks clk]
 
 # DRIVERS AND LOADS
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {en cmp}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {en por_n cmp}]
 set_load 0.02 [get_ports {code[*] done}]
 
 # COMPARATOR
@@ -15,13 +15,13 @@ set_load 0.02 [get_ports {code[*] done}]
 set_input_delay -clock clk -clock_fall -max 3.5 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.2 [get_ports cmp]
 
-# ENABLE
-# EN is asynchronous and reaches only the reset pins. When it is released only enable_sync[0] samples a new value
-# (enable_sync[1] resolves it), so it gets a bound of one period instead of recovery and removal checks.
-# The zero input delay only anchors the bound to CLK.
-set_input_delay -clock clk 0 [get_ports en]
-set_max_delay 10 -from [get_ports en] -ignore_clock_latency
-set_false_path -hold -from [get_ports en]
+# ENABLE AND POWER-ON RESET
+# EN and POR_N are asynchronous and reach only the reset pins, through one gate. When the reset is released only
+# enable_sync[0] samples a new value (enable_sync[1] resolves it), so they get a bound of one period instead of
+# recovery and removal checks. The zero input delay only anchors the bound to CLK.
+set_input_delay -clock clk 0 [get_ports {en por_n}]
+set_max_delay 10 -from [get_ports {en por_n}] -ignore_clock_latency
+set_false_path -hold -from [get_ports {en por_n}]
 
 # CODE AND DONE
 # CODE drives the DAC switch inverters, and it must settle there 2.5 ns (the DAC's settling time) ahead of the comparator strobe at the falling edge.
