@@ -1,5 +1,6 @@
 * gt_cal_io smoke test: one SAR search in d_cosim against a fixed comparator pattern
 .include sg13g2_stdcell.spice
+.include ../spice/gt_enable.spice
 .include ../spice/gt_cal_io.spice
 .param vddd=1.2
 .param period=10n
