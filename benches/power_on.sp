@@ -4,10 +4,10 @@ goringtripler power-on: VDDD ramps from zero with EN high from time zero
 .include ../spice/gt_cal_io.spice
 .param period=10n
 .param edge=50p
-.param ramp=200n
+.param ramp=100n
 
 * SUPPLY RAMP
-* The source rises linearly over 200 ns through 1 ohm. The bond wire is left out because its ring with
+* The source rises linearly over 100 ns through 1 ohm. The bond wire is left out because its ring with
 * the undamped VDDD decoupling would cost the run most of its steps, and no block here needs it.
 vddd_src vddd_source 0 pwl(0 0 {ramp} {vddd})
 rddd_src vddd_source vddd 1

@@ -12,15 +12,15 @@ gt_por holds the calibration logic in reset while VDDD comes up. Its output POR_
 ## Design
 
 - The level detector is a PMOS diode (0.5/2 um) from VDDD into 1 Mohm of rhigh, whose top drives an NMOS (0.5/1 um) against another 1 Mohm of rhigh to VDDD. The NMOS takes over once VDDD exceeds about |V_GS,p| + V_GS,n, so the threshold is two gate voltages at well under a microamp.
-- The pull-up is a resistor and not a long PMOS. A first version with a 0.15/10 um PMOS pull-up lost to the NMOS's leakage at ff_hot and read the supply as up from zero volts (see the note on its threshold).
-- Behind the detector a kit inverter charges about 0.22 pF of cap_cmim through 1 Mohm of rhigh. An NMOS across the capacitor, driven by the detector, empties it whenever VDDD is below the threshold, so the delay always starts from zero.
+- The pull-up is a resistor and not a long PMOS. A first version with a 0.15/10 um PMOS pull-up lost to the NMOS's leakage at ff_hot and read the supply as up from zero volts (see the note on the detector pull-up).
+- Behind the detector a kit inverter charges about 60 fF of cap_cmim (6 um square) through 1 Mohm of rhigh. An NMOS across the capacitor, driven by the detector, empties it whenever VDDD is below the threshold, so the delay always starts from zero.
 - The capacitor drives a six-transistor Schmitt trigger of kit MOS devices, so the slow RC edge cannot make POR_N chatter, and an sg13g2_inv_2 drives POR_N and its 10 fF wire.
 - Every path runs forward from VDDD to POR_N, and the only feedback is inside the Schmitt trigger, whose input sits at a rail once VDDD is up. An operating point with VDDD at its full value therefore has one solution, with POR_N high.
 - With VDDD up, the detector's two resistors carry the static current, 1.0 to 2.7 uA over the corners.
 
 ## Testbenches
 
-`benches/por_ramp.sp` runs three copies of gt_por, each loaded by the sg13g2_buf_1 of the POR_N pin. One sees VDDD rise in 5 us, one in 20 ns, and one has VDDD up from the operating point, as every other bench starts. `benches/power_on.sp` ramps VDDD from zero in 200 ns with EN high from time zero through 50 ohm and the 100 MHz bench clock running. It holds gt_por, gt_cal_io with the logic in d_cosim, and the real gt_comparator, whose inputs come from an rppd divider that puts INP 3 % of VDDD below INN. Every decision is then 0, so the search must keep every trial bit and end at code 11111. The run stops once DONE has risen.
+`benches/por_ramp.sp` runs three copies of gt_por, each loaded by the sg13g2_buf_1 of the POR_N pin. One sees VDDD rise in 5 us, one in 20 ns, and one has VDDD up from the operating point, as every other bench starts. `benches/power_on.sp` ramps VDDD from zero in 100 ns with EN high from time zero through 50 ohm and the 100 MHz bench clock running. It holds gt_por, gt_cal_io with the logic in d_cosim, and the real gt_comparator, whose inputs come from an rppd divider that puts INP 3 % of VDDD below INN. Every decision is then 0, so the search must keep every trial bit and end at code 11111. The run stops once DONE has risen.
 
 | Figure | Bench | Meaning |
 |---|---|---|
@@ -35,37 +35,39 @@ gt_por holds the calibration logic in reset while VDDD comes up. Its output POR_
 
 ## Results
 
-Schematic, `signoff sim` of `por_ramp` at each corner (mismatch rows left out):
+Schematic, `signoff sim` of `por_ramp` at each corner:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | trip_v (V) | 0.765 | 0.918 | 0.806 | 0.723 | 0.606 |
-| slow_delay_ns | 366 | 614 | 440 | 299 | 234 |
-| fast_release_ns | 300 | 532 | 364 | 237 | 175 |
+| slow_delay_ns | 144 | 227 | 172 | 119 | 113 |
+| fast_release_ns | 105 | 180 | 125 | 85 | 65 |
 | fast_fraction | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
 | steady_fraction | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
 | supply_ua | 1.64 | 1.05 | 1.39 | 2.04 | 2.68 |
 
-Over 10 fixed-seed mismatch samples at ss_cold (`signoff sim` of `por_ramp` with `--samples 10`), trip_v lies between 0.907 and 0.926 V with a sigma of 5.7 mV, so the highest threshold stays below 1.0 V with a margin of about 13 sigma.
+Over 10 fixed-seed mismatch samples (`signoff sim` of `por_ramp` with `--samples 10`), trip_v lies between 0.907 and 0.926 V at ss_cold (sigma 5.7 mV) and between 0.590 and 0.617 V at ff_hot (sigma 7.8 mV). The highest threshold therefore stays below 1.0 V by about 13 sigma.
 
 Schematic, `signoff sim` of `power_on` at each corner, one run a corner:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| release_ns | 441 | 700 | 517 | 369 | 297 |
+| release_ns | 172 | 260 | 199 | 147 | 122 |
 | release_fraction | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
 | release_code | 16 | 16 | 16 | 16 | 16 |
 | done_at_release | 0 | 0 | 0 | 0 | 0 |
-| search_cycles | 3.05 | 3.17 | 3.47 | 3.25 | 3.39 |
+| search_cycles | 3.46 | 3.15 | 3.30 | 3.39 | 3.38 |
 | final_code | 31 | 31 | 31 | 31 | 31 |
-| trip_v on the 200 ns ramp (V) | 0.844 | 0.998 | 0.891 | 0.794 | 0.677 |
-| delay_ns, trip to release | 300 | 525 | 361 | 242 | 190 |
-| CPU time of the transient (s) | 123 | 200 | 121 | 97 | 74 |
+| trip_v on the 100 ns ramp (V) | 0.871 | 1.017 | 0.921 | 0.819 | 0.706 |
+| delay_ns, trip to release | 99 | 171 | 118 | 82 | 66 |
+| CPU time of the transient (s) | 33 | 54 | 53 | 46 | 37 |
 
-On the 200 ns ramp the detector trips some 40 to 80 mV higher than on the 5 us ramp, because its 1 Mohm nodes lag a supply that rises at 6 V/us. The project row on the threshold is taken on the 5 us ramp. The transient runs over the one CPU-minute aimed at for this bench, because every cycle of the running clock costs several hundred time points in the strobe cells and the comparator while the reset is held.
+On the 100 ns ramp the detector trips about 0.1 V higher than on the 5 us ramp, because its 1 Mohm nodes lag a supply that rises at 12 V/us. The project row on the threshold is taken on the 5 us ramp. Every cycle of the running clock costs several hundred time points in the strobe cells and the comparator, so the delay sets most of the run time of `power_on`.
+
+With the block in place, `cosim_smoke` gives reset_code 16, cal_code 13 and switch_code 13 at all five corners (`signoff sim`, one run a corner), so the reset is released at the operating point of a bench with DC supplies.
 
 ## Limits and caveats
 
 - The threshold falls with temperature and with a fast process, from 0.92 V at ss_cold to 0.61 V at ff_hot. The lower limit of the project row (0.5 V) is our choice of a level above which the kit's flops are taken to hold their state. No run here measured that level.
-- On a ramp slower than the delay, POR_N is released at the threshold, so the search can start while VDDD is still below its final value (at ff_hot on the 5 us ramp, at 0.53 of it). The other blocks are then not yet at their working supply either. Where this matters, EN must be held low until the supplies are up.
+- On a ramp slower than the delay, POR_N is released at the threshold, so the search can start while VDDD is still below its final value (at ff_hot on the 5 us ramp, at 0.50 of it). The other blocks are then not yet at their working supply either. Where this matters, EN must be held low until the supplies are up.
 - Icarus starts every flop unknown, and the d_cosim bridge compares EN's buffer output with a fixed VDDD/2 of the corner's supply. While VDDD is below that level the simulated logic is therefore held in reset by EN as well, and the random start of real flops cannot be seen in these runs. The power_on figures show the reset held until the release and the code and DONE at that instant, which is what the power-on reset must guarantee.

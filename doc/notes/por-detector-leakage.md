@@ -12,4 +12,4 @@ At low VDDD the PMOS diode of the detector leaks into its 1 Mohm load, which lif
 
 - The pull-up is now 1 Mohm of rhigh. Its current grows linearly from zero volts and stays above the NMOS leakage until the NMOS gate reaches a threshold, and it costs about 1 uA once the supply is up.
 - The NMOS was narrowed and the diode's length chosen so that the highest corner stays below 1.0 V. Trips now lie between 0.61 V (ff_hot) and 0.92 V (ss_cold), and every corner reads its supply as low from the start of the ramp (`signoff sim` of `por_ramp`, five corners, schematic).
-- The delay capacitor is 12 um square, which gives 175 to 532 ns from the start of a 20 ns ramp to the release.
+- The delay capacitor is now 6 um square, which gives 65 to 180 ns from the start of a 20 ns ramp to the release. At 12 um square (175 to 532 ns) the ramp bench of the logic, with a 200 ns ramp, took 74 to 200 s of CPU a corner, because the running clock costs several hundred time points a cycle while the reset is held. At 6 um square, with the ramp shortened to 100 ns, it takes 33 to 54 s (`signoff sim` of `power_on`, five corners, schematic).
