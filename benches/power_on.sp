@@ -24,12 +24,26 @@ xpor vddd 0 por_n gt_por
 xdut vddd 0 clkin en por_n cmp clkc dn4 dn3 dn2 dn1 dn0 code4 code3 code2 code1 code0 done enb1 enb2 enb3 gt_cal_io
 
 * COMPARATOR
-* A fixed input 3 % of VDDD below the reference reads as a swing below target at every strobe,
-* so the search must end at code 11111.
+* INN sits at 0.30 of VDDD. INP is a third of a buffered copy of POR_N, so it reads below target while the
+* reset is held and about 3 % of VDDD above it once released. The search must then change the latch's decision
+* and clear every trial bit, ending at code 00000.
 xcompare vddd 0 inp inn clkc cmp gt_comparator
-xdivider_top vddd inn 0 rppd w=1u l=26u
-xdivider_mid inn inp 0 rppd w=1u l=1.2u
-xdivider_bottom inp 0 0 rppd w=1u l=11.5u
+* equal rppd units of about 10 kohm, so the ratios hold whatever the sheet and head resistance,
+* and the buffer drops under 2 % into its 30 kohm
+xreference1 vddd reference1 0 rppd w=1u l=40u
+xreference2 reference1 reference2 0 rppd w=1u l=40u
+xreference3 reference2 reference3 0 rppd w=1u l=40u
+xreference4 reference3 reference4 0 rppd w=1u l=40u
+xreference5 reference4 reference5 0 rppd w=1u l=40u
+xreference6 reference5 reference6 0 rppd w=1u l=40u
+xreference7 reference6 inn 0 rppd w=1u l=40u
+xreference8 inn reference8 0 rppd w=1u l=40u
+xreference9 reference8 reference9 0 rppd w=1u l=40u
+xreference10 reference9 0 0 rppd w=1u l=40u
+xsense_buffer sense_drive por_n vddd 0 sg13g2_buf_4
+xsense1 sense_drive sense1 0 rppd w=1u l=40u
+xsense2 sense1 inp 0 rppd w=1u l=40u
+xsense3 inp 0 0 rppd w=1u l=40u
 
 * LOADS
 * DAC switch gates, base-feed enable switches and observation pins
@@ -49,16 +63,20 @@ ccode0 code0 0 20f
 cdone done 0 20f
 
 .save v(vddd) v(clkin) v(por_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
-.save v(xdut.enable_pin) v(xdut.power_pin) v(xpor.detect)
+.save v(xdut.enable_pin) v(xdut.power_pin) v(xpor.detect) v(clkc) v(cmp) v(inp) v(inn) v(xcompare.dn) v(xcompare.dp)
 
 .csparam level={vddd}
 .csparam clock_period={period}
 .csparam half={vddd/2}
 
 .control
-* the run stops once DONE is up, and the code is final a strobe before that
+* the run stops 5 ns after DONE rises, because the last decision moves the code with DONE
 stop when v(done) gt $&half
 tran 0.5n 1.5u
+let done_seen = time[length(time) - 1] + 5n
+delete all
+stop when time gt $&done_seen
+resume
 
 * RELEASE OF THE LOGIC RESET
 * The logic leaves reset when the later of its EN and POR_N inputs crosses the bridge threshold.
@@ -82,12 +100,25 @@ let done_at_release = release_done gt half
 * SEARCH AFTER RELEASE
 meas tran done_time when v(done)=$&half rise=1
 let search_cycles = (done_time - release_time) / clock_period
-meas tran final4 find v(code4) at=$&done_time
-meas tran final3 find v(code3) at=$&done_time
-meas tran final2 find v(code2) at=$&done_time
-meas tran final1 find v(code1) at=$&done_time
-meas tran final0 find v(code0) at=$&done_time
+let final_time = done_time + 4n
+meas tran final4 find v(code4) at=$&final_time
+meas tran final3 find v(code3) at=$&final_time
+meas tran final2 find v(code2) at=$&final_time
+meas tran final1 find v(code1) at=$&final_time
+meas tran final0 find v(code0) at=$&final_time
 let final_code = 16*(final4 gt half) + 8*(final3 gt half) + 4*(final2 gt half) + 2*(final1 gt half) + (final0 gt half)
+
+* COMPARATOR AFTER RELEASE
+* width of the first evaluation phase after the release, and how far the StrongARM outputs get in it
+meas tran strobe_fall when v(clkc)=$&half fall=1 td=$&release_time
+meas tran strobe_rise when v(clkc)=$&half rise=1 td=$&strobe_fall
+let strobe_ns = (strobe_rise - strobe_fall) * 1e9
+meas tran arm_dn max v(xcompare.dn) from=$&release_time to=$&done_time
+meas tran arm_dp max v(xcompare.dp) from=$&release_time to=$&done_time
+meas tran cmp_peak max v(cmp) from=$&release_time to=$&done_time
+let input_margin = v(inp) - v(inn)
+meas tran input_mv avg input_margin from=$&release_time to=$&done_time
+let input_mv = input_mv * 1e3
 
 * DETECTOR TRIP
 * the supply level at which the level detector's output falls through half of VDDD
@@ -102,6 +133,8 @@ echo "release_code = $&release_code"
 echo "done_at_release = $&done_at_release"
 echo "search_cycles = $&search_cycles"
 echo "final_code = $&final_code"
+echo "strobe_ns = $&strobe_ns"
+echo "input_mv = $&input_mv"
 echo "trip_v = $&trip_supply"
 echo "delay_ns = $&delay_ns"
 rusage all
