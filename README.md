@@ -98,6 +98,7 @@ The specification's rows that are not met yet, the parts not built yet, and the 
 | gt_cal | rtl/gt_cal.sv, flow/ | SAR search, two-flop enable synchroniser; placed and routed by the stock OpenROAD flow |
 | gt_cal_io, gt_enable | spice/gt_cal_io.spice, spice/gt_enable.spice | kit standard cells at the logic's bridges, staggered enable drives |
 | gt_supply | spice/gt_supply.spice | MIM decoupling of VCC and VDDD with a damping branch, one beside the core feed and one beside L_o |
+| gt_por | spice/gt_por.spice | power-on reset of the calibration logic: VDDD level detector, delay and Schmitt trigger, joined with EN into the logic's reset |
 | goringtripler | spice/goringtripler.spice | top netlist, included by the decks |
 | model | model/, model/model_bench.py | steady-state model of the harmonic powers, the leakage against mismatch and the search, with its parameters from block runs (`doc/model.md`) |
 
