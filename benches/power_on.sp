@@ -7,13 +7,14 @@ goringtripler power-on: VDDD ramps from zero with EN high from time zero
 .param ramp=100n
 
 * SUPPLY RAMP
-* The source rises linearly over 100 ns through 1 ohm. The bond wire is left out because its ring with
-* the undamped VDDD decoupling would cost the run most of its steps, and no block here needs it.
+* The source rises linearly over 100 ns through 1 ohm. The bond wire is left out, because with an undamped
+* decoupling capacitor it rings near 2 GHz and costs the run most of its steps, and no block here needs it.
 vddd_src vddd_source 0 pwl(0 0 {ramp} {vddd})
 rddd_src vddd_source vddd 1
 
 * CLOCK AND ENABLE
-* Both run from time zero. EN is high before VDDD is, so only the power-on reset clears the logic.
+* Both run from time zero. EN is high before VDDD is, so once VDDD passes the bridge threshold only the
+* power-on reset holds the logic.
 vclock clock_source 0 pulse(0 {vddd} {period/2-edge/2} {edge} {edge} {period/2-edge} {period})
 rclock clock_source clkin 50
 venable enable_source 0 {vddd}
