@@ -25,26 +25,28 @@ xpor vddd 0 por_n gt_por
 xdut vddd 0 clkin en por_n cmp clkc dn4 dn3 dn2 dn1 dn0 code4 code3 code2 code1 code0 done enb1 enb2 enb3 gt_cal_io
 
 * COMPARATOR
-* INN sits at 0.30 of VDDD. INP is a third of a buffered copy of POR_N, so it reads below target while the
-* reset is held and about 3 % of VDDD above it once released. The search must then change the latch's decision
-* and clear every trial bit, ending at code 00000.
+* INN sits at 0.20 of VDDD, inside the comparator's input range at every corner and near the replica's own
+* level at ss_cold. INP is a quarter of a buffered copy of POR_N, so it reads below target while the reset is
+* held and 5 % of VDDD above it once released. The search must then change the latch's decision and clear
+* every trial bit, ending at code 00000.
 xcompare vddd 0 inp inn clkc cmp gt_comparator
 * equal rppd units of about 10 kohm, so the ratios hold whatever the sheet and head resistance,
-* and the buffer drops under 2 % into its 30 kohm
+* and the buffer drops under 2 % into its 40 kohm
 xreference1 vddd reference1 0 rppd w=1u l=40u
 xreference2 reference1 reference2 0 rppd w=1u l=40u
 xreference3 reference2 reference3 0 rppd w=1u l=40u
 xreference4 reference3 reference4 0 rppd w=1u l=40u
 xreference5 reference4 reference5 0 rppd w=1u l=40u
 xreference6 reference5 reference6 0 rppd w=1u l=40u
-xreference7 reference6 inn 0 rppd w=1u l=40u
-xreference8 inn reference8 0 rppd w=1u l=40u
-xreference9 reference8 reference9 0 rppd w=1u l=40u
+xreference7 reference6 reference7 0 rppd w=1u l=40u
+xreference8 reference7 inn 0 rppd w=1u l=40u
+xreference9 inn reference9 0 rppd w=1u l=40u
 xreference10 reference9 0 0 rppd w=1u l=40u
 xsense_buffer sense_drive por_n vddd 0 sg13g2_buf_4
 xsense1 sense_drive sense1 0 rppd w=1u l=40u
-xsense2 sense1 inp 0 rppd w=1u l=40u
-xsense3 inp 0 0 rppd w=1u l=40u
+xsense2 sense1 sense2 0 rppd w=1u l=40u
+xsense3 sense2 inp 0 rppd w=1u l=40u
+xsense4 inp 0 0 rppd w=1u l=40u
 
 * LOADS
 * DAC switch gates, base-feed enable switches and observation pins

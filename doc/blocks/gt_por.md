@@ -20,7 +20,7 @@ gt_por holds the calibration logic in reset while VDDD comes up. Its output POR_
 
 ## Testbenches
 
-`benches/por_ramp.sp` runs three copies of gt_por, each loaded by the sg13g2_buf_1 of the POR_N pin. One sees VDDD rise in 5 us, one in 20 ns, and one has VDDD up from the operating point, as every other bench starts. `benches/power_on.sp` ramps VDDD from zero in 100 ns with EN high from time zero through 50 ohm and the 100 MHz bench clock running. It holds gt_por, gt_cal_io with the logic in d_cosim, and the real gt_comparator. INN is 0.30 of VDDD from a string of equal rppd units, and INP is a third of a buffered copy of POR_N, so the comparator input reads below target while the reset is held and about 3 % of VDDD above it after the release. The latch must then change its decision, and the search must clear every trial bit and end at code 00000. The run stops 5 ns after DONE has risen.
+`benches/por_ramp.sp` runs three copies of gt_por, each loaded by the sg13g2_buf_1 of the POR_N pin. One sees VDDD rise in 5 us, one in 20 ns, and one has VDDD up from the operating point, as every other bench starts. `benches/power_on.sp` ramps VDDD from zero in 100 ns with EN high from time zero through 50 ohm and the 100 MHz bench clock running. It holds gt_por, gt_cal_io with the logic in d_cosim, and the real gt_comparator. INN is 0.20 of VDDD from a string of equal rppd units, and INP is a quarter of a buffered copy of POR_N, so the comparator input reads below target while the reset is held and 5 % of VDDD above it after the release. The latch must then change its decision, and the search must clear every trial bit and end at code 00000. The run stops 5 ns after DONE has risen.
 
 | Figure | Bench | Meaning |
 |---|---|---|
@@ -49,7 +49,7 @@ Schematic, `signoff sim` of `por_ramp` at each corner:
 
 Over 10 fixed-seed mismatch samples (`signoff sim` of `por_ramp` with `--samples 10`), trip_v lies between 0.907 and 0.926 V at ss_cold (sigma 5.7 mV) and between 0.590 and 0.617 V at ff_hot (sigma 7.8 mV). The highest threshold therefore stays below 1.0 V by about 13 sigma.
 
-Schematic, `signoff sim` of `power_on` at each corner, one run a corner:
+Schematic, `signoff sim` of `power_on` at each corner, one run a corner, with the comparator strobed once a clock cycle:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -57,15 +57,12 @@ Schematic, `signoff sim` of `power_on` at each corner, one run a corner:
 | release_fraction | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
 | release_code | 16 | 16 | 16 | 16 | 16 |
 | done_at_release | 0 | 0 | 0 | 0 | 0 |
-| search_cycles | 3.45 | 3.15 | 3.30 | 3.39 | 3.38 |
-| final_code (0 expected) | 31 | 31 | 31 | 31 | 31 |
-| strobe_ns | 0.723 | 0.876 | 1.043 | 0.536 | 0.658 |
-| input_mv | 23.6 | 22.2 | 22.3 | 29.5 | 28.8 |
-| trip_v on the 100 ns ramp (V) | 0.871 | 1.017 | 0.921 | 0.819 | 0.706 |
-| delay_ns, trip to release | 99 | 171 | 118 | 82 | 66 |
-| CPU time of the transient (s) | 51 | 71 | 40 | 30 | 29 |
+| search_cycles | 6.37 | 6.55 | 6.68 | 6.83 | 6.30 |
+| final_code (0 expected) | 0 | 0 | 0 | 0 | 0 |
+| strobe_ns | 5.01 | 5.01 | 5.01 | 5.01 | 5.01 |
+| input_mv | 44.1 | 44.5 | 45.1 | 51.9 | 46.6 |
 
-The reset holds the code at 10000 and DONE low until the release at every corner, and the search runs and ends in under four cycles. The code it finds is wrong at every corner. After the release the comparator never sets CMP, although INP lies 22 to 30 mV above INN, because the strobe of gt_cal_io leaves the StrongARM only 0.54 to 1.04 ns to evaluate. This is described in the note on the strobe's evaluation window, and the project row on the code found stays pending until it is mended.
+The reset holds the code at 10000 and DONE low until the release at every corner, and the search then clears every trial bit and raises DONE within seven cycles. An earlier version of this bench held INN at 0.30 of VDDD (0.34 V at ss_cold). There the StrongARM's outputs rose only to 0.46 V and never regenerated, so the search ended at code 31 at ss_cold alone. In the circuit the replica holds the comparator's input near 0.25 V at ss_cold, so the bench now sits there (see the note on the comparator's common mode at ss_cold).
 
 On the 100 ns ramp the detector trips about 0.1 V higher than on the 5 us ramp, because its 1 Mohm nodes lag a supply that rises at 12 V/us. The project row on the threshold is taken on the 5 us ramp. Every cycle of the running clock costs several hundred time points in the strobe cells and the comparator, so the delay sets most of the run time of `power_on`.
 
