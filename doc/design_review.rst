@@ -183,3 +183,50 @@ how bad it was, what changed, and the run that now covers it. Results of those r
      - Can move f3 and P3 on silicon unseen
      - The floorplan of R12, and a note that estimates the inductances from the drawn geometry.
      - ``doc/notes/core-inductance.md``
+   * - R22
+     - Each tank MIM returns to VSS through a 3 um Metal5 lead and 105 to 183 um of 2 um Metal4, some
+       50 to 90 pH in series with a tank that 26.7 pH resonates, and unequal between stage 1 and stages 2
+       and 3. 5 pH more a tank moved the ring-mode zero-phase frequency from 40.87 to 39.03 GHz.
+     - Breaks f3 on silicon at every corner, and the symmetry the rejection rests on
+     - Open. The core is to be redrawn over a ground plane with each tank loop closed at its stage, and the
+       loop inductance solved and carried by L_d's model. Until then ``core_inductance`` stands in
+       ``signoff/pending``.
+     - Not built yet: the solved inductance table with its staleness test, and core_f3 with it in
+   * - R23
+     - The emitter arms (about 19 pH a stage) and the P and B lines (about 31 pH each) carry inductance
+       that the capacitance-only extraction cannot see; with them f3 falls to about 116.9 GHz at ss_hot.
+     - Breaks f3 on silicon at ss_hot
+     - Open, with R22: a TopMetal2 plane from the covers to X, P and B out at the feed row, the series parts
+       in the outside coils' models and the emitter residue in a project bench.
+     - Not built yet, as R22
+   * - R24
+     - gt_cal reset only on EN falling, so EN high while VDDD ramps left the code and DONE at random
+       (code 0 at ss_hot gives 263 mV of swing), or DONE low for good.
+     - Breaks the calibration in that sequence
+     - ``gt_por`` (kit devices: a level detector near 0.6 to 0.92 V, an RC delay of 65 to 180 ns, a
+       Schmitt trigger) drives POR_N, and the logic's asynchronous reset is EN and POR_N together.
+     - ``power_on`` (VDDD ramped from zero with EN high from time zero) and ``por_ramp`` at every corner,
+       own rows ``por_*``; the threshold over 10 mismatch samples at ss_cold and ff_hot; the Icarus reset
+       test with one copy of the logic held by POR_N alone from time zero; the ``[[fault]]``
+       ``por_pmos_pull_up``
+   * - R26
+     - The counter-rotating ring mode has a small-signal return ratio of 1.22 to 1.3 near 32.4 GHz, and
+       the in-phase row sees only the common mode.
+     - Degrades margin; a start in that mode would break f3
+     - The ``modes`` bench measures both rotations at codes 0, 16 and 31 at every corner: the
+       counter-rotating ratio reads 0.54 to 2.40 and the wanted one 2.33 to 7.59, and no coupling network
+       holds the first below 1 with the second at 3 (note on the counter-rotating mode). A ring driven into
+       that mode and released turns to the wanted rotation instead, within 0.11 to 0.24 ns at every corner.
+       The wanted ratio below 3 at code 0 on the slow corners stands in ``signoff/pending``.
+     - ``mode_start`` at every corner, own rows ``counter_mode_start`` (at most 2 ns) and
+       ``counter_mode_held``; ``make modes``
+   * - R33
+     - At the working swing the base-collector junction of each npn13G2 is forward biased for about a
+       third of the cycle (V_BC up to +0.66 V), because the collector's DC level is VCC and the base's only
+       20 mV lower. The stages saturate, which clamps the swing and loads the tank.
+     - Degrades margin, efficiency and phase noise; makes the swing a weak measure of the drive
+     - Not met after three recorded attempts (a shorter L_b, VBB 70 and 130 mV lower, a smaller C_c):
+       V_BC's peak reads 573 to 707 mV, and reaching 0.5 V needs the base about 0.3 V below the
+       collector, which the tails' headroom at ss_cold does not allow. It stands in ``signoff/pending``.
+       The saturation also sets the cost of the ``cal`` runs at ff_hot (note on the calibration run time).
+     - ``ring`` of ``gt_core`` prints ``vbc_peak_mv`` at every corner
