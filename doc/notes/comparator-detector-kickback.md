@@ -13,3 +13,5 @@ When CLK falls, the tail of the PMOS input pair rises and couples charge into bo
 The search settles where the comparator trips, so the swing ends some 7 to 10 mV of DET below its target, about 1.8 to 2.6 % of V_T against the 2 % planned for the comparator's systematic offset and kickback. The whole-circuit calibration run uses the same blocks, so its swing error holds this shift. No block has been changed for it yet. Equal sinks on both sides, larger holds and a preamplifier in front of the latch are the candidates, at a cost in detector current, settling time or comparator power, and none of them has been simulated.
 
 Later change. The detector's sinks were raised to 15 uA and the replica's lowered to 80 uA (see the detector notes), so the DET holds now discharge faster. The offset without mismatch is -5.4 to -7.5 mV at the five corners and -8.2 mV at the ss_hot_rcfast crossing (`make crossed`, schematic), still over the 2 % budget at that crossing, which stands in `signoff/pending`.
+
+Fix. The StrongARM now decides faster (8 um tail, cross-coupled pairs at 0.2 and 0.25 um), so its evaluation kicks the holds for a shorter time. The offset without mismatch is -3.4 to -4.9 mV at the five corners, at most 1.23 % of V_T, and the sigma over 30 samples is 2.08 mV (`signoff sim` of comparator, schematic). The crossed corners were not run again.
