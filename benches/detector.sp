@@ -1,4 +1,4 @@
-* gt_detector trip amplitude against V_T with three 120-degree collector sines
+* gt_detector trip amplitude against V_T with three 120-degree collector waveforms
 .param amp=0.43
 .param skew=0
 .param dstep=0
@@ -6,6 +6,18 @@
 .param tstep=6n
 .param tramp=0.2n
 .param trise=1n
+.param w0={6.283185307*f0}
+
+* COLLECTOR HARMONICS
+* The sources carry the collectors' own harmonics (wave = 1), as ratios to the fundamental and phases against
+* it; wave = 0 gives pure sines. The pin values come from the decision_phase bench at tt, code 18, trapezoidal
+* phase (fine = 1), 23.5 to 24.5 ns, extracted core: 0.0414 at 2.729 rad, 0.0241 at -0.190 rad and 0.0083 at
+* 2.358 rad. The sources are scaled back through the 50 ohm and 46 fF at the pin, and pin_h2_ratio to
+* pin_p4_rad read the pin values back.
+.param wave=1
+.param h2={wave*0.0556} p2=2.521
+.param h3={wave*0.0427} p3=-0.756
+.param h4={wave*0.0186} p4=1.36
 
 * SUPPLIES
 vvcc vcc 0 {vdd}
@@ -19,13 +31,16 @@ xdac_ref idac idac vcc vcc sg13_lv_pmos w=12u l=0.5u ng=8 as=2.2p ad=2.2p ps=18u
 xbuf_ref ibuf ibuf 0 0 sg13_lv_nmos w=4u l=1u ng=2 as=1.2p ad=0.7p ps=8u pd=5u
 cvbb vbb 0 0.2p
 
-* COLLECTOR SINES
+* COLLECTOR SOURCES
 * stage amplitudes (1+skew, 1, 1-skew) x amp, envelope steps by dstep at tstep
 * The swing grows from zero over trise, so that the operating point sees every collector at VCC
 * and the coupling MIMs start with the charge they hold in the circuit.
-bs1 s1 0 v = vdd + amp*min(time/trise,1)*(1+skew)*(1+dstep*min(max((time-tstep)/tramp,0),1))*sin(6.283185307*f0*time)
-bs2 s2 0 v = vdd + amp*min(time/trise,1)*(1+dstep*min(max((time-tstep)/tramp,0),1))*sin(6.283185307*f0*time-2.094395102)
-bs3 s3 0 v = vdd + amp*min(time/trise,1)*(1-skew)*(1+dstep*min(max((time-tstep)/tramp,0),1))*sin(6.283185307*f0*time-4.188790205)
+bs1 s1 0 v = vdd + amp*min(time/trise,1)*(1+skew)*(1+dstep*min(max((time-tstep)/tramp,0),1))
++ *(sin(w0*time) + h2*sin(2*w0*time+p2) + h3*sin(3*w0*time+p3) + h4*sin(4*w0*time+p4))
+bs2 s2 0 v = vdd + amp*min(time/trise,1)*1*(1+dstep*min(max((time-tstep)/tramp,0),1))
++ *(sin((w0*time-2.094395102)) + h2*sin(2*(w0*time-2.094395102)+p2) + h3*sin(3*(w0*time-2.094395102)+p3) + h4*sin(4*(w0*time-2.094395102)+p4))
+bs3 s3 0 v = vdd + amp*min(time/trise,1)*(1-skew)*(1+dstep*min(max((time-tstep)/tramp,0),1))
++ *(sin((w0*time-4.188790205)) + h2*sin(2*(w0*time-4.188790205)+p2) + h3*sin(3*(w0*time-4.188790205)+p3) + h4*sin(4*(w0*time-4.188790205)+p4))
 rs1 s1 c1 50
 rs2 s2 c2 50
 rs3 s3 c3 50
@@ -51,9 +66,13 @@ let ncase = 0
 let vtnow = 0
 let tau = 0
 let settle = 0
+let settles = vector(2)
+let harmonic = vector(4)
+let phase = vector(4)
 
 * TRIP SEARCH
 * three runs a case: two brackets, then one at the secant estimate
+* The pin amplitude is the mean fundamental of C1 to C3 over the last 42 periods, so harmonics do not count.
 foreach sk 0 0.05 -0.05
   alterparam skew = $sk
   alterparam dstep = 0
@@ -76,27 +95,42 @@ foreach sk 0 0.05 -0.05
     tran 0.5p 8n 0 0.5p
     let diff = v(det) - v(rep)
     let vt = v(vr) - v(vd)
-    meas tran c1max max v(c1) from=7n to=8n
-    meas tran c1min min v(c1) from=7n to=8n
-    meas tran c2max max v(c2) from=7n to=8n
-    meas tran c2min min v(c2) from=7n to=8n
-    meas tran c3max max v(c3) from=7n to=8n
-    meas tran c3min min v(c3) from=7n to=8n
+    let w = 6.283185307 * 42e9
+    let total = 0
+    foreach pin c1 c2 c3
+      let sine = v($pin) * sin(w * time)
+      let cosine = v($pin) * cos(w * time)
+      meas tran fs integ sine from=7n to=8n
+      meas tran fc integ cosine from=7n to=8n
+      let total = total + 2e9 * sqrt(fs^2 + fc^2)
+    end
     meas tran dmean avg diff from=7n to=8n
     meas tran detmean avg v(det) from=7n to=8n
     meas tran vtmean avg vt from=7n to=8n
-    let const.pp[const.k] = (c1max - c1min + c2max - c2min + c3max - c3min) / 6
+    let const.pp[const.k] = total / 3
     let const.dd[const.k] = dmean
     let const.cm[const.k] = detmean
     let const.vtnow = vtmean
     let const.k = const.k + 1
   end
-  setplot const
-  let j = 0
-  if abs(dd[1]) < abs(dd[0])
-    let j = 1
+  if $sk = 0
+    let n = 1
+    while n < 5
+      let sine = v(c1) * sin(n * w * time)
+      let cosine = v(c1) * cos(n * w * time)
+      meas tran hs integ sine from=7n to=8n
+      meas tran hc integ cosine from=7n to=8n
+      let const.harmonic[n - 1] = 2e9 * sqrt(hs^2 + hc^2)
+      let const.phase[n - 1] = cph(hs + j(hc))
+      let n = n + 1
+    end
   end
-  let ptrip = pp[2] - dd[2] * (pp[j] - pp[2]) / (dd[j] - dd[2])
+  setplot const
+  let near = 0
+  if abs(dd[1]) < abs(dd[0])
+    let near = 1
+  end
+  let ptrip = pp[2] - dd[2] * (pp[near] - pp[2]) / (dd[near] - dd[2])
   let trips[ncase] = ptrip
   let errors[ncase] = 100 * (ptrip - vtnow) / vtnow
   let balance[ncase] = cm[2]
@@ -105,23 +139,37 @@ foreach sk 0 0.05 -0.05
 end
 
 * SETTLING
-* ring amplitude falls from 1.1 to 0.9 of the trip at tstep
-setplot const
-let astep = aa[2] * 1.1
-alterparam skew = 0
-alterparam amp = $&astep
-alterparam dstep = -0.1818
-reset
-save det rep
-tran 0.5p 11n 0 0.5p
-meas tran dstart avg v(det) from=5n to=6n
-meas tran dend avg v(det) from=10n to=11n
-let level1 = dend + 0.3679 * (dstart - dend)
-let level5 = dend + 0.05 * (dstart - dend)
-meas tran t37 when v(det)=level1 fall=last
-meas tran t5 when v(det)=level5 fall=last
-let const.tau = t37 - 6.1e-9
-let const.settle = t5 - 6.1e-9
+* the ring amplitude falls from 1.1 to 0.9 of the trip at tstep, then rises from 0.9 to 1.1; DET - REP is
+* timed to within 0.5 mV of its level over the last nanosecond
+let ncase = 0
+foreach ratio 1.1 0.9
+  setplot const
+  let astep = aa[2] * $ratio
+  let dsize = 2 / $ratio - 2
+  alterparam skew = 0
+  alterparam amp = $&astep
+  alterparam dstep = $&dsize
+  reset
+  save det rep
+  tran 0.5p 18n 0 0.5p
+  let diff = v(det) - v(rep)
+  meas tran dend avg diff from=17n to=18n
+  let miss = abs(diff - dend)
+  meas tran tlast when miss=0.5e-3 cross=last
+  let const.settles[const.ncase] = tlast - 6.2e-9
+  if $ratio = 1.1
+    meas tran dstart avg v(det) from=5n to=6n
+    meas tran detend avg v(det) from=17n to=18n
+    let level1 = detend + 0.3679 * (dstart - detend)
+    let level5 = detend + 0.05 * (dstart - detend)
+    meas tran t37 when v(det)=level1 fall=last
+    meas tran t5 when v(det)=level5 fall=last
+    let const.tau = t37 - 6.1e-9
+    let const.settle = t5 - 6.1e-9
+  end
+  setplot const
+  let ncase = ncase + 1
+end
 
 setplot const
 let trip_mv = trips[0] * 1e3
@@ -132,7 +180,16 @@ let trip_error_pct_95_105 = errors[2]
 let balance_v = balance[0]
 let det_tau_ns = tau * 1e9
 let det_settle_ns = settle * 1e9
+let det_rep_settle_fall_ns = settles[0] * 1e9
+let det_rep_settle_rise_ns = settles[1] * 1e9
+let pin_h2_ratio = harmonic[1] / harmonic[0]
+let pin_h3_ratio = harmonic[2] / harmonic[0]
+let pin_h4_ratio = harmonic[3] / harmonic[0]
+let pin_p2_rad = phase[1] - 2 * phase[0]
+let pin_p3_rad = phase[2] - 3 * phase[0]
+let pin_p4_rad = phase[3] - 4 * phase[0]
 print trip_mv vt_mv trip_error_pct trip_error_pct_105_95 trip_error_pct_95_105
-print balance_v det_tau_ns det_settle_ns
+print balance_v det_tau_ns det_settle_ns det_rep_settle_fall_ns det_rep_settle_rise_ns
+print pin_h2_ratio pin_h3_ratio pin_h4_ratio pin_p2_rad pin_p3_rad pin_p4_rad
 .endc
 .end

@@ -113,7 +113,7 @@ def main(argv=None, bench="detector", names=(), marker="detector corners", doc="
 
 
 DETECTOR_FIGURES = ("trip_mv", "vt_mv", "trip_error_pct", "trip_error_pct_105_95", "trip_error_pct_95_105",
-                    "balance_v", "det_tau_ns", "det_settle_ns")
+                    "balance_v", "det_tau_ns", "det_settle_ns", "det_rep_settle_fall_ns", "det_rep_settle_rise_ns")
 
 if __name__ == "__main__":
     try:
