@@ -39,13 +39,34 @@ XMP4 NC OG VCC VCC sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.7u pd=8
 XMC0 NC NC NR VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 XMN0 NR NR VSS VSS sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u       ; long, the sinks see 0.5 to 0.9 V
 XMN1 IDAC NR VSS VSS sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u     ; no cascode, IDAC falls to 0.5 V at ss_cold
-XMC2 VD NC NX VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
-XMN2 NX NR VSS VSS sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u       ; k = 1
+XMC2 VD NC NX VSS sg13_lv_nmos w=400u l=1u ng=80 as=89p ad=76p ps=526u pd=430u
+XMN2 NX NR VSS VSS sg13_lv_nmos w=200u l=4u ng=40 as=53p ad=38p ps=321u pd=215u       ; k = 10, 500 uA into R_T
 
 * SWING TARGET
-XRR VCC VR VSS rppd w=4u l=1u                      ; 80 ohm, VR within 5 mV of VCC
-XRTA VR VT1 VSS rppd w=2u l=30.5u                  ; R_T, two units of R1, V_T = 2 VREF / 3
-XRTB VT1 VD VSS rppd w=2u l=30.5u
+* R_T is ten parallel pairs of R1 units carrying 10 I0, so V_T stays 2 VREF / 3 and VD sits on 800 ohm.
+* The follower base currents move with the shape of the collector peaks, and on 8 kohm they moved VD
+* for about 5 ns after every change of the ring amplitude.
+XRR VCC VR VSS rppd w=40u l=1u                     ; 8 ohm, VR within 5 mV of VCC
+XRTA0 VR VT0 VSS rppd w=2u l=30.5u                 ; R_T, 20 units of R1
+XRTB0 VT0 VD VSS rppd w=2u l=30.5u
+XRTA1 VR VT1 VSS rppd w=2u l=30.5u
+XRTB1 VT1 VD VSS rppd w=2u l=30.5u
+XRTA2 VR VT2 VSS rppd w=2u l=30.5u
+XRTB2 VT2 VD VSS rppd w=2u l=30.5u
+XRTA3 VR VT3 VSS rppd w=2u l=30.5u
+XRTB3 VT3 VD VSS rppd w=2u l=30.5u
+XRTA4 VR VT4 VSS rppd w=2u l=30.5u
+XRTB4 VT4 VD VSS rppd w=2u l=30.5u
+XRTA5 VR VT5 VSS rppd w=2u l=30.5u
+XRTB5 VT5 VD VSS rppd w=2u l=30.5u
+XRTA6 VR VT6 VSS rppd w=2u l=30.5u
+XRTB6 VT6 VD VSS rppd w=2u l=30.5u
+XRTA7 VR VT7 VSS rppd w=2u l=30.5u
+XRTB7 VT7 VD VSS rppd w=2u l=30.5u
+XRTA8 VR VT8 VSS rppd w=2u l=30.5u
+XRTB8 VT8 VD VSS rppd w=2u l=30.5u
+XRTA9 VR VT9 VSS rppd w=2u l=30.5u
+XRTB9 VT9 VD VSS rppd w=2u l=30.5u
 XCT VR VD cap_cmim w=20u l=20u                     ; holds V_T against detector kickback
 
 * VBB SWITCH

@@ -1,6 +1,6 @@
 # gt_bias
 
-gt_bias turns the bench reference VREF (0.600 V through 1 kohm) into the reference current I0 = VREF / R1 = 50 uA and hands out copies of it. An OTA drives the gate line OG of a PMOS mirror, and one unit of that mirror feeds R1. The OTA holds the top of R1 (node F) at VREF. The other PMOS units source IBUF and IDET, and an NMOS mirror sinks IDAC and the current of the swing target. The swing target V_T = VR - VD is I0 across R_T. R1 is three rppd units of 4 kohm and R_T is two of the same units, so V_T = 2 VREF / 3 = 0.400 V at every resistor corner. VBB is a PMOS switch from VCC, on while EN is high.
+gt_bias turns the bench reference VREF (0.600 V through 1 kohm) into the reference current I0 = VREF / R1 = 50 uA and hands out copies of it. An OTA drives the gate line OG of a PMOS mirror, and one unit of that mirror feeds R1. The OTA holds the top of R1 (node F) at VREF. The other PMOS units source IBUF and IDET, and an NMOS mirror sinks IDAC and the current of the swing target. The swing target V_T = VR - VD is 10 I0 across R_T. R1 is three rppd units of 4 kohm and R_T is ten parallel pairs of the same units (800 ohm), so V_T = 2 VREF / 3 = 0.400 V at every resistor corner. VBB is a PMOS switch from VCC, on while EN is high.
 
 ## Ports
 
@@ -12,15 +12,16 @@ gt_bias turns the bench reference VREF (0.600 V through 1 kohm) into the referen
 | IDAC | out | sinks I0 from the DAC reference diode (0.5 to 0.71 V) |
 | IBUF | out | sources 2 I0 into the NMOS reference diode of gt_buffer |
 | IDET | out | sources I0 into the detector reference diode (near 0.5 V) |
-| VR | out | VCC through 80 ohm, replica bases |
-| VD | out | VR - V_T, detector base bias |
+| VR | out | VCC through 8 ohm, replica bases |
+| VD | out | VR - V_T on 800 ohm, detector base bias |
 | VBB | out | VCC through the enable switch, VSS while EN is low |
 
 ## Design
 
 - The OTA is a five-transistor stage with an NMOS pair, because its inputs sit at 0.6 V. Its tail is biased from VCC through a 177 kohm rhigh into an NMOS diode, never from I0, so there is no state in which the loop is dead once the supply is up. This resistor is the start-up path.
 - A PMOS pass device replaces the NMOS follower of the plan, which has no headroom at ss_cold (see the note on follower headroom).
-- Mirror units are PMOS W/L = 80/2 um and NMOS 20/4 um, each a separate instance. The V_T sink is cascoded from a stacked reference diode, and a 5 kohm rppd lifts the pass drain to the level of the PMOS copy. Together these hold V_T within about 1 % of its value (see the note on the V_T mirror error).
+- Mirror units are PMOS W/L = 80/2 um and NMOS 20/4 um, each a separate instance. The V_T sink is ten NMOS units wide (200/4 um) and cascoded from a stacked reference diode, and a 5 kohm rppd lifts the pass drain to the level of the PMOS copy. Together these hold V_T within about 1 % of its value (see the note on the V_T mirror error).
+- R_T carries ten times I0 so that VD sits on 800 ohm. The detector's base currents move with the collector peaks, and on the 8 kohm of the first cut they moved VD for about 5 ns after every change of the ring amplitude (see the note on VD settling).
 - A 1.35 pF MIM from VCC to OG sets the dominant pole together with the mirror gates. The second pole is at F (R1 with the pass drain). The loop has 43 to 47 dB of gain at DC.
 - A 0.6 pF MIM across R_T holds V_T against kickback from the detector bases.
 - VBB is the output of an inverter whose PMOS (200/0.13 um) is the switch and whose NMOS pulls VBB to VSS. A three-stage chain from EN drives it.
