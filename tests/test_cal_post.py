@@ -201,3 +201,8 @@ def test_command_fails_on_missing_file(tmp_path):
     script = Path(__file__).resolve().parents[1] / "benches/post/cal_post.py"
     done = subprocess.run([sys.executable, script, str(tmp_path / "none.raw")], capture_output=True, text=True)
     assert done.returncode != 0
+
+
+@pytest.mark.parametrize("code", [0, 1, 16, 29, 31])
+def test_code_found_reads_each_bit_in_place(code):
+    assert cal_post.figures(run(code=code))["code"] == code
