@@ -76,6 +76,7 @@ def test_main_from_log_writes_doc(tmp_path):
     assert status == 0
     text = doc.read_text()
     assert "| trip_mv | 308.5 | 301 |" in text
+    assert "| det_rep_settle_rise_ns | 0.8 | 0.9 |" in text
     assert "stale table" not in text
 
 
