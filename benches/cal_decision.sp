@@ -3,10 +3,10 @@ goringtripler calibration run with trapezoidal run-ins before each strobe, whole
 
 * The phases of the calibration deck, with each decision phase split in two. Gear at reltol 3e-3 shrinks the
 * ring by about 3 % over a 2.5 ns run-in, and DET - REP with it (doc/notes/detector-decision-gear.md), so the
-* run-in before each strobe is trapezoidal and Gear takes over 50 ps before the strobe, to cross the edge:
+* run-in before each strobe is trapezoidal and Gear takes over 60 ps before the strobe, to cross the edge:
 *   coarse    Gear, reltol 1e-2, trtol 7, as in the calibration deck
-*   run-in    trapezoidal, reltol 2e-5, trtol 1: from 2 ns to 50 ps before each strobe (16, 26, 36, 46, 56 ns)
-*   decision  Gear, reltol 3e-3, trtol 1: from 50 ps before each strobe to 1.5 ns after it
+*   run-in    trapezoidal, reltol 2e-5, trtol 1: from 2 ns to 60 ps before each strobe (16, 26, 36, 46, 56 ns)
+*   decision  Gear, reltol 3e-3, trtol 1: from 60 ps before each strobe to 1.5 ns after it
 *   window    trapezoidal, reltol 2e-5, trtol 1: 69.5 to 70.95 ns, as in the calibration deck
 .option method=gear reltol=1e-2
 .tran 2p 71.5n 0 2p
@@ -14,7 +14,7 @@ goringtripler calibration run with trapezoidal run-ins before each strobe, whole
 .control
 * PHASES
 * the end of each phase in ns, and its kind: 1 coarse, 2 decision, 3 window, 4 run-in
-compose ends values 14 15.95 17.5 24 25.95 27.5 34 35.95 37.5 44 45.95 47.5 54 55.95 57.5 69.5 70.95 71.5
+compose ends values 14 15.94 17.5 24 25.94 27.5 34 35.94 37.5 44 45.94 47.5 54 55.94 57.5 69.5 70.95 71.5
 compose kinds values 1 4 2 1 4 2 1 4 2 1 4 2 1 4 2 1 3 1
 let phase = 0
 while phase < length(ends)

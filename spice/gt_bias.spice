@@ -35,7 +35,7 @@ XMP4 NC OG VCC VCC sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.7u pd=8
 
 * NMOS OUTPUTS
 * XMC0 stacks a second V_GS on the reference, so XMC2 holds NX at NR and the
-* V_T sink keeps I0 within 1 % although VD sits 0.4 V above NR.
+* V_T sink keeps 10 I0 within 1 % although VD sits 0.4 V above NR.
 XMC0 NC NC NR VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
 XMN0 NR NR VSS VSS sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u       ; long, the sinks see 0.5 to 0.9 V
 XMN1 IDAC NR VSS VSS sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u     ; no cascode, IDAC falls to 0.5 V at ss_cold

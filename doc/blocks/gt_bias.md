@@ -46,15 +46,15 @@ Schematic, from `make bias` (`signoff sim` of bias_loop and bias_startup at the 
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| phase_margin_deg | 76.5 | 76.0 | 79.6 | 72.0 | 76.7 |
+| phase_margin_deg | 76.6 | 76.0 | 79.7 | 72.0 | 76.7 |
 | unity_gain_mhz | 7.4 | 7.3 | 5.0 | 11.7 | 7.9 |
 | i0_ua | 50.09 | 45.93 | 45.03 | 56.18 | 55.15 |
-| vt_mv | 401.2 | 395.5 | 399.5 | 402.6 | 403.9 |
+| vt_mv | 401.1 | 395.5 | 399.4 | 402.6 | 403.8 |
 | idac_ua | 51.9 | 46.1 | 45.7 | 59.8 | 58.2 |
 | ibuf_ua | 102.0 | 94.1 | 91.7 | 114.6 | 111.9 |
 | idet_ua | 51.4 | 47.4 | 46.3 | 57.7 | 56.4 |
 | vr_drop_mv | 4.2 | 4.1 | 4.0 | 4.3 | 4.2 |
 | vbb_drop_mv | 10.4 | 10.3 | 11.7 | 8.6 | 9.6 |
-| supply_ua | 316 | 286 | 283 | 357 | 354 |
+| supply_ua | 770 | 697 | 690 | 867 | 856 |
 
-I0 follows the rppd sheet resistance (plus or minus 10 % at wcs and bcs), as it must. With IDAC the block draws 368 uA at tt against the 0.4 mA budget.
+I0 follows the rppd sheet resistance (plus or minus 10 % at wcs and bcs), as it must. With IDAC the block draws 822 uA at tt against the 0.4 mA budget, because R_T now carries 10 I0 (454 uA more than with 8 kohm). That stands in `signoff/pending`.

@@ -76,6 +76,6 @@ Two last runs of 18 ns drop the amplitude from 1.1 to 0.9 times the trip in 0.2 
 
 The table comes from `signoff sim` of the testbench at the five corners with the collectors' harmonics (wave = 1), schematic. With V_T = 0.400 V from gt_bias, the trip lies between -0.4 % and +0.7 % of V_T over the five corners, inside the 2 % budget. It follows the mean of unequal stages in both orders to within 0.03 %, and DET at balance lies between 0.24 and 0.49 V. At ss_hot DET needs 1.37 ns to come within 5 % after a 20 % fall in swing, inside the 1.5 ns allowance of the half cycle. DET - REP comes within 0.5 mV of its final value 0.72 to 1.12 ns after a rise of the swing and 0.83 to 1.82 ns after a fall, where the hold's own discharge sets the time. Before VD was made stiff and the base resistors shortened, the rise took 4.3 ns at tt (see the note on VD settling).
 
-On pure sines the detector trips about 2.5 % below V_T, by the collectors' peak compression that the replica shift now makes up (see the note on collector harmonics).
+On pure sines (wave = 0) the detector trips 2.3 % below V_T at tt and 1.9 % below at ss_hot, by the collectors' peak compression that the replica shift now makes up (see the note on collector harmonics).
 
 The ss corners trip about 1 % above the ff corners at the same temperature, because the npn13G2 capacitances move the two dividers. The crossed corners, where the MIM corner runs against the npn13G2 corner, widened this to -1.7 % and +1.8 % before these changes, and `make crossed` has not been run since.

@@ -26,6 +26,13 @@ So the detector needs 2.6 % more fundamental on the real collectors than on sine
 
 ## Fix
 
-The replica base shift (xrsh) is 6.1 um long instead of 5 um, which lowers REP by about 11 mV and brings the trip on the collectors' waveform back to V_T. With the new VD line of `doc/notes/detector-vd-settling.md` the trip on the collectors' waveform lies within the table of `doc/blocks/gt_detector.md`. Driven with pure sines the detector now trips about 2.5 % below V_T, which is what the trip search of the testbench prints with wave = 0.
+The replica base shift (xrsh) is 6.1 um long instead of 5 um, which lowers REP by about 11 mV and brings the trip on the collectors' waveform back to V_T. With the new VD line of `doc/notes/detector-vd-settling.md` (`signoff sim` of `detector` at the five corners, schematic):
 
-The shift is a mirrored I0 in an rppd, as before, so it follows V_T over the resistor corners. It does not follow the harmonic content, which moves with code and corner. Between tt at code 18 and ss_hot at code 31 the peak compression moved by 0.1 % of the swing.
+| Drive | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| the collectors' own waveform, trip_error_pct | +0.27 | +0.74 | +0.52 | -0.34 | -0.21 |
+| pure sines, trip_error_pct | -2.30 | | -1.86 | | |
+
+In the circuit, the static decision_phase run at tt and code 18 (trapezoidal, extracted core) reads DET - REP = +7.15 mV at a swing of 409.3 mV and V_T of 400.6 mV, so the detector trips there at about 402 mV, 0.4 % above V_T. Before the change the same run read -5.75 mV at 411.1 mV with V_T at 404.1 mV, a trip near 417 mV.
+
+The shift is a mirrored I0 in an rppd, as before, so it follows V_T over the resistor corners. It does not follow the harmonic content, which moves with code and corner. Between tt at code 18 and ss_hot at code 31 the peak compression moved by 0.1 % of the swing. The model's detector runs (`benches/model/detector_tran.sp`) still drive pure sines, so the model now reads the detector about 2 % low.

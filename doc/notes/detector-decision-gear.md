@@ -27,7 +27,7 @@ Trapezoidal integration at looser tolerances converges slowly towards the reltol
 
 The decisions need the ring integrated as the FFT window integrates it. The calibration deck belongs to its own owner, so `benches/cal_decision.sp` is a copy in the records with each decision phase split in two:
 
-- a run-in of 2 ns, trapezoidal at reltol 2e-5 and trtol 1, which stops on its breakpoint 50 ps before the strobe, so the short step after it falls to Gear;
+- a run-in of 2 ns, trapezoidal at reltol 2e-5 and trtol 1, which stops on its breakpoint 60 ps before the strobe, so the short step after it falls to Gear;
 - Gear at reltol 3e-3 from there to 1.5 ns after the strobe, so the clock edge and the latch are crossed as before.
 
 The 2 ns run-in rests on the low-impedance VD line (see `doc/notes/detector-vd-settling.md`). With it, the same static run at tt, code 18, trapezoidal at reltol 2e-5 from the end of the coarse phase, reads:
@@ -37,3 +37,21 @@ The 2 ns run-in rests on the low-impedance VD line (see `doc/notes/detector-vd-s
 | DET - REP (mV) | -16.30 | 2.57 | 6.43 | 7.09 | 7.15 | 6.93 |
 
 DET - REP stays within 0.5 mV of its value at 5.5 ns from 1.51 ns on (recovery_ns), against 3.4 to 4.3 ns with the old line (the other runs of the table above). The swing reads 409.3 mV and V_T 400.6 mV at the strobe, and DET - REP is +7.15 mV there, so the detector in the circuit trips at about 402 mV, 0.4 % above V_T (`signoff sim records/records.toml decision_phase --at code=18 --at fine=1`, tt, extracted core, 404,233 Newton iterations).
+
+## Calibration runs with the fixes
+
+`signoff sim records/records.toml cal_decision --samples 0` with the detector and VD line of this change, extracted core. The old figures are those of the sign-off in the README.
+
+| Corner | Code found (old) | Swing error (old) | Decisions, DET - REP at the strobes (mV) | f3 (GHz) | P3 (dBm) | Newton iterations |
+|---|---|---|---|---|---|---|
+| tt | 14 (18) | -1.0 % (+2.7 %) | +0.39, -28.65, -13.87, -6.52, -3.00 | 125.89 | -5.58 | 712,081 |
+| ss_hot | 26 (31) | -1.8 % (+2.9 %) | -43.12, -14.92, -1.10, -6.65, -3.74 | 119.84 | -9.15 | 698,668 |
+| ff_cold | 3 (5) | -0.3 % (+1.7 %) | +26.63, +9.40, -3.03, -11.34, -7.15 | 133.05 | -4.32 | 912,678 |
+
+ss_cold and ff_hot were not run. Every run took 7 cycles.
+
+The search now ends inside the range at the three corners, and the swing ends 0.3 to 1.8 % below target instead of 1.7 to 2.9 % above it. The swing ends low because the comparator decides at about -6 mV of DET - REP (its offset without mismatch is -6.4 mV at tt and -6.2 mV at ss_hot), which the last decisions at tt and ss_hot show. Note that f3 at ff_cold rose to 133.05 GHz at code 3, 0.95 GHz inside the specification's 134 GHz. Within each run-in at ss_hot the swing regrows from about 317 mV to within 1 % of its value in 0.5 ns, but DET - REP is still rising by about 0.7 mV in the last 0.2 ns before the strobe, so it reads about 1 mV (0.3 LSB) low. At tt and ff_cold DET - REP moves by 0.7 mV or less over the last 0.44 ns. The coarse phases take the swing about 20 % down, and the holds and the bases need longer to return from that than from the 20 % steps of the detector testbench.
+
+The run-ins cost Newton iterations: 712,081 at tt against about 412,000 for the calibration deck at tt (`doc/notes/cal-run-time.md`), 24 minutes of wall time with two runs side by side.
+
+The first tt run stopped with "Timestep too small" in a core npn13G2 at 55.95 ns, exactly on the breakpoint that ends the fifth run-in, after four run-ins had passed. The run-in now ends 60 ps before each strobe.
