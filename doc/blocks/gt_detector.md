@@ -78,4 +78,4 @@ The table comes from `signoff sim` of the testbench at the five corners with the
 
 On pure sines (wave = 0) the detector trips 2.3 % below V_T at tt and 1.9 % below at ss_hot, by the collectors' peak compression that the replica shift now makes up (see the note on collector harmonics).
 
-The ss corners trip about 1 % above the ff corners at the same temperature, because the npn13G2 capacitances move the two dividers. The crossed corners, where the MIM corner runs against the npn13G2 corner, widened this to -1.7 % and +1.8 % before these changes, and `make crossed` has not been run since.
+The ss corners trip about 1 % above the ff corners at the same temperature, because the npn13G2 capacitances move the two dividers. At the six crossed corners, where the MIM corner runs against the npn13G2 corner, the trip lies between -1.38 % (ff_cold_rcslow) and +1.87 % (ss_cold_rcfast), with unequal stages within 0.03 % of equal ones. DET - REP settles within 0.5 mV in 0.59 to 1.95 ns after a rise (the longest at ss_cold_hv) and 0.94 to 1.62 ns after a fall (`signoff sim crossed/crossed.toml detector --schematic` at the six crossings, collectors' waveform).
