@@ -17,7 +17,7 @@ After a rise of the ring amplitude DET - REP therefore took 4.3 ns at tt to come
 
 - R_T is 20 rppd units of R1 (ten parallel pairs), 800 ohm, and carries 10 I0 from a cascoded NMOS sink ten units wide. V_T stays 2 VREF / 3, a ratio of like rppd units, and VD now sits on 800 ohm with the 0.6 pF, about 0.5 ns. The base currents now move VD by a tenth as much. The target costs 450 uA more from VCC.
 - VR comes from VCC through 8 ohm instead of 80 ohm, so it still sits within 5 mV of VCC with the larger current.
-- The detector base resistors are 5.15 kohm (0.5 by 9.7 um) instead of 20.6 kohm, about 1.6 ns with C_s, and the rectified base current moves the base by a quarter as much. The collector sees 0.2 mS more, under 1 % of its load.
+- The detector base resistors are 5.15 kohm (0.5 by 9.7 um) instead of 20.6 kohm, about 1.6 ns with C_s, and the rectified base current moves the base by a quarter as much. The collector sees 0.2 mS more, under 1 % of its load. The static decision_phase run at tt and code 18 (trapezoidal, extracted core) swings 409.3 mV against 411.1 mV before, and the start-up from enable at ss_cold still reaches 90 % in 0.74 ns (`signoff sim` of `startup` at ss_cold, extracted core).
 
 A follower on VD would have needed its input above VCC (an npn or NMOS follower) or below about 0.15 V at ss_cold (a PMOS follower), so the line is made stiff by current instead.
 
