@@ -271,3 +271,7 @@ def test_vbc_peak_without_bases_fails():
     del data["v(b3)"]
     with pytest.raises(ValueError):
         cal_post.ring_figures(data, prefix="", bases=True)
+
+@pytest.mark.parametrize("code", [0, 1, 16, 29, 31])
+def test_code_found_reads_each_bit_in_place(code):
+    assert cal_post.figures(run(code=code))["code"] == code

@@ -9,9 +9,9 @@ Fix. The deck is phased. tmax cannot change inside a run, so `stop when` and `re
 
 | Phase | Span | method | reltol | trtol |
 |---|---|---|---|---|
-| coarse | from the start to the first decision phase, between decision phases, and from 57.5 ns to the window; and across the last clock edge at 71 ns | Gear | 1e-2 | 7 (xtrtol) |
+| coarse | from the start to the first decision phase, between decision phases, from 57.5 ns to the window, and across the falling edge at 66 ns | Gear | 1e-2 | 7 (xtrtol) |
 | decision | from 2.5 ns before each strobe at 16, 26, 36, 46 and 56 ns to 1.5 ns after it, while the latch resolves | Gear | 3e-3 | 1 |
-| window | 69.5 to 70.95 ns, around the 1 ns FFT window that ends 0.1 ns before the last clock edge | trapezoidal | 2e-5 | 1 |
+| window | 64.45 to 65.95 ns, around the 1 ns FFT window that ends 0.1 ns before the falling edge at 66 ns | trapezoidal | 2e-5 | 1 |
 
 The coarse phases run at the step limit. Gear's damping shrinks the ring there to about half its swing, and it regrows within 0.3 ns of each decision phase; DET takes longer, about 1.8 ns to come within 1 mV, which sets the 2.5 ns run-in. A phase that ends short quits the run with an error, so a failed run never starts over.
 
@@ -32,3 +32,31 @@ We recorded three attempts at the 30 minutes:
 - The levers that are left, measured on short runs and recorded above: a shorter run-in corrupts the decisions, a 3 or 4 ps step limit or trapezoidal coarse phases either slow DET's return or cost more, and other coarse tolerances trade tt against ff_hot.
 
 So the 30 minutes stay out of reach with 13 whole-circuit calibration runs of 71.5 ns each at these corners, and the item stands in `signoff/pending`.
+
+## Two-core budget
+
+CI must also finish on a machine of two cores within its 120 minutes, so the whole `.ci/run` must stay within 200 CPU-minutes. The run at 853ea57 held 304 CPU-minutes, most of it in the 13 `cal` runs. We profiled the deck with `rusage traniter` after every phase (`signoff sim` of a copy of the deck, extracted core, a few runs side by side):
+
+| Corner | first coarse phase, 13.5 ns | each decision phase, 4 ns | each coarse phase, 6 ns | window, 1.45 ns | whole run | CPU |
+|---|---|---|---|---|---|---|
+| tt | 33,227 | 40,000 to 45,500 | 15,200 to 15,700 | about 80,000 | 412,478 | 806 s alone on the machine |
+| ff_hot | 95,235 | 44,900 to 47,800 | 36,500 to 44,300 | about 80,000 | 662,795 | |
+
+The decision phases and the window hold 70 % of the iterations at tt. At ff_hot the coarse phases cost three times as much, and the cause is the ring itself: a static ring in coarse Gear for 5 ns at ff_hot needs 4.6 Newton iterations a time point at code 0, 11.4 at code 16 and 14.2 at code 31, against 4.6 at tt and code 16. Switching off the npn13G2 self-heating, removing the detector and comparator, the buffer or the decoupling, or loosening abstol and vntol left it at 11 to 13. The stages saturate harder as the current grows (see the note on base-collector forward bias), and each cycle's forward-biased base-collector junction slows Newton's convergence.
+
+Kept, with the figure each gave:
+
+- The FFT window right after DONE: the run ends after the falling edge at 66 ns instead of 71.5 ns, 401,971 iterations at tt with the same code and decisions within 0.1 mV, and about a tenth fewer at ff_hot, where the coarse phases are dear.
+- The comparator bench sweeps 20 mV over 30 cycles at the same 0.67 mV a decision, 17 s a run in place of 48 s, with every trip inside the window.
+- The counter-rotating start bench enables at 0.5 ns and releases at 2 ns, about 52 s a run in place of 150 s.
+
+Tried and dropped, each at tt on the whole deck unless it says otherwise:
+
+- Settling of 0.5 ns after each strobe instead of 1.5 ns: 367,704 iterations, but the fourth decision read -1.50 mV against -8.70 mV and the search ended at code 20 against 18. The latch resolves a small input in coarse Gear wrongly.
+- Decision phases at xtrtol 7: 294,766 iterations, but Gear's damping grew, the first decision read -31.8 mV against -20.1 mV, and the search ended at code 28 with the swing 9.6 % high.
+- A trapezoidal run-in at reltol 1e-3 before each strobe: 414,995 iterations, DET - REP 2.3 to 3.0 mV higher at every strobe, and the same code.
+- Coarse Gear before the window of the `ring` bench of `gt_core`: 79,963 iterations against 91,446, but P3 read 0.38 dB higher at tt.
+- The comparator strobed at both clock edges (see its own note).
+
+The decision phases cannot be made cheaper without making the decisions wrong, and the FFT window must keep its settings. Decisions at window-grade settings, which read the swing as silicon would (see the note on Gear decisions), cost 712,081 iterations at tt. So 200 CPU-minutes stay out of reach with 13 whole-circuit calibration runs of this length, and the item stands in `signoff/pending` with the figure of the last CI run.
+
