@@ -209,6 +209,20 @@ how bad it was, what changed, and the run that now covers it. Results of those r
        own rows ``por_*``; the threshold over 10 mismatch samples at ss_cold and ff_hot; the Icarus reset
        test with one copy of the logic held by POR_N alone from time zero; the ``[[fault]]``
        ``por_pmos_pull_up``
+   * - R25
+     - The search ended with the swing 2.7 to 5.9 % above target, and at ss_hot it pinned at code 31 with
+       DET - REP still -11 mV, while the detector bench, driven with pure sines, predicted the opposite
+       sign.
+     - The detector figure and the decisions were wrong; no code range was left at ss_hot
+     - Two causes of about equal size, separated by runs. The collectors' harmonics flatten each positive
+       peak by about 3 % of the fundamental, so the replica shift was lengthened and the detector bench now
+       drives the collectors' own waveform; the trip lies within -0.34 to +0.74 % of V_T at the five
+       corners. Gear in the decision phases holds the ring 2.7 % (tt) to 3.6 % (ss_hot) below its
+       trapezoidal swing; decisions at the FFT window's settings cost 73 % more iterations, so the CI deck
+       keeps Gear and the records deck ``cal_decision`` shows what the search finds without it. VD now sits
+       on 800 ohm and DET - REP settles within 0.77 to 1.12 ns after a rise of the swing.
+     - ``decision_phase`` and ``cal_decision`` in the records (tt, ss_hot, ff_cold); ``detector`` at five
+       corners with the collectors' harmonics; own row ``cal_code_range`` (code 2 to 29 at every corner)
    * - R26
      - The counter-rotating ring mode has a small-signal return ratio of 1.22 to 1.3 near 32.4 GHz, and
        the in-phase row sees only the common mode.
@@ -220,6 +234,17 @@ how bad it was, what changed, and the run that now covers it. Results of those r
        The wanted ratio below 3 at code 0 on the slow corners stands in ``signoff/pending``.
      - ``mode_start`` at every corner, own rows ``counter_mode_start`` (at most 2 ns) and
        ``counter_mode_held``; ``make modes``
+   * - R27
+     - One ``.ci/run`` held 304 CPU-minutes in 2613 s of wall time on 8 cores, so a machine of two cores
+       would need over 150 minutes against CI's 120.
+     - Blocks every landing on a two-core machine
+     - ``.ci/run`` measures and prints its CPU time. The FFT window now follows DONE, the comparator bench
+       and the counter-rotating start bench run shorter at the same resolution, and the comparator decides
+       in under 1.4 ns. Strobing both clock edges, shorter settling after the strobe and looser decision
+       tolerances were tried and dropped (notes on the calibration run time and on the strobe at both
+       edges). The decision phases and the window hold 70 % of each ``cal`` run and cannot be cut without
+       wrong decisions, so the budget stands in ``signoff/pending`` as ``ci_cpu``.
+     - the CPU and wall time that ``.ci/run`` prints
    * - R33
      - At the working swing the base-collector junction of each npn13G2 is forward biased for about a
        third of the cycle (V_BC up to +0.66 V), because the collector's DC level is VCC and the base's only

@@ -126,3 +126,49 @@ The planted `bias_tail_from_loop` patch, applied to a copy of the project: `bias
 ## Crossed corners
 
 `make crossed` ran each block's shortest bench at six crossings of process, supply, temperature and the passive corners (`doc/crossed.md`, schematic). Everything held its row except the `ring` deck, which stopped with "timestep too small" at ff_hot_lv and ff_hot_rcslow while it was trapezoidal. Since the ring decks run Gear, the extracted ring completes at those two and at ss_hot_rcfast, with f3 of 131.99, 122.43 and 129.07 GHz at code 16 (`signoff sim crossed/crossed.toml ring`). The DAC's tau (0.52 to 0.54 ns at the hot crossings) and supply current (4.22 to 4.46 mA), and the comparator's offset at ss_hot_rcfast (-8.2 mV), miss plan budgets and stand in `signoff/pending`.
+
+## Review of the signed-off version (R22 to R27, R33)
+
+The runs below were made with `signoff sim` on the project as it stood in each step, extracted core unless they say schematic. Several ran side by side, so no time below is a CPU figure of a single run alone unless it says so.
+
+### Power-on reset (R24)
+
+`por_ramp` runs gt_por on a 5 us ramp, a 20 ns ramp and a DC supply. The level detector trips at 0.765 V (tt), 0.918 (ss_cold), 0.806 (ss_hot), 0.723 (ff_cold) and 0.606 V (ff_hot), and the reset is released 65 to 180 ns after the start of the 20 ns ramp, with VDDD at its final value. With VDDD up from the operating point POR_N stays at VDDD, and gt_por draws 1.05 to 2.68 uA. Over 10 mismatch samples the trip lies at 0.907 to 0.926 V at ss_cold and 0.590 to 0.617 V at ff_hot (schematic).
+
+`power_on` ramps VDDD from zero in 100 ns with EN high from time zero. At release (122 to 260 ns) CODE reads 10000 and DONE 0 at every corner, and the search then ends at code 0 within 6.3 to 6.8 cycles of the release, as its comparator input demands (schematic). The Icarus reset test holds one copy of the logic with EN high from time zero and clears it by POR_N alone: no unknown output at any of its 82 samples.
+
+### Detector in the circuit (R25)
+
+`decision_phase` (records) holds the code static, settles the ring, runs a coarse phase as the calibration deck does, then one decision phase to a strobe, at four settings (tt code 18, ss_hot code 31, detector as it stood before this change):
+
+| Corner, code | Decision phase | Swing at strobe (mV) | DET - REP at strobe (mV) | Newton iterations |
+|---|---|---|---|---|
+| tt, 18 | Gear, reltol 3e-3 (the deck's) | 400.0 | -13.30 | 190,688 |
+| tt, 18 | trapezoidal, reltol 1e-3 | 403.1 | -10.87 | 193,068 |
+| tt, 18 | trapezoidal, reltol 1e-4 | 408.1 | -7.72 | 284,723 |
+| tt, 18 | trapezoidal, reltol 2e-5 (the window's) | 411.1 | -5.75 | 409,366 |
+| ss_hot, 31 | Gear, reltol 3e-3 | 398.8 | -17.25 | 161,428 |
+| ss_hot, 31 | trapezoidal, reltol 2e-5 | 413.6 | -7.29 | 372,184 |
+
+The `detector` bench driven with the collectors' own harmonics (2nd 4.1 %, 3rd 2.4 %, 4th 0.8 % at tt, code 18) tripped at 411.6 mV with the old replica shift against 401.3 mV with pure sines. With the longer shift the trip lies at -0.34 to +0.74 % of V_T at the five corners (schematic). With VD on 800 ohm and 5.15 kohm base resistors, DET - REP comes within 0.5 mV 0.77 ns (tt) and 1.12 ns (ss_hot) after a rise of the swing, against 4.32 ns before.
+
+The search with the detector fixes:
+
+| Deck | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `cal_decision` (trapezoidal run-ins at 2e-5, records), code and swing error | 14, -1.0 % | 26, -1.8 % | 3, -0.3 % |
+| `cal` (Gear decisions, the deck CI runs, before its final CI), code and swing error | | 29, +0.8 % | 4, +0.5 % |
+| Newton iterations, `cal_decision` against `cal` | 712,081 | | |
+| Newton iterations, `cal` | | 372,749 | 582,380 |
+
+The `cal` runs of this table already had the faster comparator; the `cal_decision` runs did not.
+
+### Ring modes and base-collector bias (R26, R33)
+
+`make modes` (extracted core, codes 0, 16 and 31): the counter-rotating ratio reads 0.54 (ss_hot, code 0) to 2.40 (ff_cold, code 31) near 29.5 to 35.7 GHz, and the wanted one 2.33 to 7.59 near 39.1 to 43.1 GHz. A sweep of L_b, C_c and R_b on the schematic found no network that holds the first below 1 with the second at 3 (`doc/notes/core-counter-rotating-mode.md`). `mode_start` drives the ring into the counter-rotating mode, releases it, and times the turn to the wanted rotation: 0.19 ns (tt), 0.24 (ss_cold), 0.24 (ss_hot), 0.11 (ff_cold) and 0.14 ns (ff_hot), with 99.2 to 99.6 % of the swing in the counter-rotating mode before the release.
+
+`ring` of `gt_core` at code 16 prints V_BC's peak: 658 mV (tt), 663 (ss_cold), 573 (ss_hot), 707 (ff_cold) and 644 mV (ff_hot). The three attempts at 0.5 V and their costs are in `doc/notes/core-base-collector-bias.md`.
+
+### CPU time (R27)
+
+The profile of the `cal` deck, the changes kept and the ones dropped are in `doc/notes/cal-run-time.md`, and the comparator strobed at both clock edges in `doc/notes/cal-both-edge-strobe.md`.

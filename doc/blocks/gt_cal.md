@@ -4,7 +4,7 @@ gt_cal is a five-bit successive-approximation search that sets the tail DAC code
 
 ## Search
 
-Two flops synchronise EN. EN low resets every flop at once, which holds CODE at 10000 and DONE low. When EN is released only the first synchroniser flop samples a 1, so it is the only flop that can go metastable.
+Two flops synchronise EN. EN low, or the power-on reset POR_N from gt_por, resets every flop at once, which holds CODE at 10000 and DONE low. The asynchronous reset is EN and POR_N together, so EN tied high or raised before VDDD is up still starts the search from the reset code (see `doc/blocks/gt_por.md`). When the reset is released only the first synchroniser flop samples a 1, so it is the only flop that can go metastable.
 
 At the second rising edge after EN the search starts with the reset code already applied, so the bit 4 trial costs no extra cycle. In each cycle the code changes after the rising edge, the DAC and detector settle, the comparator decides at the falling edge, and the next rising edge registers the bit. A comparator output of 1 (swing above target) clears the bit under trial, and the next lower bit is set for its own trial.
 
@@ -26,6 +26,7 @@ DONE rises at the seventh rising edge, one cycle inside the 8-cycle limit of the
 |---|---|---|
 | clk | in | 100 MHz clock, also the comparator strobe |
 | en | in | asynchronous enable, active high |
+| por_n | in | power-on reset from gt_por, asynchronous, active low |
 | cmp | in | comparator output, 1 while the swing is above target |
 | code[4:0] | out | DAC code, reset value 10000 |
 | done | out | high once the search has ended |
@@ -34,7 +35,7 @@ Generic synthesis with Yosys gives 13 flops and 15 gates.
 
 ## Bridge subcircuit
 
-gt_cal_cosim (rtl/gt_cal_cosim.sv) wraps gt_cal in one input vector {clk, en, cmp} and one output vector {done, code[4:0]}. d_cosim lists the bits of a vector from the most significant down, so the SPICE instance names the bits in that order. `make rtl` compiles the wrapper into build/rtl/gt_cal_cosim.vvp, and the model line names it as `$ROOT/build/rtl/gt_cal_cosim.vvp`, which signoff links into each run folder.
+gt_cal_cosim (rtl/gt_cal_cosim.sv) wraps gt_cal in one input vector {clk, en, por_n, cmp} and one output vector {done, code[4:0]}. d_cosim lists the bits of a vector from the most significant down, so the SPICE instance names the bits in that order. `make rtl` compiles the wrapper into build/rtl/gt_cal_cosim.vvp, and the model line names it as `$ROOT/build/rtl/gt_cal_cosim.vvp`, which signoff links into each run folder.
 
 | gt_cal_io port | Driven by | Load it is sized for |
 |---|---|---|
@@ -42,6 +43,7 @@ gt_cal_cosim (rtl/gt_cal_cosim.sv) wraps gt_cal in one input vector {clk, en, cm
 | DN4..DN0 | sg13g2_inv_4, low while the bit is 1 | DAC switch gates, up to 0.1 pF |
 | CODE4..CODE0, DONE | sg13g2_buf_2 | observation pins |
 | ENB1..ENB3 | sg13g2_inv_4 each, after a delay pair | base-feed PMOS switch, 20 um of gate |
+| POR_N (input) | gt_por's sg13g2_inv_2 | one sg13g2_buf_1 into the bridge |
 
 CMP enters through a sg13g2_buf_1, so the comparator latch sees one standard-cell input. The bridge models stand for the SAR flops: the adc_bridge switches at VDDD/2, and the d_cosim delay of 200 ps and the dac_bridge edges of 50 ps match a sg13g2_dfrbpq_1 into a few fF at the typical corner.
 
@@ -53,9 +55,8 @@ The three enable drives have the same final inverter and wire load, so the core 
 
 `make -s logic-bench` builds and runs two Icarus testbenches and prints `failures` and `unknown_outputs`. It exits non-zero when a testbench does not compile, does not run or does not print its figure.
 
-- tb/gt_cal_tb.sv checks every cycle of a search against a reference model for all 32 targets (EN released at three clock phases), for all 32 comparator patterns, for CODE held after DONE with a toggling comparator, and for EN dropped after 1 to 8 cycles. It runs 968 checks and counts a different number as a failure.
-- tb/gt_cal_reset_tb.sv starts with every input unknown, asserts EN low, clocks with an unknown comparator and then runs a search. Any unknown output bit at any of its 40 samples counts.
-- tests/test_logic_bench.py runs both testbenches on a copy of the RTL with tests/cases/gt_cal_inverted_cmp.patch applied, which must give failures.
+- tb/gt_cal_tb.sv checks every cycle of a search against a reference model for all 32 targets (EN released at three clock phases), for all 32 comparator patterns, for CODE held after DONE with a toggling comparator, for EN dropped after 1 to 8 cycles, and for POR_N pulsed low after 1 to 8 cycles with EN high. It runs 1072 checks and counts a different number as a failure.
+- tb/gt_cal_reset_tb.sv runs two copies of the logic from time zero. One starts with every input unknown and is cleared by EN low, the other has EN high from time zero and is cleared by POR_N alone. Both are clocked with an unknown comparator and then run a search. Any unknown output bit at any of the 82 samples counts.
 
 benches/cosim_smoke.sp runs gt_cal_io alone in ngspice with the kit cells, a 100 MHz clock through 50 ohm, EN released at 12 ns and a comparator pattern through 2 kohm that should leave code 01101. The run takes about 50 s. Results from `signoff sim` at each corner:
 
