@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Figures of the calibration run: output spectrum, core swing against target, search cycles and supply power."""
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 import rawfile
 import spectrum
+from figure_log import bench_file, print_figures
 
 # 1 ns holds 42 ring periods; on the ring at tt a 1 ns and a 2 ns window of the same run gave the same f3 within
 # 0.001 GHz and P3 within 0.02 dB, and the fine phase of each deck that must cover it is 40 % shorter
@@ -176,17 +175,10 @@ def main(argv=None):
     parser.add_argument("raw", nargs="?", help="raw file (default: cal.raw in $SIGNOFF_DIR)")
     parser.add_argument("--ring", action="store_true", help="a run at a fixed code: ring figures only")
     args = parser.parse_args(argv)
-    name = "ring.raw" if args.ring else "cal.raw"
-    path = Path(args.raw) if args.raw else Path(os.environ.get("SIGNOFF_DIR", ".")) / name
-    try:
-        data = rawfile.read(path)
-        result = ring_figures(data, prefix="", bases=True) if args.ring else figures(data)
-    except (OSError, ValueError) as error:
-        print(f"cal_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    path = bench_file(args.raw, "ring.raw" if args.ring else "cal.raw")
+    if args.ring:
+        return print_figures("cal_post", lambda: ring_figures(rawfile.read(path), prefix="", bases=True))
+    return print_figures("cal_post", lambda: figures(rawfile.read(path)))
 
 
 if __name__ == "__main__":

@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
 """Core swing and detector input at the strobe of a static-code decision phase, and again at the run's end."""
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 import rawfile
 import spectrum
 from cal_post import time_mean, vector
+from figure_log import bench_file, print_figures
 
 STROBE = 21.5e-9
 PHASE_START = 19e-9
@@ -69,15 +68,8 @@ def main(argv=None):
     parser.add_argument("raw", nargs="?", help="raw file (default: decision.raw in $SIGNOFF_DIR)")
     parser.add_argument("--strobe", type=float, default=STROBE, help="strobe time in s")
     args = parser.parse_args(argv)
-    path = Path(args.raw) if args.raw else Path(os.environ.get("SIGNOFF_DIR", ".")) / "decision.raw"
-    try:
-        result = figures(rawfile.read(path), args.strobe)
-    except (OSError, ValueError) as error:
-        print(f"decision_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    path = bench_file(args.raw, "decision.raw")
+    return print_figures("decision_post", lambda: figures(rawfile.read(path), args.strobe))
 
 
 if __name__ == "__main__":

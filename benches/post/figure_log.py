@@ -1,5 +1,7 @@
 """Figures printed as 'name = value', one a line, as the post scripts and benches write them."""
+import os
 import re
+import sys
 from pathlib import Path
 
 
@@ -15,3 +17,20 @@ def read_figures(path, names):
     if missing:
         raise ValueError(f"{path}: no {', '.join(missing)}")
     return values
+
+
+def bench_file(given, default_name):
+    """The file named on the command line, or default_name in the bench's run folder."""
+    return Path(given) if given else Path(os.environ.get("SIGNOFF_DIR", ".")) / default_name
+
+
+def print_figures(tool, compute):
+    """Print the figures that compute() returns, one a line; a missing or garbled input exits 1 with its reason."""
+    try:
+        result = compute()
+    except (OSError, ValueError) as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Which rotation the ring runs in after it is released from the counter-rotating mode, and how soon it turns."""
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 import rawfile
+from figure_log import bench_file, print_figures
 
 STEP = 0.25e-12
 # the shares are smoothed over this time, about two periods of either mode
@@ -81,15 +80,8 @@ def main(argv=None):
     parser.add_argument("raw", nargs="?", help="raw file (default: mode_start.raw in $SIGNOFF_DIR)")
     parser.add_argument("--release", type=float, required=True, help="time the drive ends, in seconds")
     args = parser.parse_args(argv)
-    path = Path(args.raw) if args.raw else Path(os.environ.get("SIGNOFF_DIR", ".")) / "mode_start.raw"
-    try:
-        result = figures(rawfile.read(path), args.release)
-    except (OSError, ValueError) as error:
-        print(f"mode_start: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    path = bench_file(args.raw, "mode_start.raw")
+    return print_figures("mode_start", lambda: figures(rawfile.read(path), args.release))
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from loop_gain import loop_gain
+from figure_log import print_figures
 
 # injection step from one break to the next, in degrees, as benches/modes.sp drives them
 ROTATIONS = {"lag": -120, "lead": 120}
@@ -86,23 +87,21 @@ def rotation_figures(freq, gains):
     }
 
 
+def all_figures(folder):
+    result = {}
+    for rotation, step in ROTATIONS.items():
+        freq, breaks = read(folder / f"modes_{rotation}.txt", step)
+        gains = [loop_gain(*columns) for columns in breaks]
+        for name, value in rotation_figures(freq, gains).items():
+            result[f"{rotation}_{name}"] = value
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
-    result = {}
-    try:
-        for rotation, step in ROTATIONS.items():
-            freq, breaks = read(Path(args.folder) / f"modes_{rotation}.txt", step)
-            gains = [loop_gain(*columns) for columns in breaks]
-            for name, value in rotation_figures(freq, gains).items():
-                result[f"{rotation}_{name}"] = value
-    except (OSError, ValueError) as error:
-        print(f"ring_modes: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("ring_modes", lambda: all_figures(Path(args.folder)))
 
 
 if __name__ == "__main__":
