@@ -1,0 +1,84 @@
+* PHASES OF THE CALIBRATION RUN
+* Included after the deck's .tran. The deck sets the csparam runin_kind, the settings of the run-in before
+* each strobe: 2 for the decision phase's Gear settings, or 4 for trapezoidal at the FFT window's settings,
+* which stops 60 ps before the strobe so that Gear crosses the clock edge.
+.control
+* the end of each phase in ns, and its kind: 1 coarse, 2 decision, 3 window, 4 trapezoidal run-in
+let runin = 2.5
+let settle = 1.5
+let edge = 0.06
+compose strobes values 16 26 36 46 56
+let ends = vector(18)
+let kinds = vector(18)
+let count = 0
+let index = 0
+while index < 5
+  let ends[count] = strobes[index] - runin
+  let kinds[count] = 1
+  let count = count + 1
+  if runin_kind = 4
+    let ends[count] = strobes[index] - edge
+    let kinds[count] = 4
+    let count = count + 1
+  end
+  let ends[count] = strobes[index] + settle
+  let kinds[count] = 2
+  let count = count + 1
+  let index = index + 1
+end
+let ends[count] = 64.45
+let kinds[count] = 1
+let ends[count + 1] = 65.95
+let kinds[count + 1] = 3
+let ends[count + 2] = 66.5
+let kinds[count + 2] = 1
+let count = count + 3
+
+let phase = 0
+while phase < count
+  let kind = kinds[phase]
+  let until = ends[phase] * 1e-9
+  if kind = 1
+    set xtrtol=7
+    option method=gear reltol=1e-2
+  end
+  if kind = 2
+    set xtrtol=1
+    option method=gear reltol=3e-3
+  end
+  if kind >= 3
+    set xtrtol=1
+    option method=trap reltol=2e-5
+  end
+
+* ngspice puts a breakpoint at each stop time, and a "time >" stop comes one short step after it. The
+* trapezoidal phases stop on their breakpoint instead, so that short step falls to Gear: a trapezoidal step
+* there once stopped with "timestep too small".
+  let least = until + 1e-16
+  if kind >= 3
+    stop when time ge $&until
+    let least = until - 1e-16
+  else
+    stop when time > $&until
+  end
+  if phase = count - 1
+    let least = until - 1e-16
+  end
+  if phase = 0
+    run
+  else
+    resume
+  end
+  delete all
+
+* A run that stops short has failed. Resuming it would start a new run from zero, so quit with an error.
+  let reached = time[length(time) - 1]
+  if reached < least
+    echo "cal: phase $&phase stopped at $&reached s, short of $&until s"
+    quit 1
+  end
+  let phase = phase + 1
+end
+rusage traniter
+write cal.raw v(xdut.c1) v(xdut.c2) v(xdut.c3) v(load) v(xdut.vr) v(xdut.vd) v(xdut.det) v(xdut.rep) v(xdut.t) v(clk) v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(vcc) v(vddd) i(vcc_src) i(vddd_src) @q.xdut.xbuf.xqa.qnpn13g2[ic] @q.xdut.xbuf.xqb.qnpn13g2[ic] @q.xdut.xbuf.xqc.qnpn13g2[ic] @q.xdut.xbuf.xqd.qnpn13g2[ic] @q.xdut.xbuf.xqe.qnpn13g2[ic]
+.endc
