@@ -25,7 +25,7 @@ Trapezoidal integration at looser tolerances converges slowly towards the reltol
 
 ## Fix
 
-The decisions need the ring integrated as the FFT window integrates it. The calibration deck belongs to its own owner, so `benches/cal_decision.sp` is a copy in the records with each decision phase split in two:
+The decisions need the ring integrated as the FFT window integrates it. `benches/cal_decision.sp` is the calibration deck in the records with each decision phase split in two:
 
 - a run-in of 2 ns, trapezoidal at reltol 2e-5 and trtol 1, which stops on its breakpoint 60 ps before the strobe, so the short step after it falls to Gear;
 - Gear at reltol 3e-3 from there to 1.5 ns after the strobe, so the clock edge and the latch are crossed as before.
@@ -40,7 +40,7 @@ DET - REP stays within 0.5 mV of its value at 5.5 ns from 1.51 ns on (recovery_n
 
 ## Calibration runs with the fixes
 
-`signoff sim records/records.toml cal_decision --samples 0` with the detector and VD line of this change, extracted core. The old figures are those of the sign-off in the README.
+`signoff sim records/records.toml cal_decision --samples 0` with the detector and VD line of this change, extracted core, on the 71.5 ns deck with a 2 ns run-in and the comparator as it stood before its faster sizing. The old figures are those of the sign-off at 853ea57. The record now shares the calibration deck's phases (`benches/cal_phases.inc`, run-in of 2.44 ns, FFT window after DONE) and was not run again since.
 
 | Corner | Code found (old) | Swing error (old) | Decisions, DET - REP at the strobes (mV) | f3 (GHz) | P3 (dBm) | Newton iterations |
 |---|---|---|---|---|---|---|
@@ -55,3 +55,8 @@ The search now ends inside the range at the three corners, and the swing ends 0.
 The run-ins cost Newton iterations: 712,081 at tt against about 412,000 for the calibration deck at tt (`doc/notes/cal-run-time.md`), 24 minutes of wall time with two runs side by side.
 
 The first tt run stopped with "Timestep too small" in a core npn13G2 at 55.95 ns, exactly on the breakpoint that ends the fifth run-in, after four run-ins had passed. The run-in now ends 60 ps before each strobe.
+
+## What the CI deck keeps
+
+At the FFT window's settings the run-ins cost 73 % more iterations than the Gear deck, and CI is already over its two-core budget (`doc/notes/cal-run-time.md`). The `cal` deck that CI runs therefore keeps Gear in its decision phases. With the detector fixes and the faster comparator it ended at code 29 at ss_hot with the swing 0.8 % above target, and at code 4 at ff_cold with 0.5 % (`signoff sim` of `cal`, extracted core, no mismatch), inside the code range row. The swing the search settles at therefore reads about 3 % higher in the CI figures than the record deck finds, which is what the circuit would find on silicon.
+
