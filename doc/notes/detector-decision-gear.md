@@ -58,5 +58,5 @@ The first tt run stopped with "Timestep too small" in a core npn13G2 at 55.95 ns
 
 ## What the CI deck keeps
 
-At the FFT window's settings the run-ins cost 73 % more iterations than the Gear deck, and CI is already over its two-core budget (`doc/notes/cal-run-time.md`). The `cal` deck that CI runs therefore keeps Gear in its decision phases. With the detector fixes and the faster comparator it ended at code 29 at ss_hot with the swing 0.8 % above target, and at code 4 at ff_cold with 0.5 % (`signoff sim` of `cal`, extracted core, no mismatch), inside the code range row. The swing the search settles at therefore reads about 3 % higher in the CI figures than the record deck finds, which is what the circuit would find on silicon.
+At the FFT window's settings the run-ins cost 73 % more iterations than the Gear deck, and CI is already over its two-core budget (`doc/notes/cal-run-time.md`). The `cal` deck that CI runs therefore keeps Gear in its decision phases. With the detector fixes and the faster comparator it ended at code 29 at ss_hot with the swing 0.8 % above target, and at code 4 at ff_cold with 0.5 % (`signoff sim` of `cal`, extracted core, no mismatch), inside the code range row. The swing the search settles at therefore reads about 3 % higher in the CI figures than in the record deck, whose decisions see the swing as the FFT window does.
 
