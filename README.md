@@ -20,6 +20,10 @@ goringtripler is a 126 GHz D-band LO source on IHP SG13G2. A three-stage npn13G2
               +---> gt_comparator --CMP---->| gt_cal_io |-----------+--> gt_dac, ENB1..3 to gt_core
                     (StrongARM, NOR latch)  | SAR logic |--> DONE, CODE[4:0]
                                             +-----------+
+                                                  ^ POR_N
+                                            +-----------+
+                                            |  gt_por   |<-- VDDD
+                                            +-----------+
 ```
 
 ## Results
@@ -92,10 +96,10 @@ The specification's rows that are not met yet, the parts not built yet, and the 
 | gt_coils | spice/gt_coils.spice | the coils around the core and the buffer (L_d, L_b, L_e, L_x, L_o, L_m) |
 | gt_buffer | spice/gt_buffer.spice | npn13G2 common-emitter stage with its bias mirror and output match |
 | gt_dac | spice/gt_dac.spice | 5-bit current-steering DAC into the diode-connected tail master |
-| gt_bias | spice/gt_bias.spice | V-to-I reference loop, mirrors, swing target VR - VD, VBB switch |
-| gt_detector | spice/gt_detector.spice | three AC-coupled emitter followers and three replica followers, each averaged |
+| gt_bias | spice/gt_bias.spice | V-to-I reference loop, mirrors, swing target VR - VD on 800 ohm, VBB switch |
+| gt_detector | spice/gt_detector.spice | three AC-coupled emitter followers and three replica followers, each averaged; the replica's shift covers the collectors' harmonics |
 | gt_comparator | spice/gt_comparator.spice | PMOS-input StrongARM with a NOR SR latch |
-| gt_cal | rtl/gt_cal.sv, flow/ | SAR search, two-flop enable synchroniser; placed and routed by the stock OpenROAD flow |
+| gt_cal | rtl/gt_cal.sv, flow/ | SAR search, two-flop enable synchroniser, reset by EN or the power-on reset; placed and routed by the stock OpenROAD flow |
 | gt_cal_io, gt_enable | spice/gt_cal_io.spice, spice/gt_enable.spice | kit standard cells at the logic's bridges, staggered enable drives |
 | gt_supply | spice/gt_supply.spice | MIM decoupling of VCC and VDDD with a damping branch, one beside the core feed and one beside L_o |
 | gt_por | spice/gt_por.spice | power-on reset of the calibration logic: VDDD level detector, delay and Schmitt trigger, joined with EN into the logic's reset |
@@ -117,7 +121,7 @@ python3 -m pip install -r requirements.txt && make typ      # the whole circuit 
 make test                                                     # the project's tests
 ```
 
-`.ci/run` builds everything (the logic and the core's GDS and extraction), runs `make test`, runs `signoff run` on each configuration in `signoff/` side by side, prints each bench run's wall time and `signoff/pending`, and ends with its own wall time.
+`.ci/run` builds everything (the logic and the core's GDS and extraction), runs `make test`, runs `signoff run` on each configuration in `signoff/` side by side, prints each bench run's wall time and `signoff/pending`, and ends with its own wall time and CPU time (the user and system time of all its children).
 
 ## Make targets
 
@@ -137,6 +141,7 @@ make test                                                     # the project's te
 | `make layout`, `make layout-drc`, `make layout-png` | the kit's DRC on one thread and `signoff run signoff/gt_core.toml`; the layout plot |
 | `make buffer-bias`, `make supply` | buffer bias headroom and current; supply impedance with the bond wires |
 | `make cal-phasing` | the phased calibration deck against its decision settings throughout, at tt and ss_hot |
+| `make modes` | return ratios of both ring rotations at codes 0, 16 and 31 at the five corners |
 | `make crossed` | each block's shortest bench at the crossed corners (`crossed/crossed.toml`, not run in CI) |
 | `make flow` | gt_cal through the stock OpenROAD flow for ihp-sg13g2 and OpenSTA at slow and fast with a 5 % derate, in `build/flow/` |
 | `make model` | the model bench at tt: block runs, the steady-state model and its whole-circuit comparison |
