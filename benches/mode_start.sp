@@ -23,9 +23,9 @@ bdrive3 b3 a3 v = {drive} * min(1, max(0, (time - 0.5n) / 0.3n)) * min(1, max(0,
 + * sin(2 * pi * {fdrive} * time - 4 * pi / 3)
 
 .save v(c1) v(c2) v(c3)
-* trapezoidal at reltol 1e-3 and 0.5 ps steps, as the start-up bench
+* trapezoidal at reltol 1e-3 and 1 ps steps: the figures are shares of the fundamental swing, not a frequency
 .option method=trap reltol=1e-3
-.tran 0.5p 4.55n 0 0.5p
+.tran 1p 4.55n 0 1p
 
 .control
 run

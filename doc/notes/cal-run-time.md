@@ -10,7 +10,7 @@ Fix. The deck is phased. tmax cannot change inside a run, so `stop when` and `re
 | Phase | Span | method | reltol | trtol |
 |---|---|---|---|---|
 | coarse | from the start to the first decision phase, between decision phases, from 57.5 ns to the window, and across the falling edge at 66 ns | Gear | 1e-2 | 7 (xtrtol) |
-| decision | from 2.5 ns before each strobe at 16, 26, 36, 46 and 56 ns to 1.5 ns after it, while the latch resolves | Gear | 3e-3 | 1 |
+| decision | from 2.0 ns before each strobe at 16, 26, 36, 46 and 56 ns to 1.5 ns after it, while the latch resolves | Gear | 3e-3 | 1 |
 | window | 64.45 to 65.95 ns, around the 1 ns FFT window that ends 0.1 ns before the falling edge at 66 ns | trapezoidal | 2e-5 | 1 |
 
 The coarse phases run at the step limit. Gear's damping shrinks the ring there to about half its swing, and it regrows within 0.3 ns of each decision phase; DET takes longer, about 1.8 ns to come within 1 mV, which sets the 2.5 ns run-in. A phase that ends short quits the run with an error, so a failed run never starts over.
