@@ -4,7 +4,7 @@
 * which stops 60 ps before the strobe so that Gear crosses the clock edge.
 .control
 * the end of each phase in ns, and its kind: 1 coarse, 2 decision, 3 window, 4 trapezoidal run-in
-let runin = 2.0
+let runin = 2.5
 let settle = 1.5
 let edge = 0.06
 compose strobes values 16 26 36 46 56

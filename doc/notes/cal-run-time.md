@@ -10,7 +10,7 @@ Fix. The deck is phased. tmax cannot change inside a run, so `stop when` and `re
 | Phase | Span | method | reltol | trtol |
 |---|---|---|---|---|
 | coarse | from the start to the first decision phase, between decision phases, from 57.5 ns to the window, and across the falling edge at 66 ns | Gear | 1e-2 | 7 (xtrtol) |
-| decision | from 2.0 ns before each strobe at 16, 26, 36, 46 and 56 ns to 1.5 ns after it, while the latch resolves | Gear | 3e-3 | 1 |
+| decision | from 2.5 ns before each strobe at 16, 26, 36, 46 and 56 ns to 1.5 ns after it, while the latch resolves | Gear | 3e-3 | 1 |
 | window | 64.45 to 65.95 ns, around the 1 ns FFT window that ends 0.1 ns before the falling edge at 66 ns | trapezoidal | 2e-5 | 1 |
 
 The coarse phases run at the step limit. Gear's damping shrinks the ring there to about half its swing, and it regrows within 0.3 ns of each decision phase; DET takes longer, about 1.8 ns to come within 1 mV, which sets the 2.5 ns run-in. A phase that ends short quits the run with an error, so a failed run never starts over.
@@ -57,6 +57,8 @@ Tried and dropped, each at tt on the whole deck unless it says otherwise:
 - A trapezoidal run-in at reltol 1e-3 before each strobe: 414,995 iterations, DET - REP 2.3 to 3.0 mV higher at every strobe, and the same code.
 - Coarse Gear before the window of the `ring` bench of `gt_core`: 79,963 iterations against 91,446, but P3 read 0.38 dB higher at tt.
 - The comparator strobed at both clock edges (see its own note).
+- A run-in of 2.0 ns on the stiffer VD line: about 6 % fewer iterations, but one mismatch sample stopped with "timestep too small" at a strobe (see the note on the shorter run-in).
+- The two configurations of CI on seven and one cores instead of eight and two: the run took 229 CPU-minutes against 214, with the stopped sample, so sharing cores did not cost measurable CPU time.
 
 The decision phases cannot be made cheaper without making the decisions wrong, and the FFT window must keep its settings. Decisions at window-grade settings, which read the swing as silicon would (see the note on Gear decisions), cost 712,081 iterations at tt. So 200 CPU-minutes stay out of reach with 13 whole-circuit calibration runs of this length, and the item stands in `signoff/pending` with the figure of the last CI run.
 

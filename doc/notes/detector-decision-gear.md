@@ -40,7 +40,7 @@ DET - REP stays within 0.5 mV of its value at 5.5 ns from 1.51 ns on (recovery_n
 
 ## Calibration runs with the fixes
 
-`signoff sim records/records.toml cal_decision --samples 0` with the detector and VD line of this change, extracted core, on the 71.5 ns deck with a 2 ns run-in and the comparator as it stood before its faster sizing. The old figures are those of the sign-off at 853ea57. The record now shares the calibration deck's phases (`benches/cal_phases.inc`, run-in of 1.94 ns, FFT window after DONE) and was not run again since.
+`signoff sim records/records.toml cal_decision --samples 0` with the detector and VD line of this change, extracted core, on the 71.5 ns deck with a 2 ns run-in and the comparator as it stood before its faster sizing. The old figures are those of the sign-off at 853ea57. The record now shares the calibration deck's phases (`benches/cal_phases.inc`, run-in of 2.44 ns, FFT window after DONE) and was not run again since.
 
 | Corner | Code found (old) | Swing error (old) | Decisions, DET - REP at the strobes (mV) | f3 (GHz) | P3 (dBm) | Newton iterations |
 |---|---|---|---|---|---|---|
