@@ -22,7 +22,7 @@ The `modes` bench breaks the three base feeds as `inphase` does, drives them 0, 
 | ff_hot | 16 | 1.57 | 34.2 | 5.22 | 42.5 |
 | ff_hot | 31 | 1.68 | 33.8 | 5.86 | 42.2 |
 
-The return ratio is the one where the phase crosses zero. The wanted mode is the lead rotation, and the lag rotation's table holds the counter-rotating mode.
+The return ratio is the one where the phase crosses zero. The wanted mode is the leading rotation (lead), and the lagging one (lag) is the counter-rotating mode.
 
 ## Why the coupling network cannot hold it below 1
 
