@@ -28,35 +28,41 @@ goringtripler is a 126 GHz D-band LO source on IHP SG13G2. A three-stage npn13G2
 
 ## Results
 
-The figures below come from the `signoff run` of both configurations in one `.ci/run` on a fresh clone of main at commit 3c7f33b beside the shared folder, with an empty HOME (2804 s of wall time on the 8-core machine). An earlier run at aa6acb7 gave the same figures in 3159 s. In every whole-circuit bench gt_core is simulated from its extracted layout, and the other blocks from their schematics, so each figure is extracted in that sense. Core swing is the mean fundamental amplitude at the three collectors, and the swing error is taken against the nominal target 2 VREF / 3 = 0.400 V. The `cal` figures are read in a 1 ns window that ends 0.1 ns before the last clock edge. The datasheet, `doc/datasheet.md`, is generated from the same run folders by `make datasheet`.
+The figures below come from the `signoff run` of both configurations in one `.ci/run` on a fresh clone of main at commit 0e60da8 beside the shared folder, with an empty HOME. It took 1803 s of wall time and 228 CPU-minutes on the 8-core machine. In every whole-circuit bench gt_core is simulated from its extracted layout, and the other blocks from their schematics, so each figure is extracted in that sense; the rows marked schematic run blocks alone. Core swing is the mean fundamental amplitude at the three collectors, and the swing error is taken against the nominal target 2 VREF / 3 = 0.400 V. The `cal` figures are read in a 1 ns window that ends 0.1 ns before the falling clock edge at 66 ns, 3.6 ns after the last code step. The datasheet, `doc/datasheet.md`, is generated from the same run folders by `make datasheet`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| f3 (GHz) | 118 to 134 | 125.7 | 120.1 | 119.7 | 132.9 | 132.1 | `cal` |
-| P3 into 50 ohm (dBm) | at least -20 | -4.1 | -5.1 | -7.9 | -2.7 | -1.9 | `cal` |
-| fundamental below P3 (dB), no mismatch | at least 15 | 76.6 | 79.1 | 73.4 | 77.0 | 74.1 | `cal` |
-| swing error after the search (%) | at most 15 | 2.7 | 1.2 | 2.9 | 1.7 | 5.9 | `cal` |
-| code found | | 18 | 25 | 31 | 5 | 16 | `cal` |
+| f3 (GHz) | 118 to 134 | 125.8 | 120.3 | 119.8 | 133.1 | 132.3 | `cal` |
+| P3 into 50 ohm (dBm) | at least -20 | -4.8 | -6.1 | -8.3 | -3.5 | -3.2 | `cal` |
+| fundamental below P3 (dB), no mismatch | at least 15 | 76.3 | 75.1 | 74.9 | 74.1 | 77.0 | `cal` |
+| swing error after the search (%) | at most 15 | 0.6 | 0.8 | 0.8 | 0.5 | 1.5 | `cal` |
+| code found | 2 to 29 (project row) | 16 | 22 | 29 | 4 | 12 | `cal` |
 | search cycles | at most 8 | 7 | 7 | 7 | 7 | 7 | `cal` |
-| supply power (mW) | at most 72 at tt | 47.0 | 41.2 | 44.2 | 47.0 | 56.3 | `cal` |
-| buffer current after the search (mA) | | 7.4 | 6.2 | 6.2 | 8.9 | 9.0 | `cal` |
-| enable to 90 % swing (ns) | at most 2 at ss_cold | | 0.74 | | | | `startup` |
-| comparator offset (mV) | sigma at most 5 | sigma 1.63 over 30 samples | | | | | `comparator` |
-| comparator offset, no mismatch (mV) | | -6.4 | -5.4 | -6.2 | -6.1 | -8.2 | `comparator` |
-| bias loop phase margin (deg) | at least 60 | 76.5 | 76.0 | 79.6 | 72.0 | 76.7 | `bias_loop` |
+| supply power (mW) | at most 72 at tt | 46.5 | 40.4 | 43.6 | 47.3 | 53.7 | `cal` |
+| buffer current after the search (mA) |  | 7.4 | 6.1 | 6.2 | 8.8 | 8.9 | `cal` |
+| enable to 90 % swing (ns) | at most 2 at ss_cold |  | 0.74 |  |  |  | `startup` |
+| comparator offset, no mismatch (mV) |  | -4.2 | -3.0 | -3.8 | -3.3 | -4.7 | `comparator` |
+| bias loop phase margin (deg) | at least 60 | 76.6 | 76.0 | 79.7 | 72.0 | 76.7 | `bias_loop` |
 | I0 after a supply ramp (uA) | 40 to 60 | 50.1 | 45.9 | 45.0 | 56.2 | 55.2 | `bias_startup` |
 | in-phase loop gain, worst of codes 0, 16, 31 | below 1 (project row) | 0.45 | 0.47 | 0.44 | 0.45 | 0.37 | `inphase` |
 | buffer mirror margin (mV) | at least 50 (project row) | 172 | 84 | 130 | 213 | 190 | `buffer_bias` (schematic) |
 | buffer current at idle (mA) | 5.5 to 9.0 (project row) | 7.08 | 5.86 | 6.05 | 8.43 | 8.45 | `buffer_bias` (schematic) |
-| core f3 at code 16 (GHz) | 118 to 134 | 125.7 | 120.4 | 119.7 | 132.1 | 132.1 | `ring` of `signoff/gt_core.toml` |
+| counter-rotating start, turn to the wanted mode (ns) | at most 2 (project row) | 0.21 | 0.25 | 0.24 | 0.14 | 0.17 | `mode_start` |
+| CODE, DONE at power-on release | 10000, 0 (project rows) | 10000, 0 | 10000, 0 | 10000, 0 | 10000, 0 | 10000, 0 | `power_on` (schematic) |
+| power-on threshold (V) | 0.5 to 1.0 (project row) | 0.765 | 0.918 | 0.806 | 0.723 | 0.606 | `por_ramp` (schematic) |
+| core f3 at code 16 (GHz) | 118 to 134 | 125.8 | 120.5 | 119.9 | 132.2 | 132.3 | `ring` of `signoff/gt_core.toml` |
+| V_BC peak at code 16 (mV) | about 500 (pending) | 657 | 662 | 572 | 706 | 643 | `ring` of `signoff/gt_core.toml` |
+| comparator offset (mV) | sigma at most 5 | sigma 1.73 over 30 samples | | | | | `comparator` |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | | | `logic` |
-| model P3 less transistor P3 (dB), model | magnitude at most 2 at tt | +0.87 | -1.56 | -0.14 | +1.76 | +2.59 | `model` (tt); `make model-records` (the other corners) |
-| gt_cal worst setup and hold slack at slow and fast, 5 % derate (ns) | at least 0 | 0.838, 0.129 | | | | | `flow` (routed layout) |
+| model P3 less transistor P3 (dB), model | magnitude at most 2 at tt | 0.91 | | | | | `model` |
+| gt_cal worst setup and hold slack at slow and fast, 5 % derate (ns) | at least 0 | 0.838, 0.128 | | | | | `flow` (routed layout) |
 | gt_cal routing violations | 0 | 0 | | | | | `flow` (routed layout) |
 
-Over the eight fixed-seed mismatch samples at tt, the fundamental lies 57.2 to 81.9 dB below the third harmonic, P3 reads -5.0 to -3.0 dBm, the search ends at codes 16 to 20 and the swing error stays at or below 4.7 %. The three planted faults of the models configuration (the inverted comparator sense in the logic, the bias OTA tail mirrored from its own loop, and the buffer's IBUF copy drawn at half width) were caught, and `signoff run signoff/goringtripler.toml` ends SIGNOFF PASS. The whole `.ci/run` took 2804 s, against the 30 minutes aimed at, so that aim is missed. The 13 `cal` runs take 1126 to 2153 s each with the other runs beside them, ff_hot the longest, and they hold most of the CPU time of the run (`doc/notes/cal-run-time.md`).
+Over the eight fixed-seed mismatch samples at tt, the fundamental lies 58.5 to 73.7 dB below the third harmonic, P3 reads -6.5 to -3.6 dBm, the search ends at codes 13 to 18 and the swing error stays at or below 2.7 %. The four planted faults of the models configuration (the inverted comparator sense in the logic, the bias OTA tail mirrored from its own loop, the buffer's IBUF copy drawn at half width, and the power-on detector pulled up by a PMOS) were caught, and `signoff run signoff/goringtripler.toml` ends SIGNOFF PASS. The whole `.ci/run` took 1803 s, 3 s over the 30 minutes aimed at (1678 s in the run at 613fa16), and 228 CPU-minutes (214 at 613fa16), over the 200 that a machine of two cores needs to finish inside CI's 120 minutes. The 13 `cal` runs hold most of that, and the decision phases and the FFT window hold 70 % of each (`doc/notes/cal-run-time.md`).
 
-The steady-state model (`doc/model.md`) takes its parameters from block runs at the same corner and agrees with the transistors' P3 within 0.87 dB at tt, the corner where the specification judges it. Its f3 reads 1.3 to 3.4 % below the transistors'. Over 10,000 draws of npn13G2 area mismatch it puts the fundamental a median 69.0 dB and at least 60.8 dB (1 % point) below the third harmonic at tt, and its search over the comparator and follower offsets takes 7 cycles at every corner with at most 5.6 % swing error (`make model-records`, model). The phase noise at RFOUT is estimated from .noise at -86 dBc/Hz at 1 MHz and -106 dBc/Hz at 10 MHz offset (`make phase-noise`, tt, extracted core), an estimate that leaves out flicker up-conversion and the large-signal noise.
+The search decides in Gear, which reads the ring about 3 % small (`doc/notes/detector-decision-gear.md`), so the swing it settles at reads about 3 % higher here than with decisions at the FFT window's settings. The records deck `cal_decision` makes those decisions and ends at codes 14 (tt), 26 (ss_hot) and 3 (ff_cold) with the swing 0.3 to 1.8 % below target (extracted core, before the comparator's last resizing).
+
+The steady-state model (`doc/model.md`) takes its parameters from block runs at the same corner and agrees with the transistors' P3 within 0.91 dB at tt, the corner where the specification judges it. Its f3 reads 1.3 to 3.4 % below the transistors'. Over 10,000 draws of npn13G2 area mismatch it puts the fundamental a median 69.0 dB and at least 60.8 dB (1 % point) below the third harmonic at tt, and its search over the comparator and follower offsets takes 7 cycles at every corner with at most 5.6 % swing error (`make model-records`, model). The phase noise at RFOUT is estimated from .noise at -86 dBc/Hz at 1 MHz and -106 dBc/Hz at 10 MHz offset (`make phase-noise`, tt, extracted core), an estimate that leaves out flicker up-conversion and the large-signal noise.
 
 The drawn core (22,440 um^2, 907.5 fF of wiring) passes the kit's DRC deck and LVS, its three stages extract with equal capacitance at C, B and P (0 % spread, project rows), and the planted layout fault is caught by LVS. `signoff run signoff/gt_core.toml` ends SIGNOFF PASS. The capacitance-only extraction sees no inductance in the straps and port lines, and `doc/notes/core-inductance.md` estimates that it would pull f3 below 118 GHz at ss_hot, which stands in `signoff/pending`.
 

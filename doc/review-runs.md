@@ -154,14 +154,14 @@ The `detector` bench driven with the collectors' own harmonics (2nd 4.1 %, 3rd 2
 
 The search with the detector fixes:
 
-| Deck | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| `cal_decision` (trapezoidal run-ins at 2e-5, records), code and swing error | 14, -1.0 % | 26, -1.8 % | 3, -0.3 % |
-| `cal` (Gear decisions, the deck CI runs, before its final CI), code and swing error | | 29, +0.8 % | 4, +0.5 % |
-| Newton iterations, `cal_decision` against `cal` | 712,081 | | |
-| Newton iterations, `cal` | | 372,749 | 582,380 |
+| Deck | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| `cal_decision` (trapezoidal run-ins at 2e-5, records), code and swing error | 14, -1.0 % | | 26, -1.8 % | 3, -0.3 % | |
+| `cal_decision`, Newton iterations | 712,081 | | 698,668 | 912,678 | |
+| `cal` (Gear decisions, the `.ci/run` at 0e60da8), code and swing error | 16, +0.6 % | 22, -0.8 % | 29, +0.8 % | 4, +0.5 % | 12, +1.5 % |
+| `cal`, Newton iterations | 400,131 | 532,258 | 372,749 | 582,380 | 537,829 |
 
-The `cal` runs of this table already had the faster comparator; the `cal_decision` runs did not.
+The `cal` runs of this table have the faster comparator; the `cal_decision` runs did not, and ran the 71.5 ns deck.
 
 ### Ring modes and base-collector bias (R26, R33)
 

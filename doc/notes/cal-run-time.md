@@ -62,3 +62,5 @@ Tried and dropped, each at tt on the whole deck unless it says otherwise:
 
 The decision phases cannot be made cheaper without making the decisions wrong, and the FFT window must keep its settings. Decisions at window-grade settings, which read the swing as silicon would (see the note on Gear decisions), cost 712,081 iterations at tt. So 200 CPU-minutes stay out of reach with 13 whole-circuit calibration runs of this length, and the item stands in `signoff/pending` with the figure of the last CI run.
 
+The `.ci/run` on a fresh clone at 613fa16 took 1678 s of wall time and 214 CPU-minutes, at a653f06 (2.0 ns run-in, the two configurations on seven and one cores) 1941 s and 229 CPU-minutes with one sample stopped, and at 0e60da8, with the decks of 613fa16 but for a 1 ps step limit in the counter-rotating start, 1803 s and 228 CPU-minutes. Its 13 `cal` runs took 669 to 1302 s each side by side, with 400,131 Newton iterations at tt and 582,380 at ff_cold. The same decks therefore moved by about 7 % between runs on this machine, and 304 CPU-minutes at 853ea57 became about 220.
+
