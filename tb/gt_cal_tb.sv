@@ -88,6 +88,31 @@ module gt_cal_tb;
     if (!use_pattern) check($sformatf("final code for target %0d", target), {1'b1, 5'(target)});
   endtask
 
+  // A search cut after some cycles, by EN low or by the power-on reset with EN high,
+  // must return to the reset code at once and hold it, then search again.
+  task automatic interrupt(input int cut, input logic by_power_on);
+    string what;
+    what = by_power_on ? "power-on reset" : "EN low";
+    if (!by_power_on) begin
+      en = 1'b0;
+      @(posedge clk);
+      #(PERIOD / 10);
+    end
+    en = 1'b1;
+    cmp = !by_power_on;
+    repeat (cut) @(posedge clk);
+    #(PERIOD / 3);
+    if (by_power_on) por_n = 1'b0;
+    else en = 1'b0;
+    #(PERIOD / 20);
+    check($sformatf("%s after %0d cycles", what, cut), 6'b010000);
+    repeat (2) @(posedge clk);
+    #(PERIOD / 4);
+    check($sformatf("held by %s, cut %0d", what, cut), 6'b010000);
+    por_n = 1'b1;
+    search(by_power_on ? 10 : 21, 1'b0, 5'b0, PERIOD / 5, 2);
+  endtask
+
   initial begin
     // every target, EN at three phases of the clock
     for (int target = 0; target < 32; target++) search(target, 1'b0, 5'b0, PERIOD / 10 + (target % 3) * (PERIOD / 4), 4);
@@ -95,39 +120,9 @@ module gt_cal_tb;
     // every comparator pattern
     for (int pattern = 0; pattern < 32; pattern++) search(0, 1'b1, 5'(pattern), PERIOD / 3, 6);
 
-    // EN dropped in the middle of a search
-    for (int cut = 1; cut <= 8; cut++) begin
-      en = 1'b0;
-      @(posedge clk);
-      #(PERIOD / 10);
-      en = 1'b1;
-      cmp = 1'b1;
-      repeat (cut) @(posedge clk);
-      #(PERIOD / 3);
-      en = 1'b0;
-      #(PERIOD / 20);
-      check($sformatf("EN low after %0d cycles", cut), 6'b010000);
-      repeat (2) @(posedge clk);
-      #(PERIOD / 4);
-      check($sformatf("held after EN low, cut %0d", cut), 6'b010000);
-      search(21, 1'b0, 5'b0, PERIOD / 5, 2);
-    end
-
-    // power-on reset pulsed in the middle of a search, EN staying high
-    for (int cut = 1; cut <= 8; cut++) begin
-      en = 1'b1;
-      cmp = 1'b0;
-      repeat (cut) @(posedge clk);
-      #(PERIOD / 3);
-      por_n = 1'b0;
-      #(PERIOD / 20);
-      check($sformatf("power-on reset after %0d cycles", cut), 6'b010000);
-      repeat (2) @(posedge clk);
-      #(PERIOD / 4);
-      check($sformatf("held in power-on reset, cut %0d", cut), 6'b010000);
-      por_n = 1'b1;
-      search(10, 1'b0, 5'b0, PERIOD / 5, 2);
-    end
+    // EN dropped, or the power-on reset pulsed with EN high, in the middle of a search
+    for (int cut = 1; cut <= 8; cut++) interrupt(cut, 1'b0);
+    for (int cut = 1; cut <= 8; cut++) interrupt(cut, 1'b1);
 
     if (checks != EXPECTED_CHECKS) begin
       $display("FAIL %0d checks ran, not %0d", checks, EXPECTED_CHECKS);

@@ -8,21 +8,27 @@ from pathlib import Path
 import numpy as np
 
 
-def read(path):
-    """Frequency, V(return side) and V(forward side) of the voltage run, and the break current of the current run."""
+def read_table(path, columns):
+    """Rows of `columns` numbers from an ngspice wrdata file, at least two, all finite."""
     rows = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split()
         if not words:
             continue
-        if len(words) != 9:
-            raise ValueError(f"{path} line {number}: {len(words)} columns, expected 9")
+        if len(words) != columns:
+            raise ValueError(f"{path} line {number}: {len(words)} columns, expected {columns}")
         rows.append([float(word) for word in words])
     if len(rows) < 2:
         raise ValueError(f"{path}: fewer than two frequency points")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: nan or inf in the data")
+    return data
+
+
+def read(path):
+    """Frequency, V(return side) and V(forward side) of the voltage run, and the break current of the current run."""
+    data = read_table(path, 9)
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5], data[:, 7] + 1j * data[:, 8]
 
 

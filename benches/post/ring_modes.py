@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from loop_gain import loop_gain
+from loop_gain import loop_gain, read_table
 from figure_log import print_figures
 
 # injection step from one break to the next, in degrees, as benches/modes.sp drives them
@@ -23,20 +23,7 @@ def read(path, step):
     Each break current is referred to its own injection, which lies k times step degrees from the first's, so
     that every break reads as if its unit current had zero phase.
     """
-    columns = 9 * BREAKS
-    rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != columns:
-            raise ValueError(f"{path} line {number}: {len(words)} columns, expected {columns}")
-        rows.append([float(word) for word in words])
-    if len(rows) < 2:
-        raise ValueError(f"{path}: fewer than two frequency points")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: nan or inf in the data")
+    data = read_table(path, 9 * BREAKS)
     freq = data[:, 0]
     if np.any(np.diff(freq) <= 0):
         raise ValueError(f"{path}: frequencies not increasing")
