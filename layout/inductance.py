@@ -28,7 +28,7 @@ MARGIN = 20.0  # um of dielectric and air beyond the drawing
 REFINED_CELL = 1.0  # um, mesh size at the conductors
 MESH_MAX = 30.0  # um
 ORDER = 2
-CONDUCTOR_MODEL = "surface"  # surface impedance on every conductor face
+CONDUCTOR_MODEL = "solve_inside_skin"  # metals meshed as volumes with skin layers, so thin planes carry R
 
 
 class SolveError(Exception):
