@@ -179,6 +179,19 @@ def run_palace(config, processes, log):
                              stderr=subprocess.STDOUT, env=environment)
     if run.returncode != 0:
         raise SolveError(f"Palace ended with code {run.returncode}, see {log}")
+    check_palace_log(log)
+
+
+def check_palace_log(log):
+    # Palace only warns when GMRES stops at its iteration count, and still writes the port files
+    try:
+        text = Path(log).read_text()
+    except OSError as error:
+        raise SolveError(f"{log}: {error}") from error
+    if re.search(r"did not converge", text, re.IGNORECASE):
+        raise SolveError(f"a linear solve did not converge, see {log}")
+    if not re.search(r"solver converged in \d+ iterations", text):
+        raise SolveError(f"no converged linear solve in {log}")
 
 
 # PORT OUTPUT

@@ -144,3 +144,14 @@ def test_driver_fails_without_its_input(tmp_path):
     run = subprocess.run([sys.executable, str(ROOT / "layout" / "inductance.py"), "--paths", str(tmp_path / "absent.json"),
                           "--out", str(tmp_path / "table.csv")], capture_output=True, text=True)
     assert run.returncode != 0 and not (tmp_path / "table.csv").exists()
+
+
+# SOLVER LOG
+def test_converged_solver_log_passes():
+    inductance.check_palace_log(CASES / "inductance_palace_converged.log")
+
+
+@pytest.mark.parametrize("case", ["inductance_palace_unconverged.log", "inductance_shorted_one_port.csv", "absent.log"])
+def test_unconverged_or_missing_solver_log_fails(case):
+    with pytest.raises(inductance.SolveError):
+        inductance.check_palace_log(CASES / case)
