@@ -1,5 +1,5 @@
 import argparse
-import math
+import json
 import os
 import sys
 from pathlib import Path
@@ -15,6 +15,7 @@ V1, V2, V3, V4, TV1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
 METALS = [M1, M2, M3, M4, M5, TM1]
 VIAS = [V1, V2, V3, V4, TV1]
 TEXT = 25  # datatype of a net label on a metal
+SLIT_TYPE = 24  # datatype of a slit drawn over a metal
 PCELLS = ("tail", "switch_p", "switch_n", "base_res", "feed_res", "tank_cap", "coupling_cap", "well_tap", "tail_tap", "row_tap")
 
 # cut size, cut space and least enclosure by the metal on either side
@@ -25,30 +26,39 @@ CUT = {V1: (0.19, 0.29, 0.05), V2: (0.19, 0.29, 0.05), V3: (0.19, 0.29, 0.05), V
 # collector, base and coil-port metal belongs to that cell, so the three extract alike.
 HBT_COLUMNS = (-5.8, 0.0, 5.8)  # rings shared between neighbours
 HBT_ROWS = (-3.105, 3.105)
-STAGE_SPAN = 26.0  # half the distance between the two lower stages
-STAGE_ORIGINS = {  # stage 1 north, stages 2 and 3 at 210 and 330 degrees, 30.02 um from the centre
-    1: (0.0, 30.02),
-    2: (-STAGE_SPAN, -15.01),
-    3: (STAGE_SPAN, -15.01),
+STAGE_SPAN = 30.0  # half the distance between the two lower stages
+STAGE_ORIGINS = {  # stage 1 above the junction, stages 2 and 3 beside it
+    1: (0.0, 15.0),
+    2: (-STAGE_SPAN, -15.0),
+    3: (STAGE_SPAN, -15.0),
 }
 X_COVER = (-7.4, -4.4, 7.4, 4.25)  # combiner metal over a block, local
-STRAP = (-3.0, -8.0, 3.0, -4.4)  # from the cover down to where the arm starts, local
-STRAIGHT = 6.0  # the arm runs on straight this far before it turns
-ARM = 8.0  # arm width
-JUNCTION_Y = -23.5  # where the three arms meet, so that each is 45.5 um long
+X_SHARE = (-12.6, -25.0, 12.6, 4.25)  # a stage's part of the TopMetal1 junction, local
+X_PORT = (0.0, -22.0)  # where L_e meets the junction, 37 um from each block along the sheet
 C_TM1_BOTTOM = 5.9  # local y where the collector's TopMetal1 starts, 1.65 um above the cover
+STRAP_EAST = 2.5  # the collector strap to the tank stops 1 um short of the switch feed
 TANK_ORIGIN = (-8.8, 17.3)
 COUPLING_ORIGIN = (-8.8, 8.3)
 BASE_RES_ORIGIN = (9.2, 9.0)
 FEED_LINE = (3.5, 4.0)  # x extent of the switch feed inside a stage
-PORT_TOP = 35.9  # local y of the coil ports
-EXIT_TOP = PORT_TOP + 9.0  # feed and ground leave a stage straight up to here
+LEDGE = (-9.4, 35.5, 2.5, 38.0)  # tank ground ledge on Metal5, down to the plane beside the C port
+C_PORT = (-8.3, 34.9, 1.5, 38.0)  # TopMetal1 of the tank's top plate carried out over the ledge
+EXIT_TOP = 40.0  # the switch feed leaves a stage straight up to here
+KEEP_OUT = (-10.2, -7.5, 11.0, 11.0)  # the block, its base riser and R_b, where Metal1 and Metal2 are wiring
+
+# GROUND PLANE
+PLANE = (-48.0, -42.0, 48.0, 58.0)
+STITCH = (1.5, 6.0)  # Via1 block and its pitch
+STAGE_SLITS = (  # Metal1 and Metal2 slits around a stage's tank and block, never under a MIM, local
+    (-13.4, 18.0, -10.4, 36.0), (10.4, 18.0, 13.4, 36.0), (-9.0, -12.0, 9.0, -9.0), (0.0, 12.5, 9.0, 15.5), (-9.0, 39.0, 9.0, 42.0))
+STAGE_BOX = (-14.0, -21.0, 14.0, 43.0)  # a stage's part of the plane, which carries its own slits
+JUNCTION_SLITS = ((-11.0, -38.0, -8.0, -20.0), (8.0, -38.0, 11.0, -20.0))  # beside the L_e port, not under it
+SLIT = (18.0, 3.0, 15.0)  # length, width and pitch of the slits elsewhere
 
 # SOUTH
 SWITCH_Y = -52.0
 SWITCH_X = {2: -10.0, 3: 0.0, 1: 10.0}  # x of each switch node
-FEED_TURNS = {2: (-46.25, 10.0), 3: (46.25, 11.5), 1: (53.25, 10.0)}  # feed channel x and height over the switch row
-GROUND_CHANNELS = {2: (-50.0, -48.0), 3: (48.0, 50.0), 1: (55.0, 57.0)}
+FEED_TURNS = {2: (-50.75, 10.0), 3: (50.75, 11.5), 1: (57.75, 10.0)}  # feed channel x and height over the switch row
 ROW_SPAN = (-40.0, 36.0)
 FEED_RES_X = -38.0
 TAIL_ORIGIN_X = -31.0
@@ -152,16 +162,18 @@ def stage_cell(devices):
             for via in (V2, V3, V4, TV1):
                 cuts(cell, via, x0 - 0.925, y0 - 0.785, x0 + 0.925, y0 + 0.77)
     rect(cell, TM1, *X_COVER)
-    rect(cell, TM1, *STRAP)
+    rect(cell, TM1, *X_SHARE)
 
-    # collector ladder on Metal3, base ladder on Metal2
+    # collector ladder on Metal3, base ladder on Metal2 with its riser to R_b
     low, high = HBT_ROWS
     rect(cell, M3, -8.7, high + 1.0, 6.9, 7.2)
     rect(cell, M3, -8.7, low + 1.0, 6.9, 0.3)
     rect(cell, M3, -8.7, low + 1.0, -7.3, 7.2)
     rect(cell, M2, -6.9, high - 2.6, 8.7, high - 1.025)
     rect(cell, M2, -6.9, low - 2.6, 8.7, low - 1.025)
-    rect(cell, M2, 7.3, low - 2.6, 8.7, PORT_TOP)
+    rx, ry = BASE_RES_ORIGIN
+    base_pad, feed_pad = ry - 0.53, ry + 0.63  # Metal2 over the resistor's two contacts
+    rect(cell, M2, 7.3, low - 2.6, 8.7, base_pad + 0.5)
 
     # collector up to TopMetal1
     stack(cell, M3, M5, -8.7, 6.1, 6.9, 7.2)
@@ -171,18 +183,15 @@ def stage_cell(devices):
     # CAPACITORS
     cell.add(gdstk.Reference(devices["coupling_cap"], COUPLING_ORIGIN))
     cell.add(gdstk.Reference(devices["tank_cap"], TANK_ORIGIN))
-    rect(cell, TM1, -8.3, C_TM1_BOTTOM, -2.0, TANK_ORIGIN[1] + 1.0)
+    rect(cell, TM1, -9.2, C_TM1_BOTTOM, STRAP_EAST, TANK_ORIGIN[1] + 1.0)
 
-    # coupling bottom plate to the coil-port line
-    plate = devices.extent("coupling_cap", M5)
-    px0, py0 = COUPLING_ORIGIN[0] + plate[0], COUPLING_ORIGIN[1] + plate[1]
-    stack(cell, M3, M5, px0, py0 + 0.3, px0 + 1.0, py0 + 1.5)
-    rect(cell, M3, px0, py0 + 0.3, px0 + 1.0, PORT_TOP)
+    # tank ground: the bottom plate's ledge straight down to the plane, under the C port
+    rect(cell, M5, *LEDGE)
+    stack(cell, M1, M5, LEDGE[0], LEDGE[1] + 0.4, LEDGE[2], LEDGE[3])
+    rect(cell, TM1, *C_PORT)
 
     # BASE FEED
     cell.add(gdstk.Reference(devices["base_res"], BASE_RES_ORIGIN))
-    rx, ry = BASE_RES_ORIGIN
-    base_pad, feed_pad = ry - 0.53, ry + 0.63  # Metal2 over the resistor's two contacts
     rect(cell, M2, 8.7, base_pad, rx + 0.98, base_pad + 0.5)
     rect(cell, M2, rx + 0.02, feed_pad, rx + 0.98, feed_pad + 0.5)
     for pad in (base_pad, feed_pad):
@@ -190,43 +199,93 @@ def stage_cell(devices):
     cuts(cell, V2, rx + 0.02, feed_pad, rx + 0.98, feed_pad + 0.5)
     rect(cell, M3, FEED_LINE[0], feed_pad, rx + 0.98, feed_pad + 0.5)
     rect(cell, M3, FEED_LINE[0], feed_pad, FEED_LINE[1], EXIT_TOP)
-
-    # tank ground straight up out of the stage
-    tank = devices.extent("tank_cap", M5)
-    rect(cell, M5, -1.5, TANK_ORIGIN[1] + tank[3] - 0.5, 1.5, EXIT_TOP)
-    stack(cell, M4, M5, -1.5, EXIT_TOP - 1.5, 1.5, EXIT_TOP)
     return cell
 
 
 def stage_points(devices):
-    """Local places of a stage's ports, and the ends of its feed and ground lines."""
-    tank = devices.extent("tank_cap", TM1)
+    """Local places of a stage's ports and the end of its feed line."""
     plate = devices.extent("coupling_cap", M5)
     return {
-        "C": (TM1, (tank[0] + tank[2]) / 2 + TANK_ORIGIN[0], TANK_ORIGIN[1] + tank[3] - 0.3),
-        "P": (M3, COUPLING_ORIGIN[0] + plate[0] + 0.5, PORT_TOP - 0.3),
-        "B": (M2, 8.0, PORT_TOP - 0.3),
+        "C": (TM1, (C_PORT[0] + C_PORT[2]) / 2, C_PORT[3] - 0.5),
+        "P": (M5, COUPLING_ORIGIN[0] + plate[0] + 0.3, COUPLING_ORIGIN[1] + plate[1] + 1.0),
+        "B": (M2, 8.0, BASE_RES_ORIGIN[1] - 0.3),
         "S": (M3, sum(FEED_LINE) / 2, EXIT_TOP),
-        "VSS": (M4, 0.0, EXIT_TOP),
     }
 
 
-# COMBINER
+# JUNCTION AND GROUND PLANE
 
-def combiner(top):
-    """Arms from the three straps to one junction, each 45.5 um long and 8 um wide along its centre line."""
-    for origin in STAGE_ORIGINS.values():
-        x, y = origin[0], origin[1] + STRAP[1]
-        rect(top, TM1, x + STRAP[0], y - STRAIGHT, x + STRAP[2], y)
-    north = STAGE_ORIGINS[1]
-    rect(top, TM1, -ARM / 2, JUNCTION_Y - ARM / 2, ARM / 2, north[1] + STRAP[1] - STRAIGHT)
-    lower = STAGE_ORIGINS[2][1] + STRAP[1] - STRAIGHT
-    for side in (-1, 1):
-        ends = sorted((side * (STAGE_SPAN + ARM / 2), side * 1.0))
-        rect(top, TM1, ends[0], lower - ARM, ends[1], lower)
-        ends = sorted((side * (1.0 + ARM), side * 1.0))
-        rect(top, TM1, ends[0], lower - ARM, ends[1], JUNCTION_Y + ARM / 2)
-    label(top, "X", TM1, 0.0, JUNCTION_Y)
+def junction(top):
+    """The TopMetal1 sheet that joins the three stage shares at the L_e port, 8 um clear of every stage's other metal."""
+    halo = 8.0
+    inner = STAGE_ORIGINS[3][0] + X_SHARE[0]
+    lower = STAGE_ORIGINS[2][1] + X_SHARE[1]
+    collector = STAGE_ORIGINS[2][1] + C_TM1_BOTTOM - halo
+    rect(top, TM1, -inner, lower, inner, collector)
+    rect(top, TM1, X_SHARE[0], collector, X_SHARE[2], STAGE_ORIGINS[1][1] + X_SHARE[1])
+    label(top, "X", TM1, *X_PORT)
+
+
+def keep_outs():
+    """Boxes of the core's own Metal1 and Metal2 wiring that the plane clears, in core coordinates."""
+    return [tuple(origin[n % 2] + KEEP_OUT[n] for n in range(4)) for origin in STAGE_ORIGINS.values()]
+
+
+def without(outer, holes):
+    """Rectangles that tile the box outer less the boxes holes."""
+    xs = sorted({outer[0], outer[2], *(min(max(h[n], outer[0]), outer[2]) for h in holes for n in (0, 2))})
+    tiles = []
+    for x0, x1 in zip(xs, xs[1:]):
+        cuts_y = sorted((max(h[1], outer[1]), min(h[3], outer[3])) for h in holes if h[0] < x1 and h[2] > x0 and h[1] < outer[3] and h[3] > outer[1])
+        y = outer[1]
+        for y0, y1 in cuts_y + [(outer[3], outer[3])]:
+            if y0 > y:
+                tiles.append((x0, y, x1, y0))
+            y = max(y, y1)
+    return tiles
+
+
+def clear(box, boxes, margin):
+    return all(box[2] < k[0] - margin or box[0] > k[2] + margin or box[3] < k[1] - margin or box[1] > k[3] + margin
+               for k in boxes)
+
+
+def plane(top):
+    """Metal1 and Metal2 under the whole stage area, stitched by Via1, tied to the ground row below."""
+    holes = [gdstk.rectangle(box[:2], box[2:]) for box in keep_outs()]
+    sheet = gdstk.boolean(gdstk.rectangle(PLANE[:2], PLANE[2:]), holes, "not")
+    for layer in (M1, M2):
+        for polygon in sheet:
+            for piece in polygon.fracture(max_points=8):
+                top.add(gdstk.Polygon(piece.points, layer=layer[0], datatype=layer[1]))
+    label(top, "VSS", M2, PLANE[0] + 1.0, PLANE[1] + 1.0)
+
+    # slits where the plane is wider than 30 um, then stitches clear of them
+    slits = [(x + box[0], y + box[1], x + box[2], y + box[3]) for x, y in STAGE_ORIGINS.values() for box in STAGE_SLITS]
+    slits += JUNCTION_SLITS
+    stages = [(x + STAGE_BOX[0], y + STAGE_BOX[1], x + STAGE_BOX[2], y + STAGE_BOX[3]) for x, y in STAGE_ORIGINS.values()]
+    length, width, pitch = SLIT
+    inside = (PLANE[0] + 1.5, PLANE[1] + 1.5, PLANE[2] - 1.5, PLANE[3] - 1.5)
+    for i in range(int((PLANE[2] - PLANE[0]) / pitch) + 1):
+        for j in range(int((PLANE[3] - PLANE[1]) / pitch) + 1):
+            x, y = PLANE[0] + 2.0 + i * pitch, PLANE[1] + 2.0 + j * pitch
+            box = (x, y, x + length, y + width) if (i + j) % 2 else (x, y, x + width, y + length)
+            inner = box[0] >= inside[0] and box[1] >= inside[1] and box[2] <= inside[2] and box[3] <= inside[3]
+            if inner and clear(box, keep_outs() + stages + slits, 1.5):
+                slits.append(box)
+    for box in slits:
+        for layer in (M1, M2):
+            rect(top, (layer[0], SLIT_TYPE), *box)
+
+    block, pitch = STITCH
+    ledges = [(x + LEDGE[0], y + LEDGE[1], x + LEDGE[2], y + LEDGE[3]) for x, y in STAGE_ORIGINS.values()]
+    for i in range(int((PLANE[2] - PLANE[0]) / pitch)):
+        for j in range(int((PLANE[3] - PLANE[1]) / pitch)):
+            box = (PLANE[0] + 1.0 + i * pitch, PLANE[1] + 1.0 + j * pitch)
+            box = (*box, box[0] + block, box[1] + block)
+            if box[2] < PLANE[2] - 1.0 and box[3] < PLANE[3] - 1.0 and clear(box, keep_outs(), 1.0) \
+                    and clear(box, slits, 0.4) and clear(box, ledges, 0.3):
+                cuts(top, V1, *box)
 
 
 # SOUTH: SWITCHES, FEED RESISTOR, TAILS
@@ -338,23 +397,19 @@ def south(top, devices):
     stack(top, M1, M4, feed[0] + 9.5, SWITCH_Y + 3.5, feed[0] + 10.5, SWITCH_Y + 4.3)
     label(top, "VL", M1, feed[0] + 10.0, feed[1] - 0.2)
 
-    # switch feeds and tank grounds from the tops of the stages, clear of every stage's halo
+    # plane down to the ground row
+    rect(top, M1, left, row[1], right, PLANE[1] + 0.5)
+
+    # switch feeds on Metal4 over the plane, from the tops of the stages and clear of every stage's halo
     points = stage_points(devices)
-    rect(top, M4, GROUND_CHANNELS[2][0], row[0] - 0.25, GROUND_CHANNELS[1][1], row[1] + 0.25)
-    for x in (left + 1.0, right - 3.0):
-        stack(top, M1, M4, x, row[0] - 0.25, x + 2.0, row[1] + 0.25)
     for stage, origin in STAGE_ORIGINS.items():
         _, x, y = points["S"]
         x, y = shifted(origin, x, y)
         channel, height = FEED_TURNS[stage]
-        stack(top, M2, M3, x - 0.5, y - 1.0, x + 0.5, y)
-        wire(top, M2, [(x, y - 0.5), (x, y + 1.6), (channel, y + 1.6), (channel, SWITCH_Y + height),
+        stack(top, M3, M4, x - 0.5, y - 1.0, x + 0.5, y)
+        wire(top, M4, [(x, y - 0.5), (x, y + 1.6), (channel, y + 1.6), (channel, SWITCH_Y + height),
                        (SWITCH_X[stage], SWITCH_Y + height), (SWITCH_X[stage], SWITCH_Y + 5.45)], 0.5)
-
-        _, x, y = points["VSS"]
-        x, y = shifted(origin, x, y)
-        channel = sum(GROUND_CHANNELS[stage]) / 2
-        wire(top, M4, [(x, y - 0.75), (x, y + 3.5), (channel, y + 3.5), (channel, sum(row) / 2)], 2.0)
+        stack(top, M2, M4, SWITCH_X[stage] - 0.25, SWITCH_Y + 5.2, SWITCH_X[stage] + 0.25, SWITCH_Y + 5.6)
 
     # tails, joined by their VTG, T and ground rails
     tails = {True: tail_cell(devices, True), False: tail_cell(devices, False)}
@@ -375,7 +430,8 @@ def build(devices):
         for port in ("C", "P", "B"):
             layer, x, y = points[port]
             label(top, f"{port}{number}", layer, *shifted(origin, x, y))
-    combiner(top)
+    junction(top)
+    plane(top)
     south(top, devices)
     for cell in top.dependencies(True):
         devices.add(cell)
@@ -383,38 +439,106 @@ def build(devices):
     return top
 
 
-def lengths():
-    """Route lengths in um that the inductance estimates start from, read off the placement above."""
-    north, lower = STAGE_ORIGINS[1], STAGE_ORIGINS[2]
-    strap_end = STRAP[1]
-    arm_north = north[1] + strap_end - JUNCTION_Y
-    turn = lower[1] + strap_end - STRAIGHT - ARM / 2
-    riser = -(1.0 + ARM / 2)
-    arm_lower = (lower[1] + strap_end - turn) + (riser - lower[0]) + (JUNCTION_Y - turn) + (0.0 - riser)
-    return {
-        "emitter_stack_um": 4.43,  # Metal2 bottom to TopMetal1 bottom in the kit's cross-section
-        "strap_um": -strap_end,  # block centre to the strap's end, over the cover
-        "strap_width_um": STRAP[2] - STRAP[0],
-        "arm_north_um": arm_north,
-        "arm_lower_um": arm_lower,
-        "arm_width_um": ARM,
-        "stage_distance_um": math.hypot(*lower),
-        "collector_to_tank_um": TANK_ORIGIN[1] + 0.5 - (C_TM1_BOTTOM + 1.7),
-        "tank_to_c_port_um": 0.0,
-        "coupling_to_p_port_um": PORT_TOP - (COUPLING_ORIGIN[1] - 0.6 + 0.3),
-        "base_to_b_port_um": PORT_TOP - (HBT_ROWS[1] - 1.025),
-    }
+# RF PATHS FOR THE FIELD SOLVER
+
+def rf_paths():
+    """Each RF path of the core as solid boxes over a solid Metal1 return, with vertical ports, in core coordinates.
+
+    Via arrays become one block of their via layer, the six emitters of a stage are joined on Metal2, and a MIM is
+    shorted by a TopVia1 block, so every path is a loop of metal that the solver can take as drawn. The return is
+    the plane's Metal2 with its keep-outs over a solid Metal1, without slits or stitches.
+    """
+    names = {M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal5", TM1: "TopMetal1",
+             V1: "Via1", V2: "Via2", V3: "Via3", V4: "Via4", TV1: "TopVia1"}
+    low, high = HBT_ROWS
+
+    def box(layer, x0, y0, x1, y1, origin=(0.0, 0.0)):
+        return {"layer": list(layer), "name": names[layer],
+                "box": [snap(x0 + origin[0]), snap(y0 + origin[1]), snap(x1 + origin[0]), snap(y1 + origin[1])]}
+
+    def port(name, bottom, top, x, y, origin):
+        """A port from the plane up to the path; from Metal1 where the plane's Metal2 is kept out, else from Metal2."""
+        edge = [snap(x + origin[0]), snap(y + origin[1] - 0.5), snap(x + origin[0] + 0.1), snap(y + origin[1] + 0.5)]
+        inside = not clear(edge, keep_outs(), 0.0)
+        if inside and any(edge[0] < k[0] or edge[1] < k[1] or edge[2] > k[2] or edge[3] > k[3]
+                          for k in keep_outs() if not clear(edge, [k], 0.0)):
+            raise ValueError(f"port {name} at {edge} straddles the edge of a keep-out")
+        return {"name": name, "low": list(M1 if inside else M2), "high": list(top), "box": edge}
+
+    def ground(rects, margin=10.0):
+        x0 = max(min(r["box"][0] for r in rects) - margin, PLANE[0])
+        y0 = max(min(r["box"][1] for r in rects) - margin, PLANE[1])
+        x1 = min(max(r["box"][2] for r in rects) + margin, PLANE[2])
+        y1 = min(max(r["box"][3] for r in rects) + margin, PLANE[3])
+        return [box(M1, x0, y0, x1, y1)] + [box(M2, *tile) for tile in without((x0, y0, x1, y1), keep_outs())]
+
+    sheet = [box(TM1, *X_SHARE, origin) for origin in STAGE_ORIGINS.values()]
+    sheet += [box(TM1, *X_COVER, origin) for origin in STAGE_ORIGINS.values()]
+    inner = STAGE_ORIGINS[3][0] + X_SHARE[0]
+    collector = STAGE_ORIGINS[2][1] + C_TM1_BOTTOM - 8.0
+    sheet.append(box(TM1, -inner, STAGE_ORIGINS[2][1] + X_SHARE[1], inner, collector))
+    sheet.append(box(TM1, X_SHARE[0], collector, X_SHARE[2], STAGE_ORIGINS[1][1] + X_SHARE[1]))
+    tank = (TANK_ORIGIN[0], TANK_ORIGIN[1], TANK_ORIGIN[0] + 17.6, TANK_ORIGIN[1] + 17.6)
+
+    paths = {}
+    for stage, origin in STAGE_ORIGINS.items():
+        # emitters up their stacks to the sheet, and along it to the L_e port
+        rects = [box(M2, HBT_COLUMNS[0] - 0.925, low - 0.785, HBT_COLUMNS[-1] + 0.925, high + 0.77, origin)]
+        for x0 in HBT_COLUMNS:
+            for y0 in HBT_ROWS:
+                for layer in (V2, M3, V3, M4, V4, M5, TV1):
+                    rects.append(box(layer, x0 - 0.925, y0 - 0.785, x0 + 0.925, y0 + 0.77, origin))
+        rects += sheet
+        ports = [port("1", M1, M2, 0.0, 0.0, origin), port("2", M1, TM1, X_PORT[0], X_PORT[1], (0.0, 0.0))]
+        paths[f"emitter_{stage}"] = {"carried_by": None, "about": f"stage {stage} emitters to the L_e port on X",
+                                     "rects": ground(rects) + rects, "ports": ports}
+
+        # collector ladder to the tank's top plate
+        rects = [box(M3, -8.7, high + 1.0, 6.9, 7.2, origin), box(M3, -8.7, low + 1.0, 6.9, 0.3, origin),
+                 box(M3, -8.7, low + 1.0, -7.3, 7.2, origin), box(V3, -8.7, 6.1, 6.9, 7.2, origin),
+                 box(M4, -8.7, 6.1, 6.9, 7.2, origin), box(V4, -8.7, 6.1, 6.9, 7.2, origin), box(M5, -8.7, 6.1, 6.9, 7.2, origin),
+                 box(TV1, -8.7, 6.1, 6.9, 7.2, origin), box(TM1, -9.2, C_TM1_BOTTOM, 7.4, C_TM1_BOTTOM + 1.7, origin),
+                 box(TM1, -9.2, C_TM1_BOTTOM, STRAP_EAST, TANK_ORIGIN[1] + 1.0, origin), box(TM1, *tank, origin)]
+        ports = [port("1", M1, M3, 0.0, (low + 1.3) / 2, origin), port("2", M1, TM1, -5.0, TANK_ORIGIN[1] + 0.5, origin)]
+        paths[f"collector_{stage}"] = {"carried_by": None, "about": f"stage {stage} collectors to the tank's top plate",
+                                       "rects": ground(rects) + rects, "ports": ports}
+
+        # C port through the shorted tank MIM and the ledge to the plane
+        rects = [box(TM1, *tank, origin), box(TM1, *C_PORT, origin), box(TV1, *tank, origin),
+                 box(M5, tank[0] - 0.6, tank[1] - 0.6, tank[2] + 0.6, tank[3] + 0.6, origin), box(M5, *LEDGE, origin)]
+        ledge = (LEDGE[0], LEDGE[1] + 0.4, LEDGE[2], LEDGE[3])
+        rects += [box(layer, *ledge, origin) for layer in (V4, M4, V3, M3, V2, M2, V1)]
+        ports = [port("1", M1, TM1, (C_PORT[0] + C_PORT[2]) / 2, C_PORT[3] - 0.6, origin)]
+        paths[f"tank_{stage}"] = {"carried_by": "L_d", "about": f"stage {stage} C port through the tank MIM to the plane",
+                                  "rects": ground(rects) + rects, "ports": ports}
+
+        # base ladders and riser to the B port
+        rx, ry = BASE_RES_ORIGIN
+        rects = [box(M2, -6.9, high - 2.6, 8.7, high - 1.025, origin), box(M2, -6.9, low - 2.6, 8.7, low - 1.025, origin),
+                 box(M2, 7.3, low - 2.6, 8.7, ry - 0.03, origin)]
+        ports = [port("1", M1, M2, 0.0, high - 1.8, origin), port("2", M1, M2, 7.9, ry - 0.6, origin)]
+        paths[f"base_{stage}"] = {"carried_by": "L_b", "about": f"stage {stage} bases to the B port",
+                                  "rects": ground(rects) + rects, "ports": ports}
+
+        # coupling MIM's bottom plate to the P port
+        plate = (COUPLING_ORIGIN[0] - 0.6, COUPLING_ORIGIN[1] - 0.6, COUPLING_ORIGIN[0] + 7.9, COUPLING_ORIGIN[1] + 7.9)
+        rects = [box(M5, *plate, origin)]
+        ports = [port("1", M1, M5, plate[0] + 3.6, plate[1] + 4.25, origin), port("2", M1, M5, plate[0] + 0.2, plate[1] + 1.0, origin)]
+        paths[f"coupling_{stage}"] = {"carried_by": "L_b", "about": f"stage {stage} coupling MIM to the P port",
+                                      "rects": ground(rects) + rects, "ports": ports}
+    return paths
 
 
 def main():
     parser = argparse.ArgumentParser(description="Draw gt_core from the kit's cells and the PCells made beforehand.")
     parser.add_argument("--cells", default="build/layout/cells", help="folder of the PCell GDS files")
     parser.add_argument("--out", default="build/layout/gt_core.gds")
-    parser.add_argument("--lengths", action="store_true", help="print the strap and route lengths and stop")
+    parser.add_argument("--paths", metavar="JSON", help="write the RF paths for the field solver there and stop")
     arguments = parser.parse_args()
-    if arguments.lengths:
-        for name, number in lengths().items():
-            print(f"{name} = {number:.2f}")
+    if arguments.paths:
+        Path(arguments.paths).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.paths).write_text(json.dumps({"units": "um", "paths": rf_paths()}, indent=1, sort_keys=True) + "\n")
+        print(f"wrote {arguments.paths}")
         return
     kit = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
     if not os.path.exists(kit):

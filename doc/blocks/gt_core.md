@@ -21,11 +21,13 @@ gt_core is the ring itself: three stages of six npn13G2 units (Nx = 1, separate 
 
 ## Floorplan
 
-- Each stage is one cell, placed three times by translation only, so every device keeps one orientation. Stage 1 stands to the north of the centre and stages 2 and 3 at 210 and 330 degrees, each 30.02 um away.
-- A stage holds its six HBTs in two rows of three with shared substrate rings. The collectors are joined by a Metal3 ladder and the bases by a Metal2 ladder. Each emitter rises straight through a via stack (4.4 um) to a TopMetal1 cover over the block, and a 6 um wide strap leaves the cover downwards. From the centre of the six emitters to the strap's end is 8 um.
-- The coupling MIM and R_b sit just above the block, and the tank MIM above them. The collector's TopMetal1 joins the block to both top plates. C is the tank's top plate, and the P and B lines end beside it at the stage's top edge. The switch feed and the tank ground leave each stage straight up.
-- TopMetal1 arms, 8 um wide and 45.5 um long along their centre lines, run from the three strap ends to one junction, which is X. The arms turn only 8.3 um past a stage's base metal, so that each stage sees the same metal within Magic's 8 um coupling distance (see the note on stage symmetry).
-- The enable switches, the rsil feed and the ground row lie south of the combiner, and the three tails are stacked below them, outside the stage sectors. The drawing covers 22,440 um^2.
+- Each stage is one cell, placed three times by translation only, so every device keeps one orientation. Stage 1 stands 30 um above the junction and stages 2 and 3 at 30 um to either side of it and 15 um below stage 1's block row.
+- A solid ground plane of Metal1 and Metal2, stitched by Via1 on a 6 um grid, lies under the whole stage area and joins the ground row to the south. It clears only each stage's block, base riser and R_b, where those layers carry wiring. The kit needs a slit in any metal wider than 30 um, so the plane carries 3 um slits beside each tank and block and between the stages, never under a MIM and never under the L_e port.
+- A stage holds its six HBTs in two rows of three with shared substrate rings. The collectors are joined by a Metal3 ladder and the bases by a Metal2 ladder. Each emitter rises straight through a via stack (4.4 um) to a TopMetal1 cover over the block, and the cover widens into the stage's share of the junction sheet (25.2 um wide, from 20 um below the block's centre to its collector strap).
+- The coupling MIM and R_b sit just above the block, and the tank MIM above them. The collector's TopMetal1 joins the block to both top plates. B is the base riser's end at R_b, and P is the coupling MIM's bottom plate, so neither has a line of its own. C is the tank's top plate carried out over a Metal5 ledge of the tank's bottom plate, which drops straight to the plane through a via stack, so the tank loop closes right under the C port.
+- A TopMetal1 sheet between the two lower stages joins the three shares. It stays 8 um clear of every stage's collector, base and coil-port metal, so each stage sees the same metal within Magic's coupling distance. X, where L_e meets the sheet, lies 37 um from each block along the sheet.
+- The coils' cold ends join outside the core, in the coil drawing, and reach VCC only through the rsil at VL in the feed row, so the in-phase mode keeps its damping. The switch feeds leave each stage straight up and run on Metal4 over the plane to the enable switches.
+- The enable switches, the rsil feed and the ground row lie south of the plane, and the three tails are stacked below them.
 
 ## Make targets
 
