@@ -1,0 +1,4 @@
+include = "tests/cases/residue_limits.toml"
+
+[spice]
+options = "reltol=1e-4 method=gear"

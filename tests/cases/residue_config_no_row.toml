@@ -1,0 +1,1 @@
+include = "tests/cases/residue_limits_no_row.toml"
