@@ -198,7 +198,9 @@ how bad it was, what changed, and the run that now covers it. Results of those r
      - Breaks f3 on silicon at ss_hot
      - Open, with R22: a TopMetal2 plane from the covers to X, P and B out at the feed row, the series parts
        in the outside coils' models and the emitter residue in a project bench.
-     - Not built yet, as R22
+     - ``make core-residue``: the core's ring at the five corners with each stage's emitter and collector
+       paths added to the extraction, run on a provisional table from ``doc/notes/core-inductance.md``
+       until the solved one exists. The redrawing is not built yet, as R22
    * - R24
      - gt_cal reset only on EN falling, so EN high while VDDD ramps left the code and DONE at random
        (code 0 at ss_hot gives 263 mV of swing), or DONE low for good.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The extracted gt_core with the emitter and collector paths that no coil carries, as series L and R of the solved table."""
+"""The extracted gt_core with the emitter and collector paths that no coil carries, as series L and R."""
 import argparse
 import csv
 import math
@@ -68,7 +68,7 @@ def residue(rows):
 # NETLIST
 
 def with_residue(text, paths, cell="gt_core"):
-    """The netlist with each stage's npn13G2 emitters and collectors moved to new nodes that reach X and C_K through L and R."""
+    """The netlist with each stage's npn13G2 emitters and collectors on new nodes, which reach X and C_K through L and R."""
     lines = logical_lines(text)
     try:
         start = next(n for n, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell.lower()])

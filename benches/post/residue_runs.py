@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The core's ring at the reset code, with and without the residue path inductance, at the core's corners, and its f3 table."""
+"""The core's ring at the reset code with and without the residue path inductance, at the core's corners."""
 import argparse
 import os
 import shutil

@@ -145,6 +145,7 @@ make test                                                     # the project's te
 | `make logic-bench` | Icarus self-checking bench and reset test of gt_cal |
 | `make gds` | the core's PCells, the gdstk drawing, Magic's extraction and the merged netlist in `build/layout/` |
 | `make layout`, `make layout-drc`, `make layout-png` | the kit's DRC on one thread and `signoff run signoff/gt_core.toml`; the layout plot |
+| `make core-residue` | the core's ring at code 16 at the five corners, extracted and with the emitter and collector path inductance of `layout/core_inductance.csv` (or `INDUCTANCE_TABLE=...`) added, into `build/residue/table.md`; fails when f3 with that inductance leaves 118 to 134 GHz |
 | `make buffer-bias`, `make supply` | buffer bias headroom and current; supply impedance with the bond wires |
 | `make cal-phasing` | the phased calibration deck against its decision settings throughout, at tt and ss_hot |
 | `make modes` | return ratios of both ring rotations at codes 0, 16 and 31 at the five corners |
