@@ -15,5 +15,5 @@ gt_core ring at the reset code, on the core netlist and kit corner of the run fo
 .param code=16
 .include static_circuit.inc
 
-.include ring_run.inc
+.include residue_run.inc
 .end

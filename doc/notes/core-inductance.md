@@ -33,7 +33,7 @@ Both sets together lower f3 by 2.5 % at ss_hot and 4.4 % at ff_cold, more than t
 
 ## Ring bench with the residue
 
-signoff refuses an extracted netlist that holds an inductor, so the paths that no outside coil can carry (each stage's emitters to X and each collector strap) are simulated by a project bench. `make core-residue` writes gt_core from the extraction with each stage's npn13G2 emitters and collectors moved to nodes of their own, and joins each of those to X or to its tank node C1 to C3 through the 42 GHz L and R of that path in the inductance table (`layout/core_residue.py`). Every wire capacitance stays on the node where Magic put it. The bench `benches/core_residue.sp` is the core's ring bench (the same circuit and run phases as `benches/core_ring.sp`, with the kit's own standard-cell netlist). It runs at code 16 at the five corners of the core's limits file, once on this netlist and once on the extraction alone, and `cal_post.py --ring` reads f3 and P3 from each run. The target fails when f3 with the residue leaves 118 to 134 GHz at any corner, and writes its table to `build/residue/table.md`.
+signoff refuses an extracted netlist that holds an inductor, so the paths that no outside coil can carry (each stage's emitters to X and each collector strap) are simulated by a project bench. `make core-residue` writes gt_core from the extraction with each stage's npn13G2 emitters and collectors moved to nodes of their own, and joins each of those to X or to its tank node C1 to C3 through the 42 GHz L and R of that path in the inductance table (`layout/core_residue.py`). Every wire capacitance stays on the node where Magic put it. The bench `benches/core_residue.sp` is the core's ring bench (the same circuit as `benches/core_ring.sp`, with the kit's own standard-cell netlist), run with Gear's step held at 1 ps so that the ring starts before the FFT window's phase (`doc/notes/core-residue-start.md`). It runs at code 16 at the five corners of the core's limits file, once on this netlist and once on the extraction alone, and `cal_post.py --ring` reads f3 and P3 from each run. The target fails when f3 with the residue leaves 118 to 134 GHz at any corner, and writes its table to `build/residue/table.md`.
 
 Until `make inductance` writes the solved table, a provisional one holds the estimates above: 19 pH from each stage's emitters to X, 4 pH on each collector strap, and 0.5 ohm on every path. On the current extracted core (L_d 26.7 pH, L_b 219 pH) `make core-residue INDUCTANCE_TABLE=tests/cases/core_inductance_note.csv` gave:
 
@@ -41,13 +41,13 @@ Until `make inductance` writes the solved table, a provisional one holds the est
 |---|---|---|---|---|---|---|---|---|
 | tt | 123.68 | -5.0 | 4.82 | 7.70 | 125.84 | -4.8 | 6.64 | 6.09 |
 | ss_cold | 118.67 | -9.3 | 0.57 | 11.44 | 120.49 | -9.4 | 2.11 | 10.08 |
-| ss_hot | 118.31 | -13.0 | 0.26 | 11.71 | 119.87 | -13.2 | 1.58 | 10.54 |
+| ss_hot | 118.33 | -13.9 | 0.28 | 11.69 | 119.87 | -13.3 | 1.59 | 10.54 |
 | ff_cold | 128.91 | 2.2 | 9.25 | 3.80 | 132.22 | 1.7 | 12.05 | 1.33 |
 | ff_hot | 129.60 | -2.0 | 9.83 | 3.28 | 132.26 | -1.9 | 12.08 | 1.30 |
 
-The runs on the extraction alone agree with the ring bench of `signoff/gt_core.toml` within 0.01 GHz and 0.02 dB at tt and ss_hot. The two paths lower f3 by 1.3 % (ss_hot) to 2.5 % (ff_cold) and move P3 by at most 0.6 dB. f3 stays inside its limits at every corner, but only 0.26 % (0.31 GHz) is left at ss_hot, and the margins at the two ends are far apart. Raising f3 by 1.5 % at every corner would leave 1.8 % at both ends. The P and B lines are left out of this table, because in the next cut L_b's model carries them.
+The runs on the extraction alone agree with the ring bench of `signoff/gt_core.toml` within 0.01 GHz and 0.02 dB at tt and ss_hot. The two paths lower f3 by 1.3 % (ss_hot) to 2.5 % (ff_cold) and move P3 by 0.61 dB at most (ss_hot). f3 stays inside its limits at every corner, but only 0.28 % (0.33 GHz) is left at ss_hot, and the margins at the two ends are far apart. Raising f3 by 1.5 % at every corner would leave 1.8 % at both ends. The P and B lines are left out of this table, because in the next cut L_b's model carries them.
 
-The runs with the residue take up to 1.7 times the time points of those without (ff_cold). The whole target took 1698 CPU-seconds for ten runs, at most 273 in one, and 16 minutes of wall time on two cores.
+The runs with the residue take 1.2 to 1.7 times the time points of those without, most at ff_cold. The whole target took 1718 CPU-seconds for ten runs, at most 308 in one (ff_cold with the residue), and 16 minutes of wall time on two cores.
 
 ## Next cut
 
