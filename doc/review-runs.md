@@ -169,6 +169,10 @@ The `cal` runs of this table have the faster comparator; the `cal_decision` runs
 
 `ring` of `gt_core` at code 16 prints V_BC's peak: 658 mV (tt), 663 (ss_cold), 573 (ss_hot), 707 (ff_cold) and 644 mV (ff_hot). The three attempts at 0.5 V and their costs are in `doc/notes/core-base-collector-bias.md`.
 
+### Emitter and collector residue (R23)
+
+`make core-residue INDUCTANCE_TABLE=tests/cases/core_inductance_note.csv` runs the core's ring at code 16 at the five corners, with the note's estimates of each stage's emitter and collector paths added to the extraction and without them. f3 with the residue stays inside 118 to 134 GHz at every corner, with the least margin at ss_hot. The table is in `doc/notes/core-inductance.md`, and the late ring start that the bench first met, with its fix, in `doc/notes/core-residue-start.md`. No solved table exists yet, so these are not yet figures of the drawn paths.
+
 ### CPU time (R27)
 
 The profile of the `cal` deck, the changes kept and the ones dropped are in `doc/notes/cal-run-time.md`, and the comparator strobed at both clock edges in `doc/notes/cal-both-edge-strobe.md`.
