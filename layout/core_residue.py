@@ -54,8 +54,8 @@ def residue(rows):
                 raise ValueError(f"the inductance table has no row {path}")
             if rows[path]["carried_by"]:
                 raise ValueError(f"{path} is carried by {rows[path]['carried_by']}, so the core would hold it twice")
-            if rows[path]["l42_ph"] <= 0:
-                raise ValueError(f"{path}: l42_ph must be above 0")
+            if rows[path]["l42_ph"] <= 0 or rows[path]["r42_ohm"] <= 0:
+                raise ValueError(f"{path}: l42_ph and r42_ohm must be above 0")
             paths[(kind, stage)] = (rows[path]["l42_ph"] * 1e-12, rows[path]["r42_ohm"])
     # a residue row that this netlist cannot place would drop out of every run without a sign
     unplaced = sorted(path for path, row in rows.items() if not row["carried_by"]

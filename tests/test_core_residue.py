@@ -98,6 +98,8 @@ def test_a_residue_row_carried_or_without_a_place_fails():
         core_residue.residue(core_residue.read_table(TABLE.replace("emitter_3,,", "emitter_3,L_e,")))
     with pytest.raises(ValueError, match="base_1"):
         core_residue.residue(core_residue.read_table(TABLE.replace("base_1,L_b,", "base_1,,")))
+    with pytest.raises(ValueError, match="above 0"):
+        core_residue.residue(core_residue.read_table(TABLE.replace("collector_2,,05af,1.7,0.13,", "collector_2,,05af,1.7,0,")))
     with pytest.raises(ValueError, match="twice"):
         core_residue.read_table(TABLE + "emitter_1,,01ab,3.9,0.21,3.8,0.35\n")
 
