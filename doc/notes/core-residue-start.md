@@ -19,6 +19,6 @@ The residue deck runs the same phases with Gear's step held at 1 ps (`benches/re
 
 Note that the signed-off ring bench (`benches/core_ring.sp`) keeps its 4 ps steps, and on the extraction alone its ring starts only at about 6 ns at ss_hot. A core with less gain to spare would meet the same failure there.
 
-## Open
+## Step check
 
-A run at 0.1 ps steps throughout (Gear to 7.5 ns, then trapezoidal at reltol 1e-4) read f3 118.28 GHz and P3 -13.49 dBm at ss_hot with the residue. On the extraction alone the same comparison puts the bench within 0.02 % in f3 and 0.08 dB in P3, but with the residue the bench reads f3 0.04 % high and P3 0.38 dB low. The window's settings were chosen on the extraction alone, and this gap is not explained yet.
+At ss_hot with the residue, runs with every step held at 0.25 ps and at 0.1 ps (the window at reltol 2e-5, as in the bench) read f3 118.329 and 118.326 GHz and P3 -13.84 and -13.79 dBm, against the bench's 118.329 GHz and -13.87 dBm. A run at 0.1 ps with the window at reltol 1e-4 read 118.28 GHz and -13.49 dBm. With the residue in, the window's reltol matters more than its step, and 1e-4 is too loose for it.
