@@ -188,19 +188,23 @@ how bad it was, what changed, and the run that now covers it. Results of those r
        50 to 90 pH in series with a tank that 26.7 pH resonates, and unequal between stage 1 and stages 2
        and 3. 5 pH more a tank moved the ring-mode zero-phase frequency from 40.87 to 39.03 GHz.
      - Breaks f3 on silicon at every corner, and the symmetry the rejection rests on
-     - Open. The core is to be redrawn over a ground plane with each tank loop closed at its stage, and the
-       loop inductance solved and carried by L_d's model. Until then ``core_inductance`` stands in
-       ``signoff/pending``.
-     - Not built yet: the solved inductance table with its staleness test, and core_f3 with it in
+     - The core is redrawn over a stitched Metal1 and Metal2 plane. Each tank MIM's bottom plate drops to
+       the plane through a Metal5 ledge right under the C port, so the loop outside L_d is 2.2 pH, alike
+       in the three stages, and L_d's model carries it. Every RF path is solved by Palace.
+     - ``make inductance`` writes ``layout/core_inductance.csv``, and its staleness test in ``make test``
+       compares the table's geometry with ``layout/gt_core.py --paths``; ``core_f3`` and the symmetry rows
+       of ``signoff/gt_core.toml``; ``make core-residue`` in CI
    * - R23
      - The emitter arms (about 19 pH a stage) and the P and B lines (about 31 pH each) carry inductance
        that the capacitance-only extraction cannot see; with them f3 falls to about 116.9 GHz at ss_hot.
      - Breaks f3 on silicon at ss_hot
-     - Open, with R22: a TopMetal2 plane from the covers to X, P and B out at the feed row, the series parts
-       in the outside coils' models and the emitter residue in a project bench.
-     - ``make core-residue``: the core's ring at the five corners with each stage's emitter and collector
-       paths added to the extraction, run on a provisional table from ``doc/notes/core-inductance.md``
-       until the solved one exists. The redrawing is not built yet, as R22
+     - The three covers join X through one TopMetal1 sheet over a raised Metal3 and Metal4 return, P is the
+       coupling MIM's own bottom plate and B the riser's end at R_b. The P and B paths are carried by
+       L_b's model. The emitter and collector paths, which no coil can carry, are added to the extracted
+       core by a project bench, because signoff takes no inductor in an extracted netlist (pending row
+       ``core_residue``).
+     - ``make core-residue`` in CI: the core's ring at the five corners with each stage's emitter and
+       collector paths of the solved table added to the extraction; fails when f3 leaves 118 to 134 GHz
    * - R24
      - gt_cal reset only on EN falling, so EN high while VDDD ramps left the code and DONE at random
        (code 0 at ss_hot gives 263 mV of swing), or DONE low for good.
@@ -247,6 +251,16 @@ how bad it was, what changed, and the run that now covers it. Results of those r
        edges). The decision phases and the window hold 70 % of each ``cal`` run and cannot be cut without
        wrong decisions, so the budget stands in ``signoff/pending`` as ``ci_cpu``.
      - the CPU and wall time that ``.ci/run`` prints
+   * - R30
+     - Closing each tank loop from the collector to its coil's cold end, or decoupling each cold end at its
+       stage, takes the in-phase loop off the shared 0.8 ohm rsil that damps it; a 5 pF decap on a cold
+       end would leave about 0.22 ohm, and the in-phase loop gain would rise past 1.
+     - Breaks the in-phase row
+     - The tank MIMs return to the plane at their stages, and no cold end is decoupled. The three coils'
+       cold ends join in a star with the coils, outside the core, which reaches VCC only through the rsil
+       at VL.
+     - ``inphase_loop_gain`` of ``signoff/goringtripler.toml`` at every corner and at codes 0, 16 and 31
+       on the redrawn core
    * - R33
      - At the working swing the base-collector junction of each npn13G2 is forward biased for about a
        third of the cycle (V_BC up to +0.66 V), because the collector's DC level is VCC and the base's only

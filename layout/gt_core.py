@@ -34,13 +34,14 @@ STAGE_ORIGINS = {  # stage 1 above the junction, stages 2 and 3 beside it
 }
 X_COVER = (-7.4, -4.4, 7.4, 4.25)  # combiner metal over a block, local
 X_SHARE = (-12.6, -25.0, 12.6, 4.25)  # a stage's part of the TopMetal1 junction, local
-X_PORT = (0.0, -22.0)  # where L_e meets the junction, 37 um from each block along the sheet
+X_PORT = (0.0, -15.0)  # where L_e meets the junction, about 30 um from each block along the sheet
 C_TM1_BOTTOM = 5.9  # local y where the collector's TopMetal1 starts, 1.65 um above the cover
-STRAP_EAST = 2.5  # the collector strap to the tank stops 1 um short of the switch feed
+STRAP_EAST = 7.4  # the collector strap to the tank as wide as the block
+POST = (-9.7, -7.3)  # x extent of the collector ladder's post, outside the emitter stacks
 TANK_ORIGIN = (-8.8, 17.3)
 COUPLING_ORIGIN = (-8.8, 8.3)
 BASE_RES_ORIGIN = (9.2, 9.0)
-FEED_LINE = (3.5, 4.0)  # x extent of the switch feed inside a stage
+FEED_LINE = (9.5, 10.0)  # x extent of the switch feed inside a stage, beside the tank
 LEDGE = (-9.4, 35.5, 2.5, 38.0)  # tank ground ledge on Metal5, down to the plane beside the C port
 C_PORT = (-8.3, 34.9, 1.5, 38.0)  # TopMetal1 of the tank's top plate carried out over the ledge
 EXIT_TOP = 40.0  # the switch feed leaves a stage straight up to here
@@ -58,7 +59,7 @@ SLIT = (18.0, 3.0, 15.0)  # length, width and pitch of the slits elsewhere
 # SOUTH
 SWITCH_Y = -52.0
 SWITCH_X = {2: -10.0, 3: 0.0, 1: 10.0}  # x of each switch node
-FEED_TURNS = {2: (-50.75, 10.0), 3: (50.75, 11.5), 1: (57.75, 10.0)}  # feed channel x and height over the switch row
+FEED_TURNS = {2: (-50.75, 9.0), 3: (50.75, 10.5), 1: (57.75, 9.0)}  # feed channel x and height over the switch row
 ROW_SPAN = (-40.0, 36.0)
 FEED_RES_X = -38.0
 TAIL_ORIGIN_X = -31.0
@@ -168,7 +169,7 @@ def stage_cell(devices):
     low, high = HBT_ROWS
     rect(cell, M3, -8.7, high + 1.0, 6.9, 7.2)
     rect(cell, M3, -8.7, low + 1.0, 6.9, 0.3)
-    rect(cell, M3, -8.7, low + 1.0, -7.3, 7.2)
+    rect(cell, M3, POST[0], low + 1.0, POST[1], 7.2)
     rect(cell, M2, -6.9, high - 2.6, 8.7, high - 1.025)
     rect(cell, M2, -6.9, low - 2.6, 8.7, low - 1.025)
     rx, ry = BASE_RES_ORIGIN
@@ -197,7 +198,7 @@ def stage_cell(devices):
     for pad in (base_pad, feed_pad):
         cuts(cell, V1, rx + 0.02, pad + 0.1, rx + 0.98, pad + 0.4)
     cuts(cell, V2, rx + 0.02, feed_pad, rx + 0.98, feed_pad + 0.5)
-    rect(cell, M3, FEED_LINE[0], feed_pad, rx + 0.98, feed_pad + 0.5)
+    rect(cell, M3, rx - 0.2, feed_pad, rx + 0.98, feed_pad + 0.5)
     rect(cell, M3, FEED_LINE[0], feed_pad, FEED_LINE[1], EXIT_TOP)
     return cell
 
@@ -215,14 +216,18 @@ def stage_points(devices):
 
 # JUNCTION AND GROUND PLANE
 
-def junction(top):
-    """The TopMetal1 sheet that joins the three stage shares at the L_e port, 8 um clear of every stage's other metal."""
+def junction_boxes():
+    """The TopMetal1 sheet between the stage shares, 8 um clear of every stage's other metal, in core coordinates."""
     halo = 8.0
     inner = STAGE_ORIGINS[3][0] + X_SHARE[0]
     lower = STAGE_ORIGINS[2][1] + X_SHARE[1]
     collector = STAGE_ORIGINS[2][1] + C_TM1_BOTTOM - halo
-    rect(top, TM1, -inner, lower, inner, collector)
-    rect(top, TM1, X_SHARE[0], collector, X_SHARE[2], STAGE_ORIGINS[1][1] + X_SHARE[1])
+    return [(-inner, lower, inner, collector), (X_SHARE[0], collector, X_SHARE[2], STAGE_ORIGINS[1][1] + X_SHARE[1])]
+
+
+def junction(top):
+    for box in junction_boxes():
+        rect(top, TM1, *box)
     label(top, "X", TM1, *X_PORT)
 
 
@@ -446,7 +451,8 @@ def rf_paths():
 
     Via arrays become one block of their via layer, the six emitters of a stage are joined on Metal2, and a MIM is
     shorted by a TopVia1 block, so every path is a loop of metal that the solver can take as drawn. The return is
-    the plane's Metal2 with its keep-outs over a solid Metal1, without slits or stitches.
+    the plane's Metal2 with its keep-outs over a solid Metal1, the two joined by Via1 wherever both lie, as the
+    dense stitching joins them, and without slits.
     """
     names = {M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal5", TM1: "TopMetal1",
              V1: "Via1", V2: "Via2", V3: "Via3", V4: "Via4", TV1: "TopVia1"}
@@ -456,21 +462,21 @@ def rf_paths():
         return {"layer": list(layer), "name": names[layer],
                 "box": [snap(x0 + origin[0]), snap(y0 + origin[1]), snap(x1 + origin[0]), snap(y1 + origin[1])]}
 
-    def port(name, bottom, top, x, y, origin):
-        """A port from the plane up to the path; from Metal1 where the plane's Metal2 is kept out, else from Metal2."""
+    def port(name, top, x, y, origin):
+        """A port from the plane up to the path: from Metal1 where the plane's Metal2 is kept out, else from Metal2."""
         edge = [snap(x + origin[0]), snap(y + origin[1] - 0.5), snap(x + origin[0] + 0.1), snap(y + origin[1] + 0.5)]
-        inside = not clear(edge, keep_outs(), 0.0)
-        if inside and any(edge[0] < k[0] or edge[1] < k[1] or edge[2] > k[2] or edge[3] > k[3]
-                          for k in keep_outs() if not clear(edge, [k], 0.0)):
+        touched = [k for k in keep_outs() if not clear(edge, [k], 0.0)]
+        if any(edge[0] < k[0] or edge[1] < k[1] or edge[2] > k[2] or edge[3] > k[3] for k in touched):
             raise ValueError(f"port {name} at {edge} straddles the edge of a keep-out")
-        return {"name": name, "low": list(M1 if inside else M2), "high": list(top), "box": edge}
+        return {"name": name, "low": list(M1 if touched else M2), "high": list(top), "box": edge}
 
     def ground(rects, margin=10.0):
         x0 = max(min(r["box"][0] for r in rects) - margin, PLANE[0])
         y0 = max(min(r["box"][1] for r in rects) - margin, PLANE[1])
         x1 = min(max(r["box"][2] for r in rects) + margin, PLANE[2])
         y1 = min(max(r["box"][3] for r in rects) + margin, PLANE[3])
-        return [box(M1, x0, y0, x1, y1)] + [box(M2, *tile) for tile in without((x0, y0, x1, y1), keep_outs())]
+        tiles = without((x0, y0, x1, y1), keep_outs())
+        return [box(M1, x0, y0, x1, y1)] + [box(layer, *tile) for tile in tiles for layer in (V1, M2)]
 
     sheet = [box(TM1, *X_SHARE, origin) for origin in STAGE_ORIGINS.values()]
     sheet += [box(TM1, *X_COVER, origin) for origin in STAGE_ORIGINS.values()]
@@ -489,17 +495,17 @@ def rf_paths():
                 for layer in (V2, M3, V3, M4, V4, M5, TV1):
                     rects.append(box(layer, x0 - 0.925, y0 - 0.785, x0 + 0.925, y0 + 0.77, origin))
         rects += sheet
-        ports = [port("1", M1, M2, 0.0, 0.0, origin), port("2", M1, TM1, X_PORT[0], X_PORT[1], (0.0, 0.0))]
+        ports = [port("1", M2, 0.0, 0.0, origin), port("2", TM1, X_PORT[0], X_PORT[1], (0.0, 0.0))]
         paths[f"emitter_{stage}"] = {"carried_by": None, "about": f"stage {stage} emitters to the L_e port on X",
                                      "rects": ground(rects) + rects, "ports": ports}
 
         # collector ladder to the tank's top plate
         rects = [box(M3, -8.7, high + 1.0, 6.9, 7.2, origin), box(M3, -8.7, low + 1.0, 6.9, 0.3, origin),
-                 box(M3, -8.7, low + 1.0, -7.3, 7.2, origin), box(V3, -8.7, 6.1, 6.9, 7.2, origin),
+                 box(M3, POST[0], low + 1.0, POST[1], 7.2, origin), box(V3, -8.7, 6.1, 6.9, 7.2, origin),
                  box(M4, -8.7, 6.1, 6.9, 7.2, origin), box(V4, -8.7, 6.1, 6.9, 7.2, origin), box(M5, -8.7, 6.1, 6.9, 7.2, origin),
                  box(TV1, -8.7, 6.1, 6.9, 7.2, origin), box(TM1, -9.2, C_TM1_BOTTOM, 7.4, C_TM1_BOTTOM + 1.7, origin),
                  box(TM1, -9.2, C_TM1_BOTTOM, STRAP_EAST, TANK_ORIGIN[1] + 1.0, origin), box(TM1, *tank, origin)]
-        ports = [port("1", M1, M3, 0.0, (low + 1.3) / 2, origin), port("2", M1, TM1, -5.0, TANK_ORIGIN[1] + 0.5, origin)]
+        ports = [port("1", M3, 0.0, (low + 1.3) / 2, origin), port("2", TM1, -5.0, TANK_ORIGIN[1] + 0.5, origin)]
         paths[f"collector_{stage}"] = {"carried_by": None, "about": f"stage {stage} collectors to the tank's top plate",
                                        "rects": ground(rects) + rects, "ports": ports}
 
@@ -508,7 +514,7 @@ def rf_paths():
                  box(M5, tank[0] - 0.6, tank[1] - 0.6, tank[2] + 0.6, tank[3] + 0.6, origin), box(M5, *LEDGE, origin)]
         ledge = (LEDGE[0], LEDGE[1] + 0.4, LEDGE[2], LEDGE[3])
         rects += [box(layer, *ledge, origin) for layer in (V4, M4, V3, M3, V2, M2, V1)]
-        ports = [port("1", M1, TM1, (C_PORT[0] + C_PORT[2]) / 2, C_PORT[3] - 0.6, origin)]
+        ports = [port("1", TM1, (C_PORT[0] + C_PORT[2]) / 2, C_PORT[3] - 0.6, origin)]
         paths[f"tank_{stage}"] = {"carried_by": "L_d", "about": f"stage {stage} C port through the tank MIM to the plane",
                                   "rects": ground(rects) + rects, "ports": ports}
 
@@ -516,14 +522,14 @@ def rf_paths():
         rx, ry = BASE_RES_ORIGIN
         rects = [box(M2, -6.9, high - 2.6, 8.7, high - 1.025, origin), box(M2, -6.9, low - 2.6, 8.7, low - 1.025, origin),
                  box(M2, 7.3, low - 2.6, 8.7, ry - 0.03, origin)]
-        ports = [port("1", M1, M2, 0.0, high - 1.8, origin), port("2", M1, M2, 7.9, ry - 0.6, origin)]
+        ports = [port("1", M2, 0.0, high - 1.8, origin), port("2", M2, 7.9, ry - 0.6, origin)]
         paths[f"base_{stage}"] = {"carried_by": "L_b", "about": f"stage {stage} bases to the B port",
                                   "rects": ground(rects) + rects, "ports": ports}
 
         # coupling MIM's bottom plate to the P port
         plate = (COUPLING_ORIGIN[0] - 0.6, COUPLING_ORIGIN[1] - 0.6, COUPLING_ORIGIN[0] + 7.9, COUPLING_ORIGIN[1] + 7.9)
         rects = [box(M5, *plate, origin)]
-        ports = [port("1", M1, M5, plate[0] + 3.6, plate[1] + 4.25, origin), port("2", M1, M5, plate[0] + 0.2, plate[1] + 1.0, origin)]
+        ports = [port("1", M5, plate[0] + 3.6, plate[1] + 4.25, origin), port("2", M5, plate[0] + 0.2, plate[1] + 1.0, origin)]
         paths[f"coupling_{stage}"] = {"carried_by": "L_b", "about": f"stage {stage} coupling MIM to the P port",
                                       "rects": ground(rects) + rects, "ports": ports}
     return paths

@@ -1,11 +1,13 @@
 import argparse
 import concurrent.futures
+import contextlib
 import json
 import math
 import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -29,6 +31,7 @@ REFINED_CELL = 1.0  # um, mesh size at the conductors
 MESH_MAX = 30.0  # um
 ORDER = 2
 CONDUCTOR_MODEL = "solve_inside_skin"  # metals meshed as volumes with skin layers, so thin planes carry R
+LARGE_PATH = 60  # boxes beyond which a path's model needs several GB
 
 
 class SolveError(Exception):
@@ -370,9 +373,16 @@ def main():
         jobs = max(1, arguments.processes // 2)
         rows = []
         failures = []
+        # a path of many boxes takes 6 to 9 GB in Palace, so at most two of those run at once, and first
+        large = threading.Semaphore(2)
+
+        def solve(name):
+            with large if len(paths[name]["rects"]) > LARGE_PATH else contextlib.nullcontext():
+                return solve_in_child(name, Path(arguments.paths).resolve(), work, min(2, arguments.processes))
+
+        order = sorted(paths, key=lambda name: (len(paths[name]["rects"]) <= LARGE_PATH, name))
         with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-            futures = {name: pool.submit(solve_in_child, name, Path(arguments.paths).resolve(), work,
-                                         min(2, arguments.processes)) for name in sorted(paths)}
+            futures = {name: pool.submit(solve, name) for name in order}
             for name, future in futures.items():
                 try:
                     figures, seconds = future.result()

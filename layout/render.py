@@ -13,11 +13,19 @@ view.max_hier()
 
 # device names and thermal markers of the kit's cells would hide the drawing
 hidden = {(63, 0), (51, 0), (52, 0)}
+
+# the combiner sheet on TopMetal1 drawn solid enough to read over the ground plane
+shaded = {(126, 0): 0xd08020}
 layer = view.begin_layers()
 while not layer.at_end():
     node = layer.current()
-    if (node.source_layer, node.source_datatype) in hidden:
+    key = (node.source_layer, node.source_datatype)
+    if key in hidden:
         node.visible = False
+    if key in shaded:
+        node.fill_color = shaded[key]
+        node.frame_color = shaded[key]
+        node.dither_pattern = 5
     layer.next()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")

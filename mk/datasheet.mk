@@ -2,6 +2,7 @@
 
 DATASHEET_RUN ?= build/signoff/goringtripler
 DATASHEET_CORE_RUN ?= build/signoff/gt_core
+DATASHEET_RESIDUE ?= build/residue/table.md
 # where the run folders come from, named in the datasheet's first lines
 DATASHEET_SOURCE ?=
 DATASHEET_DIR := doc/datasheet
@@ -19,7 +20,7 @@ datasheet:
 	$(PYTHON) doc/generators/plot_startup.py $(DATASHEET_RUN)/spec/startup/ss_cold/startup.raw \
 		--out $(DATASHEET_DIR)/startup.png --title "start-up envelope, startup at ss_cold, extracted core"
 	$(PYTHON) doc/generators/datasheet.py $(DATASHEET_RUN) $(DATASHEET_CORE_RUN) --pictures $(DATASHEET_DIR) \
-		--out doc/datasheet.md $(if $(DATASHEET_SOURCE),--source "$(DATASHEET_SOURCE)")
+		--out doc/datasheet.md --residue $(DATASHEET_RESIDUE) $(if $(DATASHEET_SOURCE),--source "$(DATASHEET_SOURCE)")
 
 # RING AT TT OVER TEMPERATURE AND SUPPLY
 # five runs of several minutes each at the reset code; not run in CI

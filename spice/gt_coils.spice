@@ -10,8 +10,9 @@ xld3 VL C3 VSS gt_coil l=26.7p f=42g
 xlb1 P1 A2 VSS gt_coil l=219p f=42g
 xlb2 P2 A3 VSS gt_coil l=219p f=42g
 xlb3 P3 A1 VSS gt_coil l=219p f=42g
-* L_e feeds the tails and resonates the combiner node at 126 GHz
-xle X T VSS gt_coil l=30p f=126g
+* L_e feeds the tails and resonates the combiner node at 126 GHz; 24 pH with the junction sheet's capacitance,
+* which also keeps X's impedance low near 71 GHz, where the in-phase loop peaks
+xle X T VSS gt_coil l=24p f=126g
 
 * BUFFER
 xlx BQ VBX VSS gt_coil l=8p f=126g

@@ -245,3 +245,16 @@ def test_row_over_samples_alone():
     assert sorted(samples) == [57.2, 65.4, 81.9]
     with pytest.raises(datasheet.DatasheetError, match="no value at"):
         datasheet.corner_values(row, {}, "case")
+
+
+def test_residue_table_is_taken_whole_and_a_missing_or_foreign_one_fails(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text("Ring at code 16.\n\n| Corner | f3 (GHz) | P3 (dBm) |\n|---|---|---|\n| ss_hot | 119.20 | -13.0 |\n")
+    text = datasheet.residue_section(table)
+    assert "| ss_hot | 119.20 | -13.0 |" in text and "make core-residue" in text
+    assert datasheet.residue_section(None) == ""
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.residue_section(tmp_path / "none.md")
+    table.write_text("no table here\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.residue_section(table)

@@ -65,6 +65,14 @@ def test_the_table_holds_both_runs_in_their_columns():
     assert row == "| tt | 124.50 | -5.3 | 5.51 | 7.09 | 126.00 | -4.3 | 6.78 | 5.97 |"
 
 
+def test_a_kind_not_run_leaves_dashes_in_its_columns():
+    runs = figures(124.5, 126.0, p3=-5.26)
+    del runs["extracted"]
+    text = residue_runs.table({"tt": runs}, LOW, HIGH)
+    row = next(line for line in text.splitlines() if line.startswith("| tt"))
+    assert row == "| tt | 124.50 | -5.3 | 5.51 | 7.09 | - | - | - | - |"
+
+
 @pytest.mark.parametrize("order", [("ss_hot", "ff_cold"), ("ff_cold", "ss_hot")])
 def test_the_smallest_margin_is_found_in_either_order(order):
     runs = {"ss_hot": figures(119.5, 121.0), "ff_cold": figures(131.0, 133.0)}

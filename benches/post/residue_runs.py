@@ -99,7 +99,8 @@ def margins(f3, low, high):
 
 
 def table(results, low, high):
-    """Markdown table of both runs at every corner, and the smallest margin with the residue."""
+    """Markdown table of the runs at every corner, a dash where a kind was not run, and the smallest margin with
+    the residue."""
     head = (f"| Corner | f3 (GHz) | P3 (dBm) | to {low:g} GHz (%) | to {high:g} GHz (%) "
             f"| f3 extracted (GHz) | P3 extracted (dBm) | to {low:g} GHz (%) | to {high:g} GHz (%) |")
     lines = [head, "|" + "---|" * 9]
@@ -107,6 +108,9 @@ def table(results, low, high):
     for corner, runs in results.items():
         cells = []
         for kind in KINDS:
+            if kind not in runs:
+                cells += ["-"] * 4
+                continue
             f3, p3 = runs[kind]["f3_ghz"], runs[kind]["p3_dbm"]
             below, above = margins(f3, low, high)
             cells += [f"{f3:.2f}", f"{p3:.1f}", f"{below:.2f}", f"{above:.2f}"]
@@ -137,6 +141,8 @@ def main(argv=None):
     parser.add_argument("--corner", help="these corners, with commas between them (default: every corner of the limits)")
     parser.add_argument("--out", required=True)
     parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--residue-only", action="store_true",
+                        help="leave out the runs without the residue, which signoff's own ring bench repeats")
     args = parser.parse_args(argv)
 
     try:
@@ -158,7 +164,8 @@ def main(argv=None):
 
     out = Path(args.out)
     netlists = {"residue": args.residue, "extracted": args.extracted}
-    jobs = [(name, kind) for name in names for kind in KINDS]
+    kinds = KINDS[:1] if args.residue_only else KINDS
+    jobs = [(name, kind) for name in names for kind in kinds]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {job: pool.submit(run, out / job[0] / job[1], netlists[job[1]], setup["corners"][job[0]], kit,
                                     setup["options"]) for job in jobs}
@@ -176,7 +183,7 @@ def main(argv=None):
 
     text = table(results, setup["low"], setup["high"])
     caption = (f"Ring at code 16, bench core_residue.sp, extracted core with the emitter and collector paths of "
-               f"{args.table} at 42 GHz, beside the extracted core alone.\n\n")
+               f"{args.table} at 42 GHz" + (".\n\n" if args.residue_only else ", beside the extracted core alone.\n\n"))
     (out / "table.md").write_text(caption + text)
     print(text, end="")
     print(f"{sum(cpu.values()):.0f} CPU-seconds in {len(cpu)} runs, at most {max(cpu.values()):.0f} in one")

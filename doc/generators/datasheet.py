@@ -441,8 +441,25 @@ def curves_section(path):
                    figure(row["swing_mv"]), figure(row["power_mw"])) for row in rows])
 
 
-def generate(folders, root, model_dir, pictures_dir, out, source=None):
+def residue_section(table):
+    """The core's ring with the uncarried path inductance, from make core-residue, or nothing when not given."""
+    if table is None:
+        return ""
+    text = need(table).read_text().strip()
+    if "| Corner |" not in text:
+        raise DatasheetError(f"{table}: no table of make core-residue")
+    return f"""
+### Core f3 with the uncarried path inductance
+
+signoff simulates the extracted core, which holds no inductance. The coils' models carry the tank loops and the P and B paths, but each stage's emitter and collector paths are added only by `make core-residue` ({table}), which runs the core's ring with them at code 16. The residue is in every figure of this table, and in no other figure of this datasheet.
+
+{text}
+"""
+
+
+def generate(folders, root, model_dir, pictures_dir, out, source=None, residue=None):
     root = Path(root)
+    residue_text = residue_section(residue)
     rows = electrical(folders, root)
     model_table, rejection, calibration_table, rejection_png = model_section(folders[0], model_dir)
     noise, noise_table = phase_noise_section(Path(pictures_dir) / "phase_noise.csv")
@@ -539,7 +556,7 @@ Core swing from enable at the reset code at ss_cold, each point the half peak-to
 gt_core as drawn (`make layout-png`):
 
 ![gt_core layout]({relative(root / "doc/layout.png")})
-
+{residue_text}
 ## Phase noise (estimate)
 
 The figures below are an estimate from .noise and .ac at the operating point (`make phase-noise`, runs in {noise["source"]}), not a periodic noise analysis, and no phase-noise figure of this IP has been simulated in any other way. The `phase_noise` bench of the records configuration runs the whole circuit at tt and code 16 with the extracted core. It breaks the ring at its three bases and injects in the ring mode, which gives the ring-mode return ratio T and its phase slope, and so Q = (f/2) |d phase(T) / df| where the phase of T falls through zero. The noise of V(C1) - V(C2) in the closed ring holds the two rotating modes, each the open-loop noise of one stage divided by |1 - T|^2 of its mode, from which the open-loop noise of one stage at its collector follows. With noise density S from each of the three stages and a carrier of amplitude A at f0 (from the `ring` run at tt beside it),
@@ -563,9 +580,10 @@ def main(argv=None):
     parser.add_argument("--pictures", default="doc/datasheet")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--source", help="where the run folders come from, for the header")
+    parser.add_argument("--residue", help="build/residue/table.md of make core-residue")
     args = parser.parse_args(argv)
     try:
-        generate((args.run, args.core_run), args.root, args.model, args.pictures, args.out, args.source)
+        generate((args.run, args.core_run), args.root, args.model, args.pictures, args.out, args.source, args.residue)
     except (OSError, KeyError, tomllib.TOMLDecodeError, DatasheetError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -145,6 +145,7 @@ make test                                                     # the project's te
 | `make logic-bench` | Icarus self-checking bench and reset test of gt_cal |
 | `make gds` | the core's PCells, the gdstk drawing, Magic's extraction and the merged netlist in `build/layout/` |
 | `make layout`, `make layout-drc`, `make layout-png` | the kit's DRC on one thread and `signoff run signoff/gt_core.toml`; the layout plot |
+| `make inductance` | every RF path of the drawn core solved by Palace (installed from PyPI into `build/inductance/venv`) into `layout/core_inductance.csv`; not run in CI, and `make test` fails when the drawing has moved since the table was written |
 | `make core-residue` | the core's ring at code 16 at the five corners, extracted and with the emitter and collector path inductance of `layout/core_inductance.csv` (or `INDUCTANCE_TABLE=...`) added, into `build/residue/table.md`; fails when f3 with that inductance leaves 118 to 134 GHz |
 | `make buffer-bias`, `make supply` | buffer bias headroom and current; supply impedance with the bond wires |
 | `make cal-phasing` | the phased calibration deck against its decision settings throughout, at tt and ss_hot |

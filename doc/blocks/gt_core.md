@@ -23,10 +23,10 @@ gt_core is the ring itself: three stages of six npn13G2 units (Nx = 1, separate 
 
 - Each stage is one cell, placed three times by translation only, so every device keeps one orientation. Stage 1 stands 30 um above the junction and stages 2 and 3 at 30 um to either side of it and 15 um below stage 1's block row.
 - A solid ground plane of Metal1 and Metal2, stitched by Via1 on a 6 um grid, lies under the whole stage area and joins the ground row to the south. It clears only each stage's block, base riser and R_b, where those layers carry wiring. The kit needs a slit in any metal wider than 30 um, so the plane carries 3 um slits beside each tank and block and between the stages, never under a MIM and never under the L_e port.
-- A stage holds its six HBTs in two rows of three with shared substrate rings. The collectors are joined by a Metal3 ladder and the bases by a Metal2 ladder. Each emitter rises straight through a via stack (4.4 um) to a TopMetal1 cover over the block, and the cover widens into the stage's share of the junction sheet (25.2 um wide, from 20 um below the block's centre to its collector strap).
-- The coupling MIM and R_b sit just above the block, and the tank MIM above them. The collector's TopMetal1 joins the block to both top plates. B is the base riser's end at R_b, and P is the coupling MIM's bottom plate, so neither has a line of its own. C is the tank's top plate carried out over a Metal5 ledge of the tank's bottom plate, which drops straight to the plane through a via stack, so the tank loop closes right under the C port.
-- A TopMetal1 sheet between the two lower stages joins the three shares. It stays 8 um clear of every stage's collector, base and coil-port metal, so each stage sees the same metal within Magic's coupling distance. X, where L_e meets the sheet, lies 37 um from each block along the sheet.
-- The coils' cold ends join outside the core, in the coil drawing, and reach VCC only through the rsil at VL in the feed row, so the in-phase mode keeps its damping. The switch feeds leave each stage straight up and run on Metal4 over the plane to the enable switches.
+- A stage holds its six HBTs in two rows of three with shared substrate rings. The collectors are joined by a Metal3 ladder and the bases by a Metal2 ladder. Each emitter rises straight through a via stack (4.4 um) to a TopMetal1 cover over the block, and the cover widens into the stage's share of the junction sheet (25.2 um wide, from 25 um below the block's centre up to its collector strap).
+- The coupling MIM and R_b sit just above the block, and the tank MIM above them. The collector's TopMetal1, as wide as the block, joins it to both top plates. B is the base riser's end at R_b, and P is the coupling MIM's bottom plate, so neither has a line of its own. C is the tank's top plate carried out over a Metal5 ledge of the tank's bottom plate, which drops straight to the plane through a via stack, so the tank loop closes right under the C port.
+- A TopMetal1 sheet between the two lower stages joins the three shares. It stays 8 um clear of every stage's collector, base and coil-port metal, so each stage sees the same metal within Magic's coupling distance. X, where L_e meets the sheet, lies about 30 um from each block along the sheet.
+- The coils' cold ends join outside the core, in the coil drawing, and reach VCC only through the rsil at VL in the feed row, so the in-phase mode keeps its damping. The switch feeds run up beside each tank, leave the stage at its top and run on Metal4 over the plane to the enable switches.
 - The enable switches, the rsil feed and the ground row lie south of the plane, and the three tails are stacked below them.
 
 ## Make targets
@@ -61,10 +61,10 @@ All figures below come from the extracted layout. The ring rows come from CI's `
 
 At the codes that the search picks, `cal` gives 119.55 GHz at ss_hot (code 31) and 132.86 GHz at ff_cold (code 5) in the same CI run.
 
-## L_d trim
+## Path inductance and the L_d trim
 
-The extracted wiring lowered f3 by about 3.7 % at tt. L_d was trimmed in 0.1 pH steps, first to 26.4 pH for equal margins at the reset code, and then, once the FFT settings of the ring and calibration decks were corrected, to 26.7 pH for near-equal margins at the codes the search picks: 1.55 GHz above 118 GHz at ss_hot and 1.14 GHz below 134 GHz at ff_cold (see the note on f3 of the extracted core). The capacitance-only extraction sees no inductance in the straps, arms and port lines, and the note on inductance estimates that they lower f3 by more than either margin.
+`make inductance` solves every RF path of the drawn core with Palace and writes `layout/core_inductance.csv`. The coils' models carry the tank loops (in L_d) and the P and B paths (in L_b), and `make core-residue` adds each stage's emitter and collector paths to the extraction, which no signoff run can carry. The solved figures, f3 with and without those paths, and the reasons L_d stays at 26.7 pH are in the note on core inductance.
 
 ## Layout fault
 
-`tests/faults/layout_feed_on_base.patch` straps each stage's switch feed to the base end of R_b instead of its feed end, which shorts R_b. The [[fault]] entry redraws the GDS, and LVS finds the feed joined to the bases.
+`tests/faults/layout_ledge_short_stack.patch` starts the via stack under each tank's ground ledge at Metal3 instead of Metal1, a slip of one argument, so the tank MIMs' bottom plates never reach the plane. The [[fault]] entry redraws the GDS, and LVS finds the bottom plates off VSS.

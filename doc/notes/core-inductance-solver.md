@@ -1,6 +1,6 @@
 # Field solver for the core's RF paths
 
-The capacitance-only extraction of gt_core sees no inductance in the tank loops, the emitter paths to X, the collector strap, the P and B lines or the star arms of the coils' cold ends. `make inductance` solves each of these paths as a loop with its return on the kit's metal stack and writes `layout/core_inductance.csv`, where the outside coils' models (L_d, L_b, L_e) take the parts they carry.
+The capacitance-only extraction of gt_core sees no inductance in the tank loops, the emitter paths to X, the collector strap or the P and B lines. `make inductance` solves each of these paths as a loop with its return on the kit's metal stack and writes `layout/core_inductance.csv`, where the outside coils' models (L_d, L_b, L_e) take the parts they carry.
 
 ## Set-up
 
