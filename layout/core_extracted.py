@@ -34,14 +34,20 @@ def logical_lines(text):
     return lines
 
 
-def merged(text, cell, model, fingers):
-    """The netlist with every run of `fingers` parallel fingers of `model` joined into one device with ng fingers."""
-    lines = logical_lines(text)
+def subcircuit_span(lines, cell):
+    """Indices of the .subckt line of cell and of its .ends."""
     try:
         start = next(n for n, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell.lower()])
         end = next(n for n in range(start, len(lines)) if lines[n].lower().startswith(".ends"))
     except StopIteration:
         raise ValueError(f"no subcircuit {cell}") from None
+    return start, end
+
+
+def merged(text, cell, model, fingers):
+    """The netlist with every run of `fingers` parallel fingers of `model` joined into one device with ng fingers."""
+    lines = logical_lines(text)
+    start, end = subcircuit_span(lines, cell)
 
     groups, kept = defaultdict(list), []
     for line in lines[start + 1:end]:

@@ -6,7 +6,7 @@ import math
 import sys
 from pathlib import Path
 
-from core_extracted import logical_lines
+from core_extracted import logical_lines, subcircuit_span
 
 STAGES = (1, 2, 3)
 NUMBERS = ("l42_ph", "r42_ohm", "l126_ph", "r126_ohm")
@@ -70,11 +70,7 @@ def residue(rows):
 def with_residue(text, paths, cell="gt_core"):
     """The netlist with each stage's npn13G2 emitters and collectors on new nodes, which reach X and C_K through L and R."""
     lines = logical_lines(text)
-    try:
-        start = next(n for n, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell.lower()])
-        end = next(n for n in range(start, len(lines)) if lines[n].lower().startswith(".ends"))
-    except StopIteration:
-        raise ValueError(f"no subcircuit {cell}") from None
+    start, end = subcircuit_span(lines, cell)
 
     body = lines[start + 1:end]
     nets = {word.lower() for line in [lines[start], *body] for word in line.split()[1:] if "=" not in word}
