@@ -2,11 +2,11 @@
 .subckt gt_coils VCC VSS VL C1 C2 C3 P1 P2 P3 A1 A2 A3 X T BQ VBX CO RFOUT
 
 * CORE
-* L_d tunes the collector tank to 42 GHz with the core's tank MIM; 26.7 pH holds the tank loop of 1.9 pH from the
-* C port through the MIM to the plane (layout/core_inductance.csv), so the coil as drawn is 24.8 pH
-xld1 VL C1 VSS gt_coil l=26.7p f=42g
-xld2 VL C2 VSS gt_coil l=26.7p f=42g
-xld3 VL C3 VSS gt_coil l=26.7p f=42g
+* L_d tunes the collector tank to 42 GHz with the core's tank MIM; 26.8 pH holds the tank loop of 1.9 pH from the
+* C port through the MIM to the plane (layout/core_inductance.csv), so the coil as drawn is 24.9 pH
+xld1 VL C1 VSS gt_coil l=26.8p f=42g
+xld2 VL C2 VSS gt_coil l=26.8p f=42g
+xld3 VL C3 VSS gt_coil l=26.8p f=42g
 * L_b lifts base drive to about the collector swing; its activity-condition optimum lies near 420 pH; 219 pH holds
 * the P path of 4.5 pH and the next stage's B path of 4.6 pH (layout/core_inductance.csv), so the coil as drawn is 209.9 pH
 xlb1 P1 A2 VSS gt_coil l=219p f=42g

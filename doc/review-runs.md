@@ -127,7 +127,7 @@ The planted `bias_tail_from_loop` patch, applied to a copy of the project: `bias
 
 `make crossed` ran each block's shortest bench at six crossings of process, supply, temperature and the passive corners (`doc/crossed.md`, schematic). Everything held its row except the `ring` deck, which stopped with "timestep too small" at ff_hot_lv and ff_hot_rcslow while it was trapezoidal. Since the ring decks run Gear, the extracted ring completes at those two and at ss_hot_rcfast, with f3 of 131.99, 122.43 and 129.07 GHz at code 16 (`signoff sim crossed/crossed.toml ring`). The DAC's tau (0.52 to 0.54 ns at the hot crossings) and supply current (4.22 to 4.46 mA), and the comparator's offset at ss_hot_rcfast (-8.2 mV), miss plan budgets and stand in `signoff/pending`.
 
-## Review of the signed-off version (R22 to R27, R33)
+## Review of the signed-off version (R22 to R27, R30, R33)
 
 The runs below were made with `signoff sim` on the project as it stood in each step, extracted core unless they say schematic. Several ran side by side, so no time below is a CPU figure of a single run alone unless it says so.
 
@@ -169,9 +169,12 @@ The `cal` runs of this table have the faster comparator; the `cal_decision` runs
 
 `ring` of `gt_core` at code 16 prints V_BC's peak: 658 mV (tt), 663 (ss_cold), 573 (ss_hot), 707 (ff_cold) and 644 mV (ff_hot). The three attempts at 0.5 V and their costs are in `doc/notes/core-base-collector-bias.md`.
 
-### Emitter and collector residue (R23)
+### Core paths and the redrawn core (R22, R23, R30)
 
-`make core-residue INDUCTANCE_TABLE=tests/cases/core_inductance_note.csv` runs the core's ring at code 16 at the five corners, with the note's estimates of each stage's emitter and collector paths added to the extraction and without them. f3 with the residue stays inside 118 to 134 GHz at every corner, with the least margin at ss_hot. The table is in `doc/notes/core-inductance.md`, and the late ring start that the bench first met, with its fix, in `doc/notes/core-residue-start.md`. No solved table exists yet, so these are not yet figures of the drawn paths.
+- `make inductance` on the drawn core wrote `layout/core_inductance.csv` (Palace through gds2palace, 51 minutes of wall time and 252 CPU-minutes on six processes, the two largest models at once). Its figures and the three drawings of the emitter paths are in `doc/notes/core-inductance.md`, and the solver's set-up and trial lines in `doc/notes/core-inductance-solver.md`.
+- `signoff run signoff/gt_core.toml --only drc,lvs` and `layout/core_symmetry.py` were run after every change of the drawing. The plane first failed the kit's slit rule (`doc/notes/core-plane-slits.md`), and the final drawing passes both rule sets with the C, B and P spreads below 0.15 %. `--only faults` caught the new planted fault by LVS.
+- `inphase` of goringtripler at ss_cold on each drawing gave 0.46 (old arms), 0.79 (junction sheet), 0.90 (sheet over a raised return) and 0.50 to 0.53 (sheet, L_e 24 pH), and `ring` of gt_core at ss_hot with L_e 24 pH read P3 -12.97 dBm (`doc/notes/core-junction-return.md`). `mode_start` at ss_cold on the first redrawn core turned in 0.24 ns.
+- `make core-residue RESIDUE_CORNERS=ss_hot,ff_cold RESIDUE_ONLY=1` on provisional tables (the first two drawings' emitter and collector figures) read 118.92 and 119.04 GHz at ss_hot, and 130.45 and 130.68 GHz at ff_cold. CI runs it at the five corners on the solved table.
 
 ### CPU time (R27)
 

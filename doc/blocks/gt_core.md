@@ -42,24 +42,26 @@ gt_core is the ring itself: three stages of six npn13G2 units (Nx = 1, separate 
 
 ## Extracted figures
 
-All figures below come from the extracted layout. The ring rows come from CI's `signoff run` with L_d at 26.7 pH and the Gear ring deck; the rest do not depend on L_d. The runs are `signoff run signoff/gt_core.toml` (DRC, LVS, wiring and core_f3), `python3 layout/core_symmetry.py build/layout/gt_core.extracted.spice` after `make gds` (capacitances), and `signoff sim signoff/gt_core.toml ring --corner C --at code=N` (other codes).
+All figures below come from the extracted layout, which holds no inductance. The ring rows come from the `signoff run` of the `.ci/run` at commit 2447ad1 with L_d at 26.7 pH and L_e at 24 pH; the rest do not depend on the coils. The runs are `signoff run signoff/gt_core.toml` (DRC, LVS, wiring and core_f3) and `python3 layout/core_symmetry.py build/layout/gt_core.extracted.spice` after `make gds` (capacitances).
 
 | Figure | Value | Run |
 |---|---|---|
-| DRC, the kit's deck (590 rules) | 0 violations | `make layout-drc`, `signoff run` |
-| LVS | 37 devices and 19 ports match | `signoff run` |
-| wiring capacitance | 907.5 fF | `signoff run` |
-| C1, C2, C3 | 9.64 fF to ground, 22.13 fF in all, each | `core_symmetry.py` |
-| B1, B2, B3 | 7.23 fF to ground, 13.89 fF in all, each | `core_symmetry.py` |
-| P1, P2, P3 | 4.90 fF to ground, 6.96 fF in all, each | `core_symmetry.py` |
-| spread of each group | 0.0000 % | `core_symmetry.py`, and the `symmetry` bench of `signoff run` |
-| X | 25.1 fF to ground, 65.0 fF in all | `core_symmetry.py` loads |
+| DRC, the kit's deck and its full rule set | 0 violations | `make layout-drc`, `signoff run` |
+| LVS | match | `signoff run` |
+| area | 20,525 um^2 | `signoff run` |
+| wiring capacitance | 911.4 fF | `signoff run` |
+| C1, C2, C3 | 12.53 to 12.54 fF to ground, 25.88 to 25.89 fF in all | `core_symmetry.py` |
+| B1, B2, B3 | 4.15 fF to ground, 10.61 fF in all, each | `core_symmetry.py` |
+| P1, P2, P3 | 2.44 fF to ground, 4.84 fF in all, each | `core_symmetry.py` |
+| spread of each group | C 0.051 %, B 0.0067 %, P 0 % | `core_symmetry.py`, and the `symmetry` bench of `signoff run` |
+| X | 42.0 fF to ground, 84.7 fF in all | `core_symmetry.py` loads |
 
 | Row, code 16 | tt | ss_cold | ss_hot | ff_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| f3 (GHz), 118 to 134 | 125.62 | 120.33 | 119.67 | 132.02 | 131.95 | `signoff run`, bench `ring` |
+| f3 (GHz), 118 to 134 | 126.10 | 120.69 | 120.01 | 132.78 | 132.64 | `signoff run`, bench `ring` |
+| P3 (dBm) | -4.7 | -9.4 | -13.0 | 1.6 | -1.9 | `signoff run`, bench `ring` |
 
-At the codes that the search picks, `cal` gives 119.55 GHz at ss_hot (code 31) and 132.86 GHz at ff_cold (code 5) in the same CI run.
+@CALF3@
 
 ## Path inductance and the L_d trim
 

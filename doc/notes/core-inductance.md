@@ -1,56 +1,55 @@
-# Inductance of the core's straps and routes
+# Inductance of the core's RF paths
 
-The extraction of gt_core holds capacitance only, so no signoff figure sees the inductance of the emitter paths, the collector strap or the coil-port lines. This note estimates it from the drawn geometry and its effect on f3 and P3. The lengths come from the layout script (`python3 layout/gt_core.py --lengths`), and the inductance per length is a rule of thumb for lines some 6 um above the substrate: about 0.5 pH/um for lines 1 to 1.5 um wide, 0.4 pH/um at 6 um and 0.35 pH/um at 8 um.
+The extraction of gt_core holds capacitance only, so every RF current path of the core is drawn as a line over a defined return and solved for its loop inductance by a field solver. The return is the stitched Metal1 and Metal2 plane under the whole stage area. `make inductance` solves each path with Palace on the kit's metal stack (`doc/notes/core-inductance-solver.md`) and writes `layout/core_inductance.csv`, which records the geometry it was solved for, and `make test` fails when the drawing has moved since.
 
-## Estimates
+## Solved paths
 
-| Path, per stage | Drawn | Estimate | In series with |
-|---|---|---|---|
-| emitter via stack, Metal2 to TopMetal1 | 4.4 um, 9 cuts a level, six emitters in parallel | under 1 pH | each emitter |
-| cover and strap | 8 um from the emitters' centre to the strap's end, 6 um wide | 3 pH | the stage's emitters |
-| arm to the junction X | 45.5 um, 8 um wide | 16 pH | the stage's emitters |
-| collector strap, block to tank | 10.2 um of TopMetal1, 6.3 um wide | 4 pH | the transistors' share of the collector capacitance |
-| tank MIM to its coil port | 0 um, C is on the tank's top plate | none | L_d |
-| coupling MIM to P | 27.9 um of Metal3, 1 um wide | 14 pH | L_b |
-| base ladder to B | 33.8 um of Metal2, 1.4 um wide | 17 pH | L_b |
+The table below is `layout/core_inductance.csv` at commit 2447ad1 (`make inductance`, drawn core as in this commit). Each path is modelled as solid boxes over a solid Metal1 with the plane's Metal2, as `layout/gt_core.py --paths` writes it.
 
-Each um between a tank MIM and its coil port would add about 0.5 pH to L_d, or 0.9 % of f0, and the drawing has none there. The collector strap lies in series with the transistors' share of the collector capacitance only (about 15 %, with the tank MIM at about 0.85 of it), which moves f0 by about -0.2 %.
+| Path | L at 42 GHz, stage 1 (pH) | stage 2 | stage 3 | R at 42 GHz (ohm) | L at 126 GHz (pH) | Carried by |
+|---|---|---|---|---|---|---|
+| C port through the tank MIM to the plane | 1.92 | 1.91 | 1.92 | 0.28 | 1.47 to 1.48 | L_d |
+| coupling MIM's bottom plate to P | 4.52 | 4.53 | 4.52 | 0.30 | 4.41 to 4.42 | L_b |
+| base ladders to B | 4.55 | 4.55 | 4.55 | 1.20 | 4.23 | L_b |
+| emitters to X | 7.76 | 8.34 | 8.33 | 0.43 to 0.46 | 7.15 to 7.65 | none (residue) |
+| collectors to the tank's top plate | 10.70 | 10.70 | 10.67 | 1.01 to 1.02 | 10.04 to 10.07 | none (residue) |
 
-The emitter paths are the larger concern. About 19 pH a stage is 5.0 ohm at 42 GHz, against 1/g_m of about 4.3 ohm at 6 mA a stage, so it degenerates each stage at the fundamental. For the third harmonic the three paths act in parallel, about 6.3 pH in series with L_e (30 pH), which would lower the combiner's resonance by about 9 % if the capacitance at X stayed. The arms are long because of two choices made for the first cut. Every stage's strap points the same way (translation only), and the arms turn only beyond Magic's 8 um coupling distance of the stage metal, so that the three stages extract alike. The P and B lines run from the feed row to the stage's top edge, where the coil ports stand beside the tank.
+| Path | Budget | Met |
+|---|---|---|
+| tank loop outside L_d | at most 5 pH, alike within 0.5 pH | yes, 1.91 to 1.92 pH |
+| P and B paths | at most 10 pH each | yes, 4.52 to 4.55 pH |
+| emitters to X | at most 5 pH, alike within 0.5 pH | no, 7.76 to 8.34 pH, 0.58 pH apart |
 
-## Effect in exploratory runs
+## Where each path goes
 
-To size the effect, lumped inductors were added to copies of the extracted ring runs at L_d = 26.4 pH and code 16 (19 pH from each stage's emitters to X, and L_b raised from 219 to 250 pH), and ngspice was run on them directly. These runs are not kept and are no signoff figure.
+- The tank loop runs from the C port through the tank MIM and its Metal5 ledge to the plane right under the port. It lies in series with L_d, so L_d's model carries it: the coil as drawn is 26.7 pH less the loop (`spice/gt_coils.spice`).
+- P is the coupling MIM's own bottom plate and B the base riser's end at R_b. The P path of stage K and the B path of stage K+1 lie in series with the L_b between them, whose model carries both.
+- X is where L_e meets the junction sheet, so no path lies between X and L_e's port.
+- Each stage's emitter path (its six emitter stacks, its share of the sheet and the sheet to X) and its collector path (the Metal3 ladder, the stack and the TopMetal1 strap to the tank) lie in series with the transistors alone. No coil can carry them, and signoff takes no inductor in an extracted netlist, so `make core-residue` adds them to the extracted core (`layout/core_residue.py`) and runs the ring at the five corners. CI runs it, and it fails when f3 leaves 118 to 134 GHz (`signoff/pending`, `core_residue`).
 
-| Run | ss_hot f3 (GHz) | ss_hot P3 (dBm) | ff_cold f3 (GHz) | ff_cold P3 (dBm) |
-|---|---|---|---|---|
-| extracted, as signed off | 119.88 | -11.8 | 132.18 | 1.4 |
-| with the emitter paths | 118.37 | -11.8 | | |
-| with the P and B lines | 118.38 | -11.7 | | |
-| with both | 116.91 | -12.0 | 126.38 | 2.7 |
+## f3 with and without the residue
 
-Both sets together lower f3 by 2.5 % at ss_hot and 4.4 % at ff_cold, more than the 1.8 GHz margins at either end, while P3 moves by at most 1.3 dB. The spread between the two corners narrows from 10.3 % to 8.1 %, so a trim of L_d could centre f3 again with about 3 GHz at each end, but only on a netlist that models these inductances.
+Ring at code 16, L_d 26.7 pH, L_b 219 pH, L_e 24 pH. The columns without the residue come from the `ring` bench of `signoff/gt_core.toml` (extracted core), those with it from `make core-residue` on the table above.
 
-## Ring bench with the residue
+| Corner | f3, extracted (GHz) | P3, extracted (dBm) | margin, extracted (%) | f3 with the residue (GHz) | P3 with the residue (dBm) | margin with the residue (%) |
+|---|---|---|---|---|---|---|
+| tt | 126.10 | -4.7 | 5.90 | 124.78 | -4.8 | 5.75 |
+| ss_cold | 120.69 | -9.4 | 2.28 | 119.47 | -8.9 | 1.25 |
+| ss_hot | 120.01 | -13.0 | 1.71 | 119.05 | -13.4 | 0.89 |
+| ff_cold | 132.78 | 1.6 | 0.91 | 130.71 | 2.1 | 2.46 |
+| ff_hot | 132.64 | -1.9 | 1.01 | 131.09 | -2.0 | 2.17 |
 
-signoff refuses an extracted netlist that holds an inductor, so the paths that no outside coil can carry (each stage's emitters to X and each collector strap) are simulated by a project bench. `make core-residue` writes gt_core from the extraction with each stage's npn13G2 emitters and collectors moved to nodes of their own, and joins each of those to X or to its tank node C1 to C3 through the 42 GHz L and R of that path in the inductance table (`layout/core_residue.py`). Every wire capacitance stays on the node where Magic put it. The bench `benches/core_residue.sp` is the core's ring bench (the same circuit as `benches/core_ring.sp`, with the kit's own standard-cell netlist), run with Gear's step held at 1 ps so that the ring starts before the FFT window's phase (`doc/notes/core-residue-start.md`). It runs at code 16 at the five corners of the core's limits file, once on this netlist and once on the extraction alone, and `cal_post.py --ring` reads f3 and P3 from each run. The target fails when f3 with the residue leaves 118 to 134 GHz at any corner, and writes its table to `build/residue/table.md`.
+The margin is the smaller of the two, to 118 or to 134 GHz, in % of that limit. Both sets come from one `.ci/run` at commit 2447ad1.
 
-Until `make inductance` writes the solved table, a provisional one holds the estimates above: 19 pH from each stage's emitters to X, 4 pH on each collector strap, and 0.5 ohm on every path. On the current extracted core (L_d 26.7 pH, L_b 219 pH) `make core-residue INDUCTANCE_TABLE=tests/cases/core_inductance_note.csv` gave:
+The residue lowers f3 by 0.8 % at ss_hot to 1.6 % at ff_cold, and P3 by at most 0.5 dB. The two margins that bind are the extracted core's at ff_cold, which signoff judges, and the one with the residue at ss_hot. At L_d 26.7 pH they read 0.91 % (132.78 GHz) and 0.89 % (119.05 GHz), and a step of 0.1 pH moves each by about 0.19 % in opposite directions (f goes as L_d to the power -1/2), so L_d stays at 26.7 pH. Neither reaches the 1.5 % aimed at. The extracted f3 spreads by 10.1 % between ss_hot and ff_cold against the 12.7 % between the limits, and the residue takes 0.8 % more at ss_hot than the signed-off runs see, which leaves about 1.8 % to share between the two. Only a narrower spread, which the tuned band is meant to give, can lift both (`signoff/pending`, `core_f3_margin`).
 
-| Corner | f3 (GHz) | P3 (dBm) | to 118 GHz (%) | to 134 GHz (%) | f3 extracted (GHz) | P3 extracted (dBm) | to 118 GHz (%) | to 134 GHz (%) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 123.68 | -5.0 | 4.82 | 7.70 | 125.84 | -4.8 | 6.64 | 6.09 |
-| ss_cold | 118.67 | -9.3 | 0.57 | 11.44 | 120.49 | -9.4 | 2.11 | 10.08 |
-| ss_hot | 118.33 | -13.9 | 0.28 | 11.69 | 119.87 | -13.3 | 1.59 | 10.54 |
-| ff_cold | 128.91 | 2.2 | 9.25 | 3.80 | 132.22 | 1.7 | 12.05 | 1.33 |
-| ff_hot | 129.60 | -2.0 | 9.83 | 3.28 | 132.26 | -1.9 | 12.08 | 1.30 |
+## Attempts on the emitter paths
 
-The runs on the extraction alone agree with the ring bench of `signoff/gt_core.toml` within 0.01 GHz and 0.02 dB at tt and ss_hot. The two paths lower f3 by 1.3 % (ss_hot) to 2.5 % (ff_cold) and move P3 by 0.61 dB at most (ss_hot). f3 stays inside its limits at every corner, but only 0.28 % (0.33 GHz) is left at ss_hot, and the margins at the two ends are far apart. Raising f3 by 1.5 % at every corner would leave 1.8 % at both ends. The P and B lines are left out of this table, because in the next cut L_b's model carries them.
+| Attempt | Drawing | Emitters to X (pH, 42 GHz) |
+|---|---|---|
+| 1 | sheet on TopMetal1, X 37 um from each block, model with Metal1 alone | 9.60 to 10.12 |
+| 2 | the same drawing, model with the plane's Metal2, collector strap widened | 8.11 to 8.74 |
+| 3 | X moved to 30 um from each block, collector post widened (this drawing) | 7.76 to 8.34 |
+| raised return | a Metal3 and Metal4 return under the sheet, 1.9 um below it | not solved: each emitter model took 12 GB and about 45 minutes, and one ran out of memory |
 
-The runs with the residue take 1.2 to 1.7 times the time points of those without, most at ff_cold. The whole target took 1718 CPU-seconds for ten runs, at most 308 in one (ff_cold with the residue), and 16 minutes of wall time on two cores.
-
-## Next cut
-
-- Join the three covers through a TopMetal2 plane above the blocks, reached by vertical straps, with the plane's pieces near each stage drawn in the stage cell so that the stages still extract alike.
-- Bring P and B out at the feed row, next to the coupling MIM and R_b, instead of at the stage's top edge.
-- Until then, treat the core_f3 margins as valid for the capacitance-only extraction alone.
+The sheet lies 3.9 um above the plane's Metal2, about 5 pH a square, and each block sits about 30 um from X along a sheet some 25 um wide, because every stage keeps 8 um of Magic's coupling distance free of other stages' metal so that the three extract alike. A raised Metal3 and Metal4 return under the sheet brings it to 1.9 um from its return, which should about halve its inductance, but it added 28 fF at X, and the in-phase loop gain at ss_cold rose from 0.79 to 0.90 (`inphase`, extracted core, L_e 30 pH), so it was taken out again. L_e was lowered from 30 to 24 pH for the sheet's capacitance, which brought the in-phase loop gain at ss_cold to 0.53 and P3 at ss_hot from -13.1 to -13.0 dBm (ring of gt_core). The 5 pH budget stands in `signoff/pending` (`emitter_path_inductance`).
