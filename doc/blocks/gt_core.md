@@ -42,7 +42,7 @@ gt_core is the ring itself: three stages of six npn13G2 units (Nx = 1, separate 
 
 ## Extracted figures
 
-All figures below come from the extracted layout, which holds no inductance. The ring rows come from the `signoff run` of the `.ci/run` at commit 2447ad1 with L_d at 26.7 pH and L_e at 24 pH; the rest do not depend on the coils. The runs are `signoff run signoff/gt_core.toml` (DRC, LVS, wiring and core_f3) and `python3 layout/core_symmetry.py build/layout/gt_core.extracted.spice` after `make gds` (capacitances).
+All figures below come from the extracted layout, which holds no inductance. The ring rows come from the `signoff run` of the `.ci/run` at commit bfb1f14 with L_d at 26.8 pH and L_e at 24 pH; the rest do not depend on the coils. The runs are `signoff run signoff/gt_core.toml` (DRC, LVS, wiring and core_f3) and `python3 layout/core_symmetry.py build/layout/gt_core.extracted.spice` after `make gds` (capacitances).
 
 | Figure | Value | Run |
 |---|---|---|
@@ -58,14 +58,19 @@ All figures below come from the extracted layout, which holds no inductance. The
 
 | Row, code 16 | tt | ss_cold | ss_hot | ff_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| f3 (GHz), 118 to 134 | 126.10 | 120.69 | 120.01 | 132.78 | 132.64 | `signoff run`, bench `ring` |
+| f3 (GHz), 118 to 134 | 125.92 | 120.50 | 119.83 | 132.61 | 132.46 | `signoff run`, bench `ring` |
 | P3 (dBm) | -4.7 | -9.4 | -13.0 | 1.6 | -1.9 | `signoff run`, bench `ring` |
 
-@CALF3@
+At the codes that the search picks, `cal` of goringtripler in the same CI run gives:
+
+| At the searched code | tt | ss_cold | ss_hot | ff_cold | ff_hot | Run |
+|---|---|---|---|---|---|---|
+| code | 15 | 21 | 28 | 3 | 11 | `cal` of goringtripler |
+| f3 (GHz) | 125.93 | 120.38 | 119.81 | 133.17 | 132.52 | `cal` of goringtripler |
 
 ## Path inductance and the L_d trim
 
-`make inductance` solves every RF path of the drawn core with Palace and writes `layout/core_inductance.csv`. The coils' models carry the tank loops (in L_d) and the P and B paths (in L_b), and `make core-residue` adds each stage's emitter and collector paths to the extraction, which no signoff run can carry. The solved figures, f3 with and without those paths, and the reasons L_d stays at 26.7 pH are in the note on core inductance.
+`make inductance` solves every RF path of the drawn core with Palace and writes `layout/core_inductance.csv`. The coils' models carry the tank loops (in L_d) and the P and B paths (in L_b), and `make core-residue` adds each stage's emitter and collector paths to the extraction, which no signoff run can carry. The solved figures, f3 with and without those paths, and the trim of L_d to 26.8 pH are in the note on core inductance.
 
 ## Layout fault
 

@@ -22,26 +22,25 @@ The table below is `layout/core_inductance.csv` at commit 2447ad1 (`make inducta
 
 ## Where each path goes
 
-- The tank loop runs from the C port through the tank MIM and its Metal5 ledge to the plane right under the port. It lies in series with L_d, so L_d's model carries it: the coil as drawn is 26.7 pH less the loop (`spice/gt_coils.spice`).
+- The tank loop runs from the C port through the tank MIM and its Metal5 ledge to the plane right under the port. It lies in series with L_d, so L_d's model carries it: the coil as drawn is 26.8 pH less the loop (`spice/gt_coils.spice`).
 - P is the coupling MIM's own bottom plate and B the base riser's end at R_b. The P path of stage K and the B path of stage K+1 lie in series with the L_b between them, whose model carries both.
 - X is where L_e meets the junction sheet, so no path lies between X and L_e's port.
 - Each stage's emitter path (its six emitter stacks, its share of the sheet and the sheet to X) and its collector path (the Metal3 ladder, the stack and the TopMetal1 strap to the tank) lie in series with the transistors alone. No coil can carry them, and signoff takes no inductor in an extracted netlist, so `make core-residue` adds them to the extracted core (`layout/core_residue.py`) and runs the ring at the five corners. CI runs it, and it fails when f3 leaves 118 to 134 GHz (`signoff/pending`, `core_residue`).
 
 ## f3 with and without the residue
 
-Ring at code 16, L_d 26.7 pH, L_b 219 pH, L_e 24 pH. The columns without the residue come from the `ring` bench of `signoff/gt_core.toml` (extracted core), those with it from `make core-residue` on the table above.
+Ring at code 16, L_d 26.8 pH, L_b 219 pH, L_e 24 pH. The columns without the residue come from the `ring` bench of `signoff/gt_core.toml` (extracted core), those with it from `make core-residue` on the table above, both in one `.ci/run` at commit bfb1f14.
 
 | Corner | f3, extracted (GHz) | P3, extracted (dBm) | margin, extracted (%) | f3 with the residue (GHz) | P3 with the residue (dBm) | margin with the residue (%) |
 |---|---|---|---|---|---|---|
-| tt | 126.10 | -4.7 | 5.90 | 124.78 | -4.8 | 5.75 |
-| ss_cold | 120.69 | -9.4 | 2.28 | 119.47 | -8.9 | 1.25 |
-| ss_hot | 120.01 | -13.0 | 1.71 | 119.05 | -13.4 | 0.89 |
-| ff_cold | 132.78 | 1.6 | 0.91 | 130.71 | 2.1 | 2.46 |
-| ff_hot | 132.64 | -1.9 | 1.01 | 131.09 | -2.0 | 2.17 |
+| tt | 125.92 | -4.7 | 6.03 | 124.60 | -4.8 | 5.59 |
+| ss_cold | 120.50 | -9.4 | 2.12 | 119.29 | -8.9 | 1.09 |
+| ss_hot | 119.83 | -13.0 | 1.55 | 118.87 | -13.3 | 0.74 |
+| ff_cold | 132.61 | 1.6 | 1.04 | 130.54 | 2.1 | 2.58 |
+| ff_hot | 132.46 | -1.9 | 1.15 | 130.91 | -1.9 | 2.31 |
+The margin is the smaller of the two, to 118 or to 134 GHz, in % of that limit.
 
-The margin is the smaller of the two, to 118 or to 134 GHz, in % of that limit. Both sets come from one `.ci/run` at commit 2447ad1.
-
-The residue lowers f3 by 0.8 % at ss_hot to 1.6 % at ff_cold, and P3 by at most 0.5 dB. The two margins that bind are the extracted core's at ff_cold, which signoff judges, and the one with the residue at ss_hot. At L_d 26.7 pH they read 0.91 % (132.78 GHz) and 0.89 % (119.05 GHz), and a step of 0.1 pH moves each by about 0.19 % in opposite directions (f goes as L_d to the power -1/2), so L_d stays at 26.7 pH. Neither reaches the 1.5 % aimed at. The extracted f3 spreads by 10.1 % between ss_hot and ff_cold against the 12.7 % between the limits, and the residue takes 0.8 % more at ss_hot than the signed-off runs see, which leaves about 1.8 % to share between the two. Only a narrower spread, which the tuned band is meant to give, can lift both (`signoff/pending`, `core_f3_margin`).
+The residue lowers f3 by 0.8 % at ss_hot to 1.6 % at ff_cold, and moves P3 by at most 0.5 dB. The margins that bind are the extracted core's at ff_cold, which signoff judges in `ring` and, at the searched code, in `cal`, and the one with the residue at ss_hot. At L_d 26.7 pH (`.ci/run` at 2447ad1) the calibrated f3 at ff_cold (code 3) kept only 0.47 % to 134 GHz, the ring 0.91 %, and the residue bench 0.89 % to 118 GHz at ss_hot. A step of 0.1 pH moves f3 by about 0.19 % (f goes as L_d to the power -1/2), so L_d was trimmed to 26.8 pH, which gives 133.17 GHz for the calibrated f3 at ff_cold (0.62 %), 132.61 GHz for the ring there (1.04 %) and 118.87 GHz with the residue at ss_hot (0.74 %). None reaches the 1.5 % aimed at. The extracted f3 spreads by 10.1 % between ss_hot and ff_cold against the 12.7 % between the limits, and the residue takes 0.8 % more at ss_hot than the signed-off runs see, which leaves about 1.8 % to share between the two ends. Only a narrower spread, which the tuned band is meant to give, can lift both (`signoff/pending`, `core_f3_margin`).
 
 ## Attempts on the emitter paths
 
