@@ -480,10 +480,7 @@ def rf_paths():
 
     sheet = [box(TM1, *X_SHARE, origin) for origin in STAGE_ORIGINS.values()]
     sheet += [box(TM1, *X_COVER, origin) for origin in STAGE_ORIGINS.values()]
-    inner = STAGE_ORIGINS[3][0] + X_SHARE[0]
-    collector = STAGE_ORIGINS[2][1] + C_TM1_BOTTOM - 8.0
-    sheet.append(box(TM1, -inner, STAGE_ORIGINS[2][1] + X_SHARE[1], inner, collector))
-    sheet.append(box(TM1, X_SHARE[0], collector, X_SHARE[2], STAGE_ORIGINS[1][1] + X_SHARE[1]))
+    sheet += [box(TM1, *junction) for junction in junction_boxes()]
     tank = (TANK_ORIGIN[0], TANK_ORIGIN[1], TANK_ORIGIN[0] + 17.6, TANK_ORIGIN[1] + 17.6)
 
     paths = {}
