@@ -6,7 +6,7 @@ The capacitance-only extraction of gt_core sees no inductance in the tank loops,
 
 The layout script writes every path as rectangles of its conductors and its return, with one or two vertical ports (`python3 layout/gt_core.py --paths`). A via array is one solid block on its via layer. With one port the rectangles short the far end to the plane and the table gives Z11. With two ports it gives the series impedance -1/Y12, so the shunt capacitance to the plane stays out of L.
 
-For each path `layout/inductance.py` draws the rectangles and the port polygons into a GDS (port n on layer 200 + n), builds the model with gds2palace and its stack file `SG13G2_FEM_200um.xml`, and runs Palace on two processes at 42 and 126 GHz. It then reads Palace's `port-S.csv`, which holds every S parameter as magnitude in dB and phase in degrees against the ports' 50 ohm, and converts it to Z or Y. The paths run side by side, each in its own process, with at most `INDUCTANCE_PROCESSES` (default 6) MPI processes in all. A path of more than 60 boxes (the emitter paths, 6 to 9 GB each in Palace) runs at most two at a time and first, because three of them at once ran out of the machine's 24 GB. A failed solve, a linear solve that did not converge, a missing or unparsed port file, or an L or R that is not positive stops the target before the table is replaced.
+For each path `layout/inductance.py` draws the rectangles and the port polygons into a GDS (port n on layer 200 + n), builds the model with gds2palace and its stack file `SG13G2_FEM_200um.xml`, and runs Palace on two processes at 42 and 126 GHz. It then reads Palace's `port-S.csv`, which holds every S parameter as magnitude in dB and phase in degrees against the ports' 50 ohm, and converts it to Z or Y. The paths run side by side, each in its own process, with at most `INDUCTANCE_PROCESSES` (default 6) MPI processes in all. A path of more than 60 boxes (the emitter paths, 6 to 9 GB each in Palace) runs at most two at a time and first, because three emitter models of a larger trial drawing (12 GB each) ran out of the machine's 24 GB together. A failed solve, a linear solve that did not converge, a missing or unparsed port file, or an L or R that is not positive stops the target before the table is replaced.
 
 | Setting | Value |
 |---|---|
