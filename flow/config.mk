@@ -22,6 +22,7 @@ export HOLD_SLACK_MARGIN = 0.1
 # Liberty's fanout limit of 8 holds on clock nets too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export PRE_CTS_TCL = $(DESIGN_DIR)/pre_cts.tcl
 
 # ROUTING
 # The platform's tracks miss the cell grid, so they are remade on the site pitches.

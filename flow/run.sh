@@ -32,7 +32,7 @@ done
 rm -rf "$BUILD"
 mkdir -p "$BUILD"
 cp "$ROOT"/flow/config.mk "$ROOT"/flow/gt_cal.sdc "$ROOT"/flow/make_tracks.tcl "$ROOT"/flow/fastroute.tcl \
-  "$ROOT"/rtl/gt_cal.sv "$BUILD"/
+  "$ROOT"/flow/pre_cts.tcl "$ROOT"/rtl/gt_cal.sv "$BUILD"/
 
 # RTL TO ROUTED LAYOUT
 start=$(date +%s)

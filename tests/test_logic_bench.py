@@ -5,6 +5,7 @@ import pytest
 import logic_bench
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_figure_reads_the_count():
@@ -26,4 +27,9 @@ def test_clean_logic_passes(capsys):
 
 
 def test_missing_source_fails(tmp_path):
+    assert logic_bench.main(["--rtl", str(tmp_path), "--build", str(tmp_path / "build")]) == 1
+
+
+def test_logic_without_band_ports_fails(tmp_path):
+    (tmp_path / "gt_cal.sv").write_text((CASES / "gt_cal_without_band.sv").read_text())
     assert logic_bench.main(["--rtl", str(tmp_path), "--build", str(tmp_path / "build")]) == 1
