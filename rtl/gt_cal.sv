@@ -30,11 +30,11 @@ module gt_cal (
   localparam int COUNT_LOW = int'(NOMINAL_COUNT * (1.0 - BAND_STEP / 2.0));   // 438, below it band 2
 
   typedef enum logic [2:0] {
+    SEARCH,        // the only step with BANDCAL low
     FIRST_SEARCH,  // reset band, well held
     COUNT,
     CHOOSE,
-    RESTART,
-    FINAL_SEARCH
+    RESTART
   } step_t;
 
   logic       reset_n;
@@ -65,7 +65,7 @@ module gt_cal (
       done        <= 1'b0;
       band        <= RESET_BAND;
       hold        <= 1'b0;
-      step        <= FIRST_SEARCH;
+      step        <= SEARCH;
       timer       <= '0;
       gate        <= 1'b0;
       gate_back   <= 2'b00;
@@ -74,25 +74,29 @@ module gt_cal (
       enable_sync <= {enable_sync[0], 1'b1};
       gate_back   <= {gate_back[0], gate_sync[3]};
 
-      // MODE
-      if (enable_sync == 2'b01) begin
-        hold <= bandcal;
-        if (!bandcal) step <= FINAL_SEARCH;
+      // BAND SEARCH REQUEST
+      if (enable_sync == 2'b01 && bandcal) begin
+        hold <= 1'b1;
+        step <= FIRST_SEARCH;
       end
 
       // SEARCH
-      if (enable_sync[1] && !done && (step == FIRST_SEARCH || step == FINAL_SEARCH)) begin
+      if (enable_sync[1] && !done) begin
         code  <= (cmp ? code & ~trial : code) | (trial >> 1);
         trial <= trial >> 1;
-        // HOLD stays high through the final search, so the code is found at the mid-range well
-        // voltage at which the band was chosen, whatever VTUNE does during start-up.
-        if (trial[0]) begin
-          if (step == FINAL_SEARCH) begin
-            done <= 1'b1;
-            hold <= 1'b0;
-          end else begin
-            step <= COUNT;
-          end
+        done  <= trial[0];
+      end
+
+      // END OF A SEARCH
+      // The search idles with trial at zero until the band is chosen. The first search must not
+      // raise DONE. HOLD stays high through the final search, so its code is found at the well
+      // voltage at which the band was chosen, whatever VTUNE does during start-up.
+      if (trial[0]) begin
+        if (step == FIRST_SEARCH) begin
+          done <= 1'b0;
+          step <= COUNT;
+        end else begin
+          hold <= 1'b0;
         end
       end
 
@@ -113,12 +117,14 @@ module gt_cal (
       if (step == CHOOSE) begin
         band  <= measured > COUNT_HIGH ? 2'd0 : measured < COUNT_LOW ? 2'd2 : 2'd1;
         code  <= RESET_CODE;
-        trial <= RESET_CODE;
         step  <= RESTART;
       end
 
       // One cycle for the new band and the reset code to settle before the first trial.
-      if (step == RESTART) step <= FINAL_SEARCH;
+      if (step == RESTART) begin
+        trial <= RESET_CODE;
+        step  <= SEARCH;
+      end
     end
   end
 
