@@ -36,7 +36,7 @@ BANDCAL is read at the second rising edge after EN, a cycle after the reset is r
 | 83 to 87 | swing search at the new band | final result | new | 1 | 0 |
 | 87 | search ends | final result | new | 0 | 1 |
 
-The count is loaded at edge 80 for any DIVOUT above about 600 MHz (118 GHz), so DONE rises 870 ns after EN. Without DIVOUT the count is read at edge 78 and DONE rises at edge 85.
+The count is loaded at edge 80 whenever four DIVOUT periods fit in one CLK period (DIVOUT above about 450 MHz), so DONE rises about 0.87 us after EN. Without DIVOUT the count is read at edge 78 and DONE rises at edge 85.
 
 The window opens two cycles (SETTLE) after the last code change, so the swing and the prescaler have settled. HOLD rises at edge 2, so the well moves during the first search. That search only has to bring the swing up for the prescaler, and the well has seven cycles to settle before the window opens.
 
@@ -75,7 +75,7 @@ DIVOUT clocks its own counter, and the two domains meet only at synchronisers an
 - Without DIVOUT the gate never reaches the counter, gate_back stays low and the count of zero gives band 2. If DIVOUT stops with the gate open, the count is read TIMEOUT cycles after the window.
 - The DIV flops share the asynchronous reset. The gate is low whenever the reset is released, so no DIV flop changes then.
 
-A DIVOUT too slow for the gate to come back by the first edge after the window (below about 6 MHz) has a count below 8. A read during an increment then still gives less than 8, so band 2 is chosen.
+A DIVOUT slower than about 20 MHz can still be counting when the count is read, after TIMEOUT or before its gate has come back. Its count is then below 16, and a read during an increment also gives less than 16, so band 2 is chosen.
 
 ## Ports
 
@@ -92,11 +92,13 @@ A DIVOUT too slow for the gate to come back by the first edge after the window (
 | band[1:0] | out | band in use: 0 lowest frequency (most tank capacitance), 1 reset band, 2 highest frequency. 3 is never used |
 | hold | out | high while the varicap well is held at its internal 0.6 V instead of VTUNE, low in reset and after DONE |
 
-Generic synthesis with Yosys gives 57 flops (16 of them in the DIV domain) and 112 gates.
+Generic synthesis with Yosys gives 57 flops (16 of them in the DIV domain) and 113 gates.
 
 ## Bridge subcircuit
 
 gt_cal_cosim (rtl/gt_cal_cosim.sv) wraps gt_cal in one input vector {clk, en, por_n, cmp, bandcal, div} and one output vector {done, hold, band[1:0], code[4:0]}. d_cosim lists the bits of a vector from the most significant down, so the SPICE instance names the bits in that order. `make rtl` compiles the wrapper into build/rtl/gt_cal_cosim.vvp, and the model line names it as `$ROOT/build/rtl/gt_cal_cosim.vvp`, which signoff links into each run folder.
+
+The gt_cal_io below still bridges the earlier shell of four inputs and six outputs, so BANDCAL, DIV, BAND and HOLD have no kit cells and no SPICE pins yet, and the SPICE instance must follow the new vectors before the next cosimulation.
 
 | gt_cal_io port | Driven by | Load it is sized for |
 |---|---|---|
@@ -122,9 +124,9 @@ The three enable drives have the same final inverter and wire load, so the core 
 
 `make -s logic-bench` on the RTL printed `failures = 0` and `unknown_outputs = 0`. Both testbenches also passed, by hand and outside the bench, on the routed netlist of the `make flow` run below (build/flow/results/ihp-sg13g2/gt_cal/base/6_final.v) with the platform's cell models and no delays, with the logic's local parameters written into the copy of tb/gt_cal_tb.sv.
 
-The figures below were taken with the earlier shell of four inputs and six outputs, before the band search, and gt_cal_io in that state.
+The planted fault tests/faults/gt_cal_band_direction.patch makes a count above COUNT_HIGH choose band 2 and a count below COUNT_LOW band 0. On a patched copy the bench printed `failures = 188`, and the earlier fault that inverts the comparator still applies to the new RTL and gave `failures = 3124`.
 
-benches/cosim_smoke.sp runs gt_cal_io alone in ngspice with the kit cells, a 100 MHz clock through 50 ohm, EN released at 12 ns and a comparator pattern through 2 kohm that should leave code 01101. The run takes about 50 s. Results from `signoff sim` at each corner:
+benches/cosim_smoke.sp runs gt_cal_io alone in ngspice with the kit cells, a 100 MHz clock through 50 ohm, EN released at 12 ns and a comparator pattern through 2 kohm that should leave code 01101. The run takes about 50 s. Results from `signoff sim` at each corner, taken with the earlier shell before the band search:
 
 | Corner | cal_cycles | cal_code | switch_code | Clock to DN (ps) | ENB1 to ENB2 (ps) | ENB2 to ENB3 (ps) |
 |---|---|---|---|---|---|---|
@@ -138,7 +140,7 @@ switch_code is the code read back from DN4..DN0, so it checks the polarity of th
 
 ## Physical implementation
 
-gt_cal is placed and routed with the stock OpenROAD-flow-scripts flow for ihp-sg13g2. `make flow` runs flow/run.sh, which copies the RTL, flow/config.mk, the SDC and two small Tcl files into build/flow, runs the flow to its final stage on two cores with a fixed router seed (OR_SEED = 7), and then times the routed netlist with OpenSTA. Synthesis reads the SystemVerilog through the slang frontend. With the band search three runs took 125 to 200 s each on this machine, with other jobs beside them.
+gt_cal is placed and routed with the stock OpenROAD-flow-scripts flow for ihp-sg13g2. `make flow` runs flow/run.sh, which copies the RTL, flow/config.mk, the SDC and two small Tcl files into build/flow, runs the flow to its final stage on two cores with a fixed router seed (OR_SEED = 7), and then times the routed netlist with OpenSTA. Synthesis reads the SystemVerilog through the slang frontend. With the band search four runs took 125 to 200 s each on this machine, with other jobs beside them.
 
 The block is small, so the floorplan is set by the power grid and not by the cells. The platform's grid needs a core of at least 100 um a side, and its ring lies in the 20 um margin.
 
@@ -146,7 +148,7 @@ The block is small, so the floorplan is set by the power grid and not by the cel
 |---|---|
 | Die | 140 x 140 um |
 | Core rows | 99.84 x 94.50 um, 25 rows |
-| Cells | 225 (57 flops, 107 gates, 15 inverters, 14 clock buffers, 7 clock-tree dummy loads, 13 port buffers, 10 repair buffers, 1 hold delay cell, 1 tie cell), 4480 um² |
+| Cells | 226 (57 flops, 105 gates and tie cells, 20 inverters, 14 clock buffers, 7 clock-tree dummy loads, 13 port buffers, 9 repair buffers, 1 hold delay cell), 4445 um² |
 | Utilisation | 47 % of the core |
 | Fill | sg13g2_fill_1 and sg13g2_fill_2 only |
 
@@ -172,14 +174,14 @@ Settings that differ from the platform's defaults:
 
 ### Timing and routing
 
-flow/sta.tcl reads the final netlist and the flow's OpenRCX parasitics with one Liberty at a time, propagates the clock and applies a 5 % derate (0.95 early, 1.05 late) to cells and nets. The figures below come from the extracted layout of the last `make flow` run (`make -s flow-bench`, 125 s, at the commit that added the band search).
+flow/sta.tcl reads the final netlist and the flow's OpenRCX parasitics with one Liberty at a time, propagates the clock and applies a 5 % derate (0.95 early, 1.05 late) to cells and nets. The figures below come from the extracted layout of the last `make flow` run (through `make -s flow-bench`, 147 s, on the RTL of the band search as committed).
 
 | Corner | Liberty | Setup slack (ns) | Worst setup path | Hold slack (ns) | Worst hold path |
 |---|---|---|---|---|---|
-| slow | 1.08 V, 125 °C | 0.184 | gate_sync[2] to gate_sync[3] (DIV, through the hold delay cell) | 0.241 | gate_sync[0] to gate_sync[1] |
-| fast | 1.32 V, -40 °C | 0.807 | gate_sync[2] to gate_sync[3] | 0.073 | gate_sync[0] to gate_sync[1] |
+| slow | 1.08 V, 125 °C | 0.170 | gate_sync[2] to gate_sync[3] (DIV, through the hold delay cell) | 0.227 | gate_back[0] to gate_back[1] |
+| fast | 1.32 V, -40 °C | 0.802 | gate_sync[2] to gate_sync[3] | 0.067 | gate_back[0] to gate_back[1] |
 
-In the CLK domain the worst setup slack at slow is 0.626 ns (CMP to code[4]). At slow the EN bound has 8.2 ns of slack, the outputs 1.33 ns, the gate into the DIV domain 0.75 ns of its 1.3 ns bound and the count into `measured` 9.3 ns of its 10 ns bound. The detailed router left 0 violations (22 after its first iteration, 4 after the second). `make -s flow-bench` prints the worse corner's slacks and the router's count (setup_slack_ns = 0.1842, hold_slack_ns = 0.0727, route_violations = 0), running the flow first when its outputs are older than the RTL or the flow files, and `signoff sim signoff/goringtripler.toml flow --corner tt` judges them against the specification.
+In the CLK domain the worst setup slack at slow is 0.730 ns (CMP to code[4]). At slow the EN bound has 8.2 ns of slack, the outputs 1.32 ns, the gate into the DIV domain 0.74 ns of its 1.3 ns bound and the count into `measured` 9.3 ns of its 10 ns bound. The detailed router left 0 violations (80 after its first iteration, 2 after the second, 1 after the third). `make -s flow-bench` prints the worse corner's slacks and the router's count (setup_slack_ns = 0.1703, hold_slack_ns = 0.0668, route_violations = 0), running the flow first when its outputs are older than the RTL or the flow files, and `signoff sim signoff/goringtripler.toml flow --corner tt` judges them against the specification.
 
 Note that the platform's extraction rules have a single corner, so both corners use the same nominal parasitics under the 5 % derate. The flow's LVS target and its KLayout density deck were not part of the run (see the note on density rules).
 
