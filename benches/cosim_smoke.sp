@@ -24,8 +24,19 @@ vcompare compare_source 0 pwl(0 0 30.3n 0 {30.3n+edge} {vddd} 40.3n {vddd} {40.3
 + 70.3n {vddd} {70.3n+edge} 0 80.3n 0 {80.3n+edge} {vddd} 90.3n {vddd} {90.3n+edge} 0)
 rcompare compare_source cmp 2k
 
+* BAND SEARCH OFF
+* BANDCAL low keeps the plain swing search, and no prescaler is in this bench
+vbandcal bandcal_source 0 0
+rbandcal bandcal_source bandcal 50
+vdivide divide_source 0 0
+rdivide divide_source div 50
+cband1 band1 0 5f
+cband0 band0 0 5f
+chold hold 0 5f
+
 * DEVICE UNDER TEST
-xdut vddd 0 clkin en por_n cmp clkc dn4 dn3 dn2 dn1 dn0 code4 code3 code2 code1 code0 done enb1 enb2 enb3 gt_cal_io
+xdut vddd 0 clkin en por_n cmp clkc dn4 dn3 dn2 dn1 dn0 code4 code3 code2 code1 code0 done enb1 enb2 enb3
++ bandcal div band1 band0 hold gt_cal_io
 
 * LOADS
 * comparator clock, DAC switch gates, base-feed enable switches and observation pins

@@ -20,9 +20,20 @@ rclock clock_source clkin 50
 venable enable_source 0 {vddd}
 renable enable_source en 50
 
+* BAND SEARCH OFF
+* BANDCAL low keeps the plain swing search, and no prescaler is in this bench
+vbandcal bandcal_source 0 0
+rbandcal bandcal_source bandcal 50
+vdivide divide_source 0 0
+rdivide divide_source div 50
+cband1 band1 0 5f
+cband0 band0 0 5f
+chold hold 0 5f
+
 * DEVICES UNDER TEST
 xpor vddd 0 por_n gt_por
-xdut vddd 0 clkin en por_n cmp clkc dn4 dn3 dn2 dn1 dn0 code4 code3 code2 code1 code0 done enb1 enb2 enb3 gt_cal_io
+xdut vddd 0 clkin en por_n cmp clkc dn4 dn3 dn2 dn1 dn0 code4 code3 code2 code1 code0 done enb1 enb2 enb3
++ bandcal div band1 band0 hold gt_cal_io
 
 * COMPARATOR
 * INN sits at 0.20 of VDDD, inside the comparator's input range at every corner and near the replica's own

@@ -33,5 +33,10 @@ xpor VDDD VSS POR_N gt_por
 * CALIBRATION
 xdet VCC VSS C1 C2 C3 VD VR IDET DET REP gt_detector
 xcmp VDDD VSS DET REP CLKC CMP gt_comparator
-xio VDDD VSS CLK EN POR_N CMP CLKC DN4 DN3 DN2 DN1 DN0 CODE4 CODE3 CODE2 CODE1 CODE0 DONE ENB1 ENB2 ENB3 gt_cal_io
+* the tuned band is not in the whole circuit yet, so its search stays off and the count input idles
+xio VDDD VSS CLK EN POR_N CMP CLKC DN4 DN3 DN2 DN1 DN0 CODE4 CODE3 CODE2 CODE1 CODE0 DONE ENB1 ENB2 ENB3
++ VSS VSS BAND1 BAND0 HOLD gt_cal_io
+cband1 BAND1 VSS 5f
+cband0 BAND0 VSS 5f
+chold HOLD VSS 5f
 .ends goringtripler

@@ -1,5 +1,6 @@
 * gt_cal_io: kit standard cells around the SAR logic in d_cosim
 .subckt gt_cal_io VDDD VSS CLKIN EN POR_N CMP CLKC DN4 DN3 DN2 DN1 DN0 CODE4 CODE3 CODE2 CODE1 CODE0 DONE ENB1 ENB2 ENB3
++ BANDCAL DIV BAND1 BAND0 HOLD
 
 * CLOCK TREE
 xclock_in clock_buffered CLKIN VDDD VSS sg13g2_buf_2        ; light load on the 50 ohm bench line
@@ -19,15 +20,23 @@ xstagger VDDD VSS EN ENB1 ENB2 ENB3 gt_enable
 xcompare_in compare_pin CMP VDDD VSS sg13g2_buf_1           ; one kit input on the comparator latch
 ccompare_pin compare_pin VSS 4f
 
+* BAND SEARCH INPUTS
+xbandcal_in bandcal_pin BANDCAL VDDD VSS sg13g2_buf_1       ; configuration pin, static while enabled
+cbandcal_pin bandcal_pin VSS 4f
+xdivide_in divide_pin DIV VDDD VSS sg13g2_buf_1             ; clock pin of the count's first flop
+cdivide_pin divide_pin VSS 4f
+
 * LOGIC
 * The bridges stand for the SAR flops themselves: 200 ps clock to output and 50 ps edges
 * match a sg13g2_dfrbpq_1 into a few fF at the typical corner.
 .model gt_cal_sample adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=5p fall_delay=5p)
 .model gt_cal_drive dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=50p t_fall=50p)
 .model gt_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gt_cal_cosim.vvp"] delay=200p
-asample [clock_pin enable_pin power_pin compare_pin] [clock_d enable_d power_d compare_d] gt_cal_sample
-acalibration [clock_d enable_d power_d compare_d] [done_d code4_d code3_d code2_d code1_d code0_d] gt_cal_logic
-adrive [done_d code4_d code3_d code2_d code1_d code0_d] [done_q code4_q code3_q code2_q code1_q code0_q] gt_cal_drive
+asample [clock_pin enable_pin power_pin compare_pin bandcal_pin divide_pin] [clock_d enable_d power_d compare_d bandcal_d divide_d] gt_cal_sample
+acalibration [clock_d enable_d power_d compare_d bandcal_d divide_d]
++ [done_d hold_d band1_d band0_d code4_d code3_d code2_d code1_d code0_d] gt_cal_logic
+adrive [done_d hold_d band1_d band0_d code4_d code3_d code2_d code1_d code0_d]
++ [done_q hold_q band1_q band0_q code4_q code3_q code2_q code1_q code0_q] gt_cal_drive
 
 * DAC SWITCH DRIVES
 xswitch4 DN4 code4_q VDDD VSS sg13g2_inv_4                  ; up to 0.1 pF of PMOS switch gate
@@ -48,5 +57,10 @@ xobserve2 CODE2 code2_q VDDD VSS sg13g2_buf_2
 xobserve1 CODE1 code1_q VDDD VSS sg13g2_buf_2
 xobserve0 CODE0 code0_q VDDD VSS sg13g2_buf_2
 xobserve_done DONE done_q VDDD VSS sg13g2_buf_2
+xobserve_band1 BAND1 band1_q VDDD VSS sg13g2_buf_2
+xobserve_band0 BAND0 band0_q VDDD VSS sg13g2_buf_2
+
+* WELL HOLD DRIVE
+xhold HOLD hold_q VDDD VSS sg13g2_buf_1                     ; the transmission gates at the tuned tank
 
 .ends gt_cal_io
