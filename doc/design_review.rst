@@ -271,3 +271,43 @@ how bad it was, what changed, and the run that now covers it. Results of those r
        collector, which the tails' headroom at ss_cold does not allow. It stands in ``signoff/pending``.
        The saturation also sets the cost of the ``cal`` runs at ff_hot (note on the calibration run time).
      - ``ring`` of ``gt_core`` prints ``vbc_peak_mv`` at every corner
+   * - R28
+     - The tuned band's varicap with its gates on the collector (1.13 to 1.25 V) and its well at VTUNE works in
+       accumulation, where C/C_ox moves only from about 0.82 to 0.94, so a useful span needs about 450 fF of
+       lossy varicap on each collector.
+     - Breaks the tuned band's coverage and tuning gain
+     - The varactor's gate is coupled through a MIM and biased apart from the collector. The kit's SVaricap
+       could not be kept (R34), and a PMOS group with its well on the tuning node and its gate one V_SG below
+       VREF stands in (note on the tuned tank's varactor). Not yet in the whole circuit.
+     - ``tune`` bench (span at one collector); the tuning-gain ring runs stand in ``signoff/pending``
+   * - R29
+     - An NMOS switch's R_on W (about 0.95 kohm um at ss_hot) and C_off (about 0.62 fF/um) give a switched
+       MIM an on/off ratio of only about 1.3, and the switches add at least about 4 mS against the
+       collector's 23 mS, so the top band's return ratio falls to about 2.3.
+     - Breaks the return-ratio budget; degrades start-up
+     - Three bands; band MIMs with 360 um switches (2 ohm on, 270 fF off at tt), about 68 fF a step at one
+       collector. The block's loss at the reset band reads 11.4 mS at tt, so L_d drops to about 25 pH and the
+       core's tank MIM nearly goes. Not yet in the whole circuit.
+     - ``tune`` bench; the return ratios at the outermost bands stand in ``signoff/pending``
+   * - R31
+     - With four bands 3 % apart the reset band sits 1.5 % off the centre, and the f3 row fails at one end.
+     - Breaks the f3 row at one corner
+     - Three bands, the reset band in the middle; BAND = 1 at reset.
+     - ``logic`` bench (reset band); ``cal`` at the five corners once the band is in the whole circuit
+   * - R32
+     - A count of about 105 edges at f0 / 16 is too coarse and too fast for the kit's flops at ss_hot, the
+       count moves once the swing search changes the code, and an unlocked loop filter at a rail skews it.
+     - Breaks the band function and its 2 % row
+     - gt_cal holds the wells on VREF (HOLD), runs the swing search first, counts DIVOUT (f0 / 64) over 68
+       clock cycles (at least 417 edges), picks the band against thresholds at 446.25 edges times
+       1 +- 0.0175, and searches the swing again. BANDCAL low keeps the 8-cycle search.
+     - ``logic`` bench of ``signoff/goringtripler.toml`` (counts on both sides of each threshold and at the
+       range ends); the ``band_direction`` fault
+   * - R34
+     - The kit's SVaricap carries a substrate diode with vj = 0.1 V, whose junction potential the simulator's
+       temperature update takes below zero above about 55 C. The diode returns NaN, and any circuit whose
+       varicap well is not an ideal source loses its operating point at ss_hot and ff_hot.
+     - Breaks every hot-corner run of the tuned tank
+     - No SVaricap. Thin-oxide PMOS varactors with their wells on the tuning node, separate 2 um instances
+       on the kit's RF model (``rfmode=1``).
+     - ``tune`` bench at ss_hot and ff_hot

@@ -1,7 +1,7 @@
 # CALIBRATION LOGIC THROUGH ORFS
 
 FLOW_BUILD := build/flow
-FLOW_INPUTS := rtl/gt_cal.sv flow/config.mk flow/gt_cal.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/sta.tcl flow/run.sh
+FLOW_INPUTS := rtl/gt_cal.sv flow/config.mk flow/gt_cal.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/pre_cts.tcl flow/sta.tcl flow/run.sh
 
 .PHONY: flow flow-bench
 

@@ -11,7 +11,8 @@ module model_sar_tb;
   logic [7:0] pattern;
   integer edge_number;
 
-  gt_cal dut (.clk(clk), .en(en), .cmp(cmp), .code(code), .done(done));
+  gt_cal dut (.clk(clk), .en(en), .por_n(1'b1), .cmp(cmp), .bandcal(1'b0), .div(1'b0), .code(code), .done(done),
+             .band(), .hold());
 
   always #5000 clk = ~clk;
 

@@ -1,0 +1,51 @@
+# Tuned tank: the varactor
+
+## What failed
+
+The plan tuned each collector with the kit's SVaricap (sg13_hv_svaricap), its gates coupled through a MIM and
+biased at VSS, its well at VTUNE. Two things stopped it.
+
+- The SVaricap's substrate diode (`dsubw`, vj = 0.1 V) has a junction potential that the simulator's
+  temperature update drives below zero above about 55 C. The diode then returns NaN, and any circuit in which
+  the well is not an ideal source fails its operating point at ss_hot and ff_hot. A single cell with a 1 ohm
+  resistor in series with its well reads NaN at 60, 70 and 85 C and fine at 27 and 50 C.
+- Its C-V step is shallow and lossy at 42 GHz. With the gates at VSS and the well swept from 0.2 to 1.0 V, one
+  3.74 um x 0.3 um cell goes from 5.21 to 3.82 fF with Q of 9 to 12. Longer cells and more fingers lose Q fast
+  (Nx = 4 reads Q of 3), because the model's well resistance grows with the finger count.
+
+## What we tried next
+
+- A thin-oxide NMOS with source and drain on the well node and the gate coupled in. With the kit's default
+  model it reads Q of 20 to 60, but that model is quasi-static and leaves out the channel's resistance. With
+  `rfmode=1` (the kit's non-quasi-static model with gate resistance) Q falls to 7 to 15. Its step sits one
+  threshold above the gate, so the gate would need about 1.15 V above VREF's level to centre the step on
+  VTUNE = 0.6 V, which VCC at 1.14 V does not leave.
+- The kit's `rfmode=1` model puts one gate resistance (`rgo`) on each instance, whatever its finger count. A
+  40-finger instance read about 9 mS of loss at one collector, so the varactors are drawn as separate 2 um
+  instances.
+- The band steps were tried as varactors switched by their source-drain level. With `rfmode=1` a 65 fF step
+  costs about 5 mS in its high state, against 2.75 mS for a switched MIM, so the bands stay on switched MIMs.
+
+## What we use
+
+A PMOS in its own n-well, with source, drain and well on the tuning node (the well at VTUNE, as the plan's
+SVaricap had it), the gate coupled through a 1.35 pF MIM and biased through rhigh at VGP. VGP is one V_SG of a
+PMOS diode below VREF, so the step follows |V_TP| over process and temperature and sits near VTUNE = 0.6 V at
+every corner. 144 instances a stage give 88 fF of span at one collector over VTUNE 0.2 to 1.0 V (`tune` bench,
+tt, schematic), at 11.4 mS of loss with the reset band's MIM switched in.
+
+The loss is large. It is carried by the tank only because L_d drops from 26.8 to about 25 pH and the core's
+tank MIM shrinks to about 4 um a side, which the whole circuit and the drawn core do not have yet
+(`signoff/pending`, `tuned_tank`).
+
+## Ring runs with the block on the collectors
+
+In a working copy (not committed) a generated text of the block with the same device sizes was put on the schematic core's collectors with the core's tank
+MIM at 4 um and L_d at 25 pH, and the `modes` deck was run with `.option rshunt=1e9`, which its operating point
+needed once the block was in. At tt, band 1, the wanted ring mode's zero-phase frequency moved from 43.49 GHz
+at VTUNE = 0.2 V to 41.57 GHz at 1.0 V (about +-2.3 % about the middle), with return ratios of 3.90 and 3.17.
+At ss_cold the same ends read 42.67 and 40.74 GHz with return ratios of 3.38 and 2.77. The runs at
+VTUNE = 0.6 V did not finish: the operating point reported a NaN in the npn13G2 self-heating and the run
+stalled, and they were stopped after 14 minutes. With an earlier, SVaricap-based sizing of the same block the
+band steps read -2.4 % and +2.7 % at tt; the present MIMs are larger by about 1.4 in area for the planned
++-3.5 %, and were not run in the ring.
