@@ -38,15 +38,9 @@ xbias_cap VGP VSS cap_cmim w=10u l=10u
 * 1.35 pF keeps about 0.8 of the collector swing on the varactor gates
 xcv1 C1 G1 cap_cmim w=30u l=30u
 xrg1 G1 VGP VSS rhigh w=0.5u l=8u                     ; about 22 kohm
-xva1a G1 VW gt_tune_varactor
-xva1b G1 VW gt_tune_varactor
-xva1c G1 VW gt_tune_varactor
-xva1d G1 VW gt_tune_varactor
-xva1e G1 VW gt_tune_varactor
-xva1f G1 VW gt_tune_varactor
-xva1g G1 VW gt_tune_varactor
-xva1h G1 VW gt_tune_varactor
-xva1i G1 VW gt_tune_varactor
+* 144 PMOS of 2 um in their own n-well, source, drain and well on VW. The kit's RF model (rfmode=1) puts one
+* gate resistance on each instance whatever its finger count, so the group is 144 parallel 2 um devices (m)
+xva1 VW G1 VW VW sg13_lv_pmos w=2u l=0.13u ng=1 m=144 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * band MIMs: a switch of 360 um has about 2 ohm on and 270 fF off, so each step is about 65 fF
 xca1 C1 DA1 cap_cmim w=10.2u l=10.2u
 xsa1 DA1 GA VSS VSS sg13_lv_nmos w=360u l=0.13u ng=45 ad=108p as=122p pd=432u ps=468u
@@ -61,15 +55,7 @@ cg1 G1 VSS 5f
 * STAGE 2
 xcv2 C2 G2 cap_cmim w=30u l=30u
 xrg2 G2 VGP VSS rhigh w=0.5u l=8u
-xva2a G2 VW gt_tune_varactor
-xva2b G2 VW gt_tune_varactor
-xva2c G2 VW gt_tune_varactor
-xva2d G2 VW gt_tune_varactor
-xva2e G2 VW gt_tune_varactor
-xva2f G2 VW gt_tune_varactor
-xva2g G2 VW gt_tune_varactor
-xva2h G2 VW gt_tune_varactor
-xva2i G2 VW gt_tune_varactor
+xva2 VW G2 VW VW sg13_lv_pmos w=2u l=0.13u ng=1 m=144 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xca2 C2 DA2 cap_cmim w=10.2u l=10.2u
 xsa2 DA2 GA VSS VSS sg13_lv_nmos w=360u l=0.13u ng=45 ad=108p as=122p pd=432u ps=468u
 xra2 DA2 GAN VSS rhigh w=0.5u l=8u
@@ -83,15 +69,7 @@ cg2 G2 VSS 5f
 * STAGE 3
 xcv3 C3 G3 cap_cmim w=30u l=30u
 xrg3 G3 VGP VSS rhigh w=0.5u l=8u
-xva3a G3 VW gt_tune_varactor
-xva3b G3 VW gt_tune_varactor
-xva3c G3 VW gt_tune_varactor
-xva3d G3 VW gt_tune_varactor
-xva3e G3 VW gt_tune_varactor
-xva3f G3 VW gt_tune_varactor
-xva3g G3 VW gt_tune_varactor
-xva3h G3 VW gt_tune_varactor
-xva3i G3 VW gt_tune_varactor
+xva3 VW G3 VW VW sg13_lv_pmos w=2u l=0.13u ng=1 m=144 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xca3 C3 DA3 cap_cmim w=10.2u l=10.2u
 xsa3 DA3 GA VSS VSS sg13_lv_nmos w=360u l=0.13u ng=45 ad=108p as=122p pd=432u ps=468u
 xra3 DA3 GAN VSS rhigh w=0.5u l=8u
@@ -103,24 +81,3 @@ cdb3 DB3 VSS 4f
 cg3 G3 VSS 5f
 .ends gt_tune
 
-* VARACTOR GROUP
-* Sixteen PMOS in their own n-well, source, drain and well on VW. Separate 2 um fingers, because the kit's RF
-* model (rfmode=1) puts one gate resistance on each instance whatever its finger count.
-.subckt gt_tune_varactor G W
-xp01 W G W W sg13_lv_pmos w=2u l=0.13u ng=1 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xp02 W G W W sg13_lv_pmos w=2u l=0.13u ng=1 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xp03 W G W W sg13_lv_pmos w=2u l=0.13u ng=1 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xp04 W G W W sg13_lv_pmos w=2u l=0.13u ng=1 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xp05 W G W W sg13_lv_pmos w=2u l=0.13u ng=1 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xp06 W G W W sg13_lv_pmos w=2u l=0.13u ng=1 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xp07 W G W W sg13_lv_pmos w=2u l=0.13u ng=1 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xp08 W G W W sg13_lv_pmos w=2u l=0.13u ng=1 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xp09 W G W W sg13_lv_pmos w=2u l=0.13u ng=1 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xp10 W G W W sg13_lv_pmos w=2u l=0.13u ng=1 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xp11 W G W W sg13_lv_pmos w=2u l=0.13u ng=1 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xp12 W G W W sg13_lv_pmos w=2u l=0.13u ng=1 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xp13 W G W W sg13_lv_pmos w=2u l=0.13u ng=1 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xp14 W G W W sg13_lv_pmos w=2u l=0.13u ng=1 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xp15 W G W W sg13_lv_pmos w=2u l=0.13u ng=1 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xp16 W G W W sg13_lv_pmos w=2u l=0.13u ng=1 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-.ends gt_tune_varactor

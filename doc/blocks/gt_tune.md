@@ -44,6 +44,9 @@ VTUNE through 1 kohm and 10 pF, C2 and C3 held at VCC.
 | G at band 1, VTUNE 0.6 V (mS) | 11.4 | 12.8 |
 | largest G (mS) | 14.2 | 16.8 |
 
+At ff_hot the steps read 58.8 fF and the VTUNE spans 61.0 and 21.4 fF, so the step of the varactors sits
+below 0.6 V there.
+
 The ring's own figures with the block on its collectors (the `modes` deck with the schematic core, the core's
 tank MIM at 4 um and L_d at 25 pH, in a working copy that is not committed) are in the note on the tuned
 tank's varactor and in `doc/review-runs.md`.

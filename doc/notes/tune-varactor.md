@@ -21,8 +21,8 @@ biased at VSS, its well at VTUNE. Two things stopped it.
   threshold above the gate, so the gate would need about 1.15 V above VREF's level to centre the step on
   VTUNE = 0.6 V, which VCC at 1.14 V does not leave.
 - The kit's `rfmode=1` model puts one gate resistance (`rgo`) on each instance, whatever its finger count. A
-  40-finger instance read about 9 mS of loss at one collector, so the varactors are drawn as separate 2 um
-  instances.
+  40-finger instance read about 9 mS of loss at one collector, so the varactors are 2 um devices in parallel,
+  simulated as one instance with `m` (the same C and Q as sixteen separate instances at 0.2, 0.6 and 1.0 V).
 - The band steps were tried as varactors switched by their source-drain level. With `rfmode=1` a 65 fF step
   costs about 5 mS in its high state, against 2.75 mS for a switched MIM, so the bands stay on switched MIMs.
 
