@@ -38,9 +38,9 @@ xbias_cap VGP VSS cap_cmim w=10u l=10u
 * 1.35 pF keeps about 0.8 of the collector swing on the varactor gates
 xcv1 C1 G1 cap_cmim w=30u l=30u
 xrg1 G1 VGP VSS rhigh w=0.5u l=8u                     ; about 22 kohm
-* 144 PMOS of 2 um in their own n-well, source, drain and well on VW. The kit's RF model (rfmode=1) puts one
-* gate resistance on each instance whatever its finger count, so the group is 144 parallel 2 um devices (m)
-xva1 VW G1 VW VW sg13_lv_pmos w=2u l=0.13u ng=1 m=144 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* 72 PMOS of 2 um in their own n-well, source, drain and well on VW. The kit's RF model (rfmode=1) puts one
+* gate resistance on each instance whatever its finger count, so the group is 72 parallel 2 um devices (m)
+xva1 VW G1 VW VW sg13_lv_pmos w=2u l=0.13u ng=1 m=72 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * band MIMs: a switch of 360 um has about 2 ohm on and 270 fF off, so each step is about 65 fF
 xca1 C1 DA1 cap_cmim w=10.2u l=10.2u
 xsa1 DA1 GA VSS VSS sg13_lv_nmos w=360u l=0.13u ng=45 ad=108p as=122p pd=432u ps=468u
@@ -55,7 +55,7 @@ cg1 G1 VSS 5f
 * STAGE 2
 xcv2 C2 G2 cap_cmim w=30u l=30u
 xrg2 G2 VGP VSS rhigh w=0.5u l=8u
-xva2 VW G2 VW VW sg13_lv_pmos w=2u l=0.13u ng=1 m=144 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xva2 VW G2 VW VW sg13_lv_pmos w=2u l=0.13u ng=1 m=72 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xca2 C2 DA2 cap_cmim w=10.2u l=10.2u
 xsa2 DA2 GA VSS VSS sg13_lv_nmos w=360u l=0.13u ng=45 ad=108p as=122p pd=432u ps=468u
 xra2 DA2 GAN VSS rhigh w=0.5u l=8u
@@ -69,7 +69,7 @@ cg2 G2 VSS 5f
 * STAGE 3
 xcv3 C3 G3 cap_cmim w=30u l=30u
 xrg3 G3 VGP VSS rhigh w=0.5u l=8u
-xva3 VW G3 VW VW sg13_lv_pmos w=2u l=0.13u ng=1 m=144 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xva3 VW G3 VW VW sg13_lv_pmos w=2u l=0.13u ng=1 m=72 rfmode=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xca3 C3 DA3 cap_cmim w=10.2u l=10.2u
 xsa3 DA3 GA VSS VSS sg13_lv_nmos w=360u l=0.13u ng=45 ad=108p as=122p pd=432u ps=468u
 xra3 DA3 GAN VSS rhigh w=0.5u l=8u

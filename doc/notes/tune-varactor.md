@@ -40,12 +40,27 @@ tank MIM shrinks to about 4 um a side, which the whole circuit and the drawn cor
 
 ## Ring runs with the block on the collectors
 
-In a working copy (not committed) a generated text of the block with the same device sizes was put on the schematic core's collectors with the core's tank
-MIM at 4 um and L_d at 25 pH, and the `modes` deck was run with `.option rshunt=1e9`, which its operating point
-needed once the block was in. At tt, band 1, the wanted ring mode's zero-phase frequency moved from 43.49 GHz
-at VTUNE = 0.2 V to 41.57 GHz at 1.0 V (about +-2.3 % about the middle), with return ratios of 3.90 and 3.17.
-At ss_cold the same ends read 42.67 and 40.74 GHz with return ratios of 3.38 and 2.77. The runs at
-VTUNE = 0.6 V did not finish: the operating point reported a NaN in the npn13G2 self-heating and the run
-stalled, and they were stopped after 14 minutes. With an earlier, SVaricap-based sizing of the same block the
-band steps read -2.4 % and +2.7 % at tt; the present MIMs are larger by about 1.4 in area for the planned
-+-3.5 %, and were not run in the ring.
+In a working copy (not committed) the block was put on the schematic core's collectors with the core's tank
+MIM at 4 um and L_d at 25 pH, and the `modes` deck was run at code 16 with `.option rshunt=1e9`, which its
+operating point needed once the earlier SVaricap sizing was in. The table gives the wanted ring mode's
+zero-phase frequency (GHz) and return ratio; these are small-signal figures of the schematic, not the
+frequency of a transient run.
+
+| Band, VTUNE | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 1, 0.6 V | 42.62, 3.18 | 42.31, 3.13 | 41.62, 2.39 | 43.82, 4.40 | 43.26, 3.55 |
+| 0, 0.6 V | 41.09, 2.70 | 40.65, 2.56 | 40.02, 2.02 | 42.42, 3.73 | 41.96, 3.04 |
+| 2, 0.6 V | 44.28, 3.80 | 44.24, 3.86 | 43.35, 2.87 | 45.33, 5.30 | 44.66, 4.22 |
+| 1, 0.2 V | 43.40, 3.86 | 42.56, 3.37 | 42.25, 2.76 | 44.64, 5.63 | 44.54, 4.40 |
+| 1, 1.0 V | 41.48, 3.16 | 40.67, 2.76 | 40.44, 2.35 | 42.65, 4.37 | 42.55, 3.60 |
+
+- The band steps read -3.0 to -3.9 % and +3.2 to +4.6 % about band 1.
+- VTUNE moves f by +1.8 and -2.7 % at tt, so the +2 % side is short, and by +0.6 and -3.9 % at ss_cold.
+- The spread of band 1 over the corners (-2.4 to +2.8 % about tt) is narrower than the core's own without the
+  block (-4.2 to +4.8 %, the same deck on the committed core), because the MIM's share of the tank is smaller.
+- The wanted mode's return ratio falls below 3 at ss_hot in every band and at ss_cold in band 0. The
+  counter-rotating mode's ratio reads 0.57 to 1.95, lower than without the block (0.82 to 2.57).
+
+With the earlier SVaricap sizing, the runs at VTUNE = 0.6 V did not finish (the operating point reported a
+NaN in the npn13G2 self-heating, and the run stalled); with the PMOS group as one instance of 72 devices each
+run takes about 30 s.
