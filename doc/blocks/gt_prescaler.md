@@ -1,0 +1,83 @@
+# gt_tap and gt_prescaler
+
+gt_tap takes the ring's f0 off the three collectors without unbalancing them, and gt_prescaler divides it by 64 to DIVOUT, a CMOS output at the VDDD level. The first cut divides at tt over the whole input range, but not at the slow corners (see Results).
+
+## gt_tap
+
+Each collector drives its own npn13G2 follower (Nx = 1) through a 15 fF MIM, and each base is held at VCC through 19 kohm of rppd. The followers run 150 uA each from NMOS sinks mirrored 6 x from a 25 uA reference (an rppd from VCC into a diode). The C1 follower drives TAP. The C2 and C3 followers drive dummy loads equal to the prescaler input at 42 GHz (8.2 fF and 0.20 mS, built as 8.3 fF in series with 42 ohm) and the same 5 fF of wire, so the three stages see the same load.
+
+| Port | Direction | Notes |
+|---|---|---|
+| VCC, VSS | supply | 1.14 to 1.26 V |
+| C1, C2, C3 | in | ring collectors, at VCC DC, AC coupled |
+| TAP | out | C1 follower emitter, VCC - V_BE DC, about 0.2 V peak to peak at 46 GHz |
+
+TAPREF was left out. The prescaler AC couples TAP into a pair whose other base sits at the same bias, so the tap's own mean is the reference.
+
+The tap's admittance at one collector, C1 driven with C2 and C3 held, from `.ac` at 42 GHz about the operating point with the prescaler attached (hand deck, schematic):
+
+| Corner | C at C1 (fF) | G at C1 (mS) | C at C2 (fF) | G at C2 (mS) |
+|---|---|---|---|---|
+| tt | 4.48 | -0.140 | 4.59 | -0.135 |
+| ss_cold | 4.83 | -0.136 | 4.97 | -0.123 |
+
+The conductance is negative, as a follower into a capacitive load gives, so the tap takes no damping from the tank. The dummies hold C2 within 0.14 fF and 0.014 mS of C1.
+
+## gt_prescaler
+
+A reference of about 58 uA at tt (an rppd from VCC into a 2 um NMOS diode) sets every tail. TAP is coupled through 40 fF into a preamplifier pair (0.6 mA, 250 ohm loads) whose other base is held at the same VCC bias and decoupled, and a clock buffer pair (1.0 mA, 300 ohm) follows it. Five CML divide-by-2 stages then take f0 down to f0/32, a CML-to-CMOS converter (an NMOS pair with a PMOS mirror on VDDD, about 0.15 mA) and a kit inverter clock a kit flop (sg13g2_dfrbp_1) wired as a toggle, and a kit buffer drives DIVOUT.
+
+The classic latch, with the clock pair under the data pair, has no headroom at 1.14 V and -40 C. Each latch here is single level. The sense pair and the hold pair have their own NMOS tails, and each group has a third npn13G2 whose collector sits on VCC and whose base is the clock. Whichever of the clock and the data is higher takes that group's current, so the clock steers the latch without a second level. The clock is DC coupled on the same levels as the data, so an rppd between VCC and the two load resistors lowers the data high level by about 70 mV and lets the clock take the tie. The emitter nodes then sit about 0.23 V above VSS at ss_cold, and the tails are sized for V_DSAT near 0.16 V there.
+
+| Stage | Input | Sense, hold tail (mA, tt) | Load (ohm, drawn) | Why |
+|---|---|---|---|---|
+| preamplifier | f0 | 0.6 | 250 | gain ahead of the buffer, light load |
+| clock buffer | f0 | 1.0 | 300 | clock high level at VCC |
+| 1 | f0 | 0.7, 0.5 | 250 | divides 46.2 GHz at every corner on an ideal 0.15 V clock; hold at least 0.7 of sense |
+| 2 | f0/2 | 0.25, 0.25 | 500 | equal tails, so a held state wins the tie |
+| 3 | f0/4 | 0.12, 0.12 | 1000 | halved with the frequency |
+| 4 | f0/8 | 0.06, 0.06 | 2000 | |
+| 5 | f0/16 | 0.03, 0.03 | 4000 | |
+| converter | f0/32 | 0.15 (VDDD) | PMOS mirror | 1.44 GHz at most into one inverter |
+
+The drawn rppd lengths carry about 70 ohm of end resistance at w = 1 um, which the sizing runs included. Every MOS has junction areas, and each latch output carries 2 fF of estimated wire, the clock lines 3 fF and TAP 5 fF in all.
+
+| Port | Direction | Notes |
+|---|---|---|
+| VCC, VSS | supply | CML part, 1.14 to 1.26 V |
+| VDDD | supply | converter, flop and output buffer |
+| TAP | in | gt_tap output, AC coupled inside |
+| DIVOUT | out | f0/64, sg13g2_buf_2 at VDDD |
+
+## Testbench
+
+`benches/prescaler.sp` drives C1 to C3 from three 120-degree sources at VCC, 0.34 V amplitude, each through 100 ohm, and ramps them up over 0.2 ns. gt_tap feeds gt_prescaler, and DIVOUT drives a kit inverter and 5 fF. Each stage's master output starts from an initial condition, because a symmetric divider otherwise stays at its balanced point in simulation. The run lasts 1.2 ns plus 5.3 DIVOUT periods at a fixed 0.4 ps step. The ratio is the input cycles in each of three DIVOUT periods (rising edges 2 to 5 at VDDD / 2). When the three together lie within 0.05 of one whole number, that number is printed, and otherwise their mean. The VCC currents of the prescaler and of the tap, and the prescaler's VDDD current, are averaged over the same three periods.
+
+| Figure | Meaning |
+|---|---|
+| ratio | input cycles per DIVOUT cycle |
+| ratio_raw | the mean of the three counts before rounding |
+| prescaler_ma | prescaler VCC current |
+| tap_ma | tap VCC current |
+| digital_ma | prescaler VDDD current |
+
+## Results
+
+`signoff sim signoff/goringtripler.toml prescaler --corner C --at fin=F --samples 0`, schematic, one run at a time on one thread:
+
+| Corner | fin (GHz) | ratio | prescaler_ma | tap_ma | digital_ma | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 37.8 | 64 | 5.57 | 0.478 | 0.239 | 134 |
+| tt | 46.2 | 64 | 5.53 | 0.479 | 0.256 | 119 |
+| ss_cold | 37.8 | no DIVOUT edge | | | | 130 |
+| ss_cold | 46.2 | no DIVOUT edge | | | | 112 |
+| ss_hot | 37.8 | no DIVOUT edge | | | | 134 |
+| ss_hot | 46.2 | no DIVOUT edge | | | | 114 |
+| ff_cold | 37.8 | 58.3 | 7.22 | 0.582 | 0.297 | 207 |
+| ff_cold | 46.2 | 64 | 7.17 | 0.584 | 0.309 | 155 |
+| ff_hot | 37.8 | 54.5 | 8.07 | 0.650 | 0.299 | 175 |
+| ff_hot | 46.2 | 64 | 8.02 | 0.653 | 0.303 | 149 |
+
+Where DIVOUT never rose, the run prints no figure. At ss_hot and 37.8 GHz, a hand run of the same deck showed stage 1 dividing with 0.10 V differential amplitude, stage 2 with 0.06 V and stage 3 at rest. The clock buffer is not switched through at 46 GHz when slow (see the note on the clock level), so stage 1 runs with a small swing, and the stages clocked at the tie lose it one after the other. At ff_cold and ff_hot the low end fails instead (58.3 and 54.5 input cycles, not a whole number), which points to a stage that runs free near its own frequency when fast, as the first stage-1 sizing did (see the note on the hold tie); the hand runs of stage 1 alone had divided 37.8 GHz at ff_hot, so a later stage is the likely one, and this was not traced yet. The prescaler draws 5.5 to 5.6 mA from VCC at tt, inside its 6 mA, and 7.2 to 8.1 mA at the fast corners, where the resistor reference runs high.
+
+The notes on the hold tie, the clock level, the balanced start and the three-phase clock give the design failures met so far.
