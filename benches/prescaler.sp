@@ -3,7 +3,7 @@ gt_tap and gt_prescaler, division ratio and supply currents at the input frequen
 .param amp=0.34
 .param tramp=0.2n
 .param w0={6.283185307*fin}
-.param tstop={1.2n + 5.3*64/fin}
+.param tstop={1.2n + 6.3*64/fin}
 
 * SUPPLIES
 vcc vcc 0 {vdd}
@@ -46,15 +46,17 @@ tran 0.4p $&tstop 0 0.4p
 
 * DIVISION RATIO
 * input cycles in each of three DIVOUT periods after start-up; a locked divider gives the same whole
-* number three times, otherwise the mean is printed as it is
+* number three times, otherwise the mean is printed as it is. The count starts at the third rising
+* edge because at ff_cold the second comes at about 2 ns, before the stages settle from their
+* initial conditions, and that first period read up to 0.12 input cycles long.
 let half = level / 2
-meas tran edge2 when v(divout)=half rise=2
 meas tran edge3 when v(divout)=half rise=3
 meas tran edge4 when v(divout)=half rise=4
 meas tran edge5 when v(divout)=half rise=5
-let cycles1 = (edge3 - edge2) * fin
-let cycles2 = (edge4 - edge3) * fin
-let cycles3 = (edge5 - edge4) * fin
+meas tran edge6 when v(divout)=half rise=6
+let cycles1 = (edge4 - edge3) * fin
+let cycles2 = (edge5 - edge4) * fin
+let cycles3 = (edge6 - edge5) * fin
 let mean_cycles = (cycles1 + cycles2 + cycles3) / 3
 let whole = floor(mean_cycles + 0.5)
 let spread = abs(cycles1 - whole) + abs(cycles2 - whole) + abs(cycles3 - whole)
@@ -67,9 +69,9 @@ echo "ratio_raw = $&mean_cycles"
 
 * CURRENTS
 * averaged over the same three DIVOUT periods
-meas tran ipre avg i(vm_pre) from=$&edge2 to=$&edge5
-meas tran itap avg i(vm_tap) from=$&edge2 to=$&edge5
-meas tran idigital avg i(vm_digital) from=$&edge2 to=$&edge5
+meas tran ipre avg i(vm_pre) from=$&edge3 to=$&edge6
+meas tran itap avg i(vm_tap) from=$&edge3 to=$&edge6
+meas tran idigital avg i(vm_digital) from=$&edge3 to=$&edge6
 let prescaler_ma = ipre * 1e3
 let tap_ma = itap * 1e3
 let digital_ma = idigital * 1e3

@@ -7,14 +7,17 @@
 * group keeps about half its current at the tie. The hold tail must therefore carry at least about 0.7
 * of the sense tail, or a held state yields to the sense pair's half share at low input frequency.
 * RC drops the data high level by about 70 mV at tt, so the buffer's clock, which tops out at VCC,
-* wins the tie in stage 1. Each later stage is clocked by the one before it, at the tie.
-.subckt gt_prescaler_latch VCC VSS D DB CKS CKH Q QB NREF rl=250 rc=80 ws=28u wh=20u cw=2f
+* wins the tie in stage 1. Each later stage is clocked by the one before it, at the tie. In the
+* f0/4 and f0/8 stages the clock transistors have twice the emitter area (nc = 2), which moves the
+* tie by V_T ln 2 in the clock's favour. Four times that area left too much current in the clock
+* transistor at the low clock level and stopped stage 4 at tt.
+.subckt gt_prescaler_latch VCC VSS D DB CKS CKH Q QB NREF rl=250 rc=80 ws=28u wh=20u cw=2f nc=1
 xsense_a QB D es VSS npn13G2 Nx=1
 xsense_b Q DB es VSS npn13G2 Nx=1
-xsense_clock VCC CKS es VSS npn13G2 Nx=1
+xsense_clock VCC CKS es VSS npn13G2 Nx={nc}
 xhold_a QB Q eh VSS npn13G2 Nx=1
 xhold_b Q QB eh VSS npn13G2 Nx=1
-xhold_clock VCC CKH eh VSS npn13G2 Nx=1
+xhold_clock VCC CKH eh VSS npn13G2 Nx={nc}
 * tails from the 2u reference diode; L = 0.13 um keeps the emitter nodes light, and V_DS is 0.18 V at ss_cold
 xtail_sense es NREF VSS VSS sg13_lv_nmos w={ws} l=0.13u ng=8 as={ws*0.17e-6} ad={ws*0.17e-6} ps={ws*1.1+2e-6} pd={ws*1.1+2e-6}
 xtail_hold eh NREF VSS VSS sg13_lv_nmos w={wh} l=0.13u ng=8 as={wh*0.17e-6} ad={wh*0.17e-6} ps={wh*1.1+2e-6} pd={wh*1.1+2e-6}
@@ -30,9 +33,18 @@ cwire_eh eh VSS 1f
 .subckt gt_prescaler VCC VDDD VSS TAP DIVOUT
 
 * REFERENCE
-* about 58 uA at tt into the unit diode. VCC - V_GS over an rppd falls by about a third at ss_cold,
-* so tt runs above what ss_cold needs.
-xref_r VCC nref VSS rppd w=1u l=39u
+* V_BE / R, about 58 uA at tt into the unit diode. The old VCC - V_GS over an rppd fell by a third at
+* ss_cold and rose by half at ff_hot. ref_q holds its own V_BE across ref_rb, and ref_n feeds the
+* PMOS mirror until the current in ref_rb equals it. ref_rx pulls ref_x high while ref_q is off, so
+* the loop starts on its own. ref_cc splits the poles at ref_x and ref_b; without it the loop rang.
+xref_rb ref_b VSS VSS rppd w=0.5u l=26u
+xref_q ref_x ref_b VSS VSS npn13G2 Nx=1
+xref_rx VCC ref_x VSS rppd w=0.5u l=38u
+xref_cc ref_x ref_b cap_cmim w=14u l=14u
+xref_n ref_p ref_x VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xref_pd ref_p ref_p VCC VCC sg13_lv_pmos w=8u l=0.5u ng=2 as=1.4p ad=1p ps=10u pd=9u
+xref_pb ref_b ref_p VCC VCC sg13_lv_pmos w=8u l=0.5u ng=2 as=1.4p ad=1p ps=10u pd=9u
+xref_po nref ref_p VCC VCC sg13_lv_pmos w=8u l=0.5u ng=2 as=1.4p ad=1p ps=10u pd=9u
 xref nref nref VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 cref nref VSS 0.2p
 
@@ -75,14 +87,16 @@ xm2 VCC VSS s2b s2 s1 s1b m2 m2b nref gt_prescaler_latch rl=500 rc=207 ws=10u wh
 xs2 VCC VSS m2 m2b s1b s1 s2 s2b nref gt_prescaler_latch rl=500 rc=207 ws=10u wh=10u cw=2f
 
 * DIVIDE BY 2, f0/4 IN
-xm3 VCC VSS s3b s3 s2 s2b m3 m3b nref gt_prescaler_latch rl=1000 rc=525 ws=4.8u wh=4.8u cw=2f
-xs3 VCC VSS m3 m3b s2b s2 s3 s3b nref gt_prescaler_latch rl=1000 rc=525 ws=4.8u wh=4.8u cw=2f
+* clock transistors Nx = 2 here and in the next stage; at the tie stage 4 ran free at 37.8 GHz when fast
+xm3 VCC VSS s3b s3 s2 s2b m3 m3b nref gt_prescaler_latch rl=1000 rc=525 ws=4.8u wh=4.8u cw=2f nc=2
+xs3 VCC VSS m3 m3b s2b s2 s3 s3b nref gt_prescaler_latch rl=1000 rc=525 ws=4.8u wh=4.8u cw=2f nc=2
 
 * DIVIDE BY 2, f0/8 IN
-xm4 VCC VSS s4b s4 s3 s3b m4 m4b nref gt_prescaler_latch rl=2000 rc=1080 ws=2.4u wh=2.4u cw=2f
-xs4 VCC VSS m4 m4b s3b s3 s4 s4b nref gt_prescaler_latch rl=2000 rc=1080 ws=2.4u wh=2.4u cw=2f
+xm4 VCC VSS s4b s4 s3 s3b m4 m4b nref gt_prescaler_latch rl=2000 rc=1080 ws=2.4u wh=2.4u cw=2f nc=2
+xs4 VCC VSS m4 m4b s3b s3 s4 s4b nref gt_prescaler_latch rl=2000 rc=1080 ws=2.4u wh=2.4u cw=2f nc=2
 
 * DIVIDE BY 2, f0/16 IN
+* Nx = 1 again: with Nx = 2 the smaller f0/32 swing slowed the converter's settling after start-up
 xm5 VCC VSS s5b s5 s4 s4b m5 m5b nref gt_prescaler_latch rl=4000 rc=2220 ws=1.2u wh=1.2u cw=2f
 xs5 VCC VSS m5 m5b s4b s4 s5 s5b nref gt_prescaler_latch rl=4000 rc=2220 ws=1.2u wh=1.2u cw=2f
 

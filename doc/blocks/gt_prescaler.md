@@ -1,6 +1,6 @@
 # gt_tap and gt_prescaler
 
-gt_tap takes the ring's f0 off the three collectors without unbalancing them, and gt_prescaler divides it by 64 to DIVOUT, a CMOS output at the VDDD level. The first cut divides at tt over the whole input range, but not at the slow corners (see Results).
+gt_tap takes the ring's f0 off the three collectors without unbalancing them, and gt_prescaler divides it by 64 to DIVOUT, a CMOS output at the VDDD level. The prescaler divides at tt and at the fast corners over the whole input range, and at ss_cold at 37.8 GHz, but not at ss_cold at 46.2 GHz nor at ss_hot (see Results).
 
 ## gt_tap
 
@@ -25,20 +25,20 @@ The conductance is negative, as a follower into a capacitive load gives, so the 
 
 ## gt_prescaler
 
-A reference of about 58 uA at tt (an rppd from VCC into a 2 um NMOS diode) sets every tail. TAP is coupled through 40 fF into a preamplifier pair (0.6 mA, 250 ohm loads) whose other base is held at the same VCC bias and decoupled, and a clock buffer pair (1.0 mA, 300 ohm) follows it. Five CML divide-by-2 stages then take f0 down to f0/32, a CML-to-CMOS converter (an NMOS pair with a PMOS mirror on VDDD, about 0.15 mA) and a kit inverter clock a kit flop (sg13g2_dfrbp_1) wired as a toggle, and a kit buffer drives DIVOUT.
+A reference of about 58 uA at tt sets every tail. It is V_BE over an rppd (an npn13G2 across the rppd, an NMOS and a PMOS mirror closing the loop, and a 0.3 pF MIM from collector to base for stability), mirrored into a 2 um NMOS diode. It gives 47 to 72 uA over the corners, where a resistor from VCC had given two thirds of tt at ss_cold and half as much again at ff_hot (see the note on the reference). TAP is coupled through 40 fF into a preamplifier pair (0.6 mA, 250 ohm loads) whose other base is held at the same VCC bias and decoupled, and a clock buffer pair (1.0 mA, 300 ohm) follows it. Five CML divide-by-2 stages then take f0 down to f0/32, a CML-to-CMOS converter (an NMOS pair with a PMOS mirror on VDDD, about 0.15 mA) and a kit inverter clock a kit flop (sg13g2_dfrbp_1) wired as a toggle, and a kit buffer drives DIVOUT.
 
-The classic latch, with the clock pair under the data pair, has no headroom at 1.14 V and -40 C. Each latch here is single level. The sense pair and the hold pair have their own NMOS tails, and each group has a third npn13G2 whose collector sits on VCC and whose base is the clock. Whichever of the clock and the data is higher takes that group's current, so the clock steers the latch without a second level. The clock is DC coupled on the same levels as the data, so an rppd between VCC and the two load resistors lowers the data high level by about 70 mV and lets the clock take the tie. The emitter nodes then sit about 0.23 V above VSS at ss_cold, and the tails are sized for V_DSAT near 0.16 V there.
+The classic latch, with the clock pair under the data pair, has no headroom at 1.14 V and -40 C. Each latch here is single level. The sense pair and the hold pair have their own NMOS tails, and each group has a third npn13G2 whose collector sits on VCC and whose base is the clock. Whichever of the clock and the data is higher takes that group's current, so the clock steers the latch without a second level. The clock is DC coupled on the same levels as the data, so an rppd between VCC and the two load resistors lowers the data high level by about 70 mV and lets the clock take the tie. Stages 2 to 5 are clocked by the stage before them at the tie. In stages 3 and 4 the clock transistors have twice the emitter area of the data transistors (Nx = 2), which moves the tie by V_T ln 2 towards the clock, so these stages do not run free at 37.8 GHz when fast. The emitter nodes then sit about 0.23 V above VSS at ss_cold, and the tails are sized for V_DSAT near 0.16 V there.
 
-| Stage | Input | Sense, hold tail (mA, tt) | Load (ohm, drawn) | Why |
-|---|---|---|---|---|
-| preamplifier | f0 | 0.6 | 250 | gain ahead of the buffer, light load |
-| clock buffer | f0 | 1.0 | 300 | clock high level at VCC |
-| 1 | f0 | 0.7, 0.5 | 250 | divides 46.2 GHz at every corner on an ideal 0.15 V clock; hold at least 0.7 of sense |
-| 2 | f0/2 | 0.25, 0.25 | 500 | equal tails, so a held state wins the tie |
-| 3 | f0/4 | 0.12, 0.12 | 1000 | halved with the frequency |
-| 4 | f0/8 | 0.06, 0.06 | 2000 | |
-| 5 | f0/16 | 0.03, 0.03 | 4000 | |
-| converter | f0/32 | 0.15 (VDDD) | PMOS mirror | 1.44 GHz at most into one inverter |
+| Stage | Input | Sense, hold tail (mA, tt) | Load (ohm, drawn) | Clock Nx | Why |
+|---|---|---|---|---|---|
+| preamplifier | f0 | 0.6 | 250 | | gain ahead of the buffer, light load |
+| clock buffer | f0 | 1.0 | 300 | | clock high level at VCC |
+| 1 | f0 | 0.7, 0.5 | 250 | 1 | hold at least 0.7 of sense |
+| 2 | f0/2 | 0.25, 0.25 | 500 | 1 | equal tails, so a held state wins the tie; Nx = 2 here loads stage 1 |
+| 3 | f0/4 | 0.12, 0.12 | 1000 | 2 | halved with the frequency |
+| 4 | f0/8 | 0.06, 0.06 | 2000 | 2 | ran free at 37.8 GHz when fast with Nx = 1 |
+| 5 | f0/16 | 0.03, 0.03 | 4000 | 1 | Nx = 2 shrank the swing into the converter |
+| converter | f0/32 | 0.15 (VDDD) | PMOS mirror | | 1.44 GHz at most into one inverter |
 
 The drawn rppd lengths carry about 70 ohm of end resistance at w = 1 um, which the sizing runs included. Every MOS has junction areas, and each latch output carries 2 fF of estimated wire, the clock lines 3 fF and TAP 5 fF in all.
 
@@ -51,7 +51,7 @@ The drawn rppd lengths carry about 70 ohm of end resistance at w = 1 um, which t
 
 ## Testbench
 
-`benches/prescaler.sp` drives C1 to C3 from three 120-degree sources at VCC, 0.34 V amplitude, each through 100 ohm, and ramps them up over 0.2 ns. gt_tap feeds gt_prescaler, and DIVOUT drives a kit inverter and 5 fF. Each stage's master output starts from an initial condition, because a symmetric divider otherwise stays at its balanced point in simulation. The run lasts 1.2 ns plus 5.3 DIVOUT periods at a fixed 0.4 ps step. The ratio is the input cycles in each of three DIVOUT periods (rising edges 2 to 5 at VDDD / 2). When the three together lie within 0.05 of one whole number, that number is printed, and otherwise their mean. The VCC currents of the prescaler and of the tap, and the prescaler's VDDD current, are averaged over the same three periods.
+`benches/prescaler.sp` drives C1 to C3 from three 120-degree sources at VCC, 0.34 V amplitude, each through 100 ohm, and ramps them up over 0.2 ns. gt_tap feeds gt_prescaler, and DIVOUT drives a kit inverter and 5 fF. Each stage's master output starts from an initial condition, because a symmetric divider otherwise stays at its balanced point in simulation. The run lasts 1.2 ns plus 6.3 DIVOUT periods at a fixed 0.4 ps step. The ratio is the input cycles in each of three DIVOUT periods (rising edges 3 to 6 at VDDD / 2). The second edge comes at about 2 ns at ff_cold, before the chain has settled from its initial conditions, so it is not counted (see the note on the start window). When the three together lie within 0.05 of one whole number, that number is printed, and otherwise their mean. The VCC currents of the prescaler and of the tap, and the prescaler's VDDD current, are averaged over the same three periods.
 
 | Figure | Meaning |
 |---|---|
@@ -63,21 +63,21 @@ The drawn rppd lengths carry about 70 ohm of end resistance at w = 1 um, which t
 
 ## Results
 
-`signoff sim signoff/goringtripler.toml prescaler --corner C --at fin=F --samples 0`, schematic, one run at a time on one thread:
+`signoff sim signoff/goringtripler.toml prescaler --corner C --at fin=37.8e9,46.2e9 --samples 0`, schematic, one corner at a time with its two frequencies side by side on one thread each. CPU is the user time of the whole command, both runs together.
 
-| Corner | fin (GHz) | ratio | prescaler_ma | tap_ma | digital_ma | CPU (s) |
+| Corner | fin (GHz) | ratio | prescaler_ma | tap_ma | digital_ma | CPU (s), both runs |
 |---|---|---|---|---|---|---|
-| tt | 37.8 | 64 | 5.57 | 0.478 | 0.239 | 134 |
-| tt | 46.2 | 64 | 5.53 | 0.479 | 0.256 | 119 |
-| ss_cold | 37.8 | no DIVOUT edge | | | | 130 |
-| ss_cold | 46.2 | no DIVOUT edge | | | | 112 |
-| ss_hot | 37.8 | no DIVOUT edge | | | | 134 |
-| ss_hot | 46.2 | no DIVOUT edge | | | | 114 |
-| ff_cold | 37.8 | 58.3 | 7.22 | 0.582 | 0.297 | 207 |
-| ff_cold | 46.2 | 64 | 7.17 | 0.584 | 0.309 | 155 |
-| ff_hot | 37.8 | 54.5 | 8.07 | 0.650 | 0.299 | 175 |
-| ff_hot | 46.2 | 64 | 8.02 | 0.653 | 0.303 | 149 |
+| tt | 37.8 | 64 | 5.84 | 0.478 | 0.239 | 305 |
+| tt | 46.2 | 64 | 5.78 | 0.479 | 0.256 |  |
+| ss_cold | 37.8 | 64 | 4.98 | 0.340 | 0.199 | 316 |
+| ss_cold | 46.2 | no sixth DIVOUT edge | | | |  |
+| ss_hot | 37.8 | no DIVOUT edge | | | | 290 |
+| ss_hot | 46.2 | no DIVOUT edge | | | |  |
+| ff_cold | 37.8 | 64 | 7.54 | 0.582 | 0.289 | 411 |
+| ff_cold | 46.2 | 64 | 7.47 | 0.584 | 0.309 |  |
+| ff_hot | 37.8 | 64 | 6.69 | 0.650 | 0.290 | 321 |
+| ff_hot | 46.2 | 64 | 6.65 | 0.652 | 0.310 |  |
 
-Where DIVOUT never rose, the run prints no figure. At ss_hot and 37.8 GHz, a hand run of the same deck showed stage 1 dividing with 0.10 V differential amplitude, stage 2 with 0.06 V and stage 3 at rest. The clock buffer is not switched through at 46 GHz when slow (see the note on the clock level), so stage 1 runs with a small swing, and the stages clocked at the tie lose it one after the other. At ff_cold and ff_hot the low end fails instead (58.3 and 54.5 input cycles, not a whole number), which points to a stage that runs free near its own frequency when fast, as the first stage-1 sizing did (see the note on the hold tie); the hand runs of stage 1 alone had divided 37.8 GHz at ff_hot, so a later stage is the likely one, and this was not traced yet. The prescaler draws 5.5 to 5.6 mA from VCC at tt, inside its 6 mA, and 7.2 to 8.1 mA at the fast corners, where the resistor reference runs high.
+Where DIVOUT did not rise six times, the run prints no figure. At ss_hot DIVOUT never rose. At ss_cold and 46.2 GHz the third edge came at 6.8 ns instead of 3.3 ns at tt, and the two periods after it held 63.97 and 64.00 input cycles, so the divider locked late and the run ended before the sixth edge. Stage 1 is too slow at ss_hot. The tap, the preamplifier and the clock buffer deliver 0.12 to 0.14 V differential at 46 GHz there, with the clock high level about 65 mV below VCC, and stage 1 alone does not divide at ss_hot even on an ideal clock of 0.1 to 0.2 V amplitude. It needs about twice its current, and a clock path that can drive it, which would take the prescaler to about 10 mA at tt (see the note on the slow first stage). At ss_cold and 46.2 GHz stage 1 divides with 0.15 V differential, but the stages after it run on the tie and settle slowly (in a 5.5 ns hand run stage 5 still read 33.3 input cycles per period). The fast corners divide over the whole range since stages 3 and 4 got larger clock transistors, and the V_BE reference holds the prescaler at 6.7 mA at ff_hot (8.1 mA before). The prescaler draws 5.8 mA at tt, inside its 6 mA, and 7.5 mA at ff_cold, where the reference runs 24 % high.
 
-The notes on the hold tie, the clock level, the balanced start and the three-phase clock give the design failures met so far.
+The notes on the hold tie, the clock level, the balanced start, the three-phase clock, the reference, the fast free run, the slow first stage and the start window give the design failures met so far.
