@@ -78,6 +78,6 @@ The drawn rppd lengths carry about 70 ohm of end resistance at w = 1 um, which t
 | ff_hot | 37.8 | 64 | 6.69 | 0.650 | 0.290 | 321 |
 | ff_hot | 46.2 | 64 | 6.65 | 0.652 | 0.310 |  |
 
-Where DIVOUT did not rise six times, the run prints no figure. At ss_hot DIVOUT never rose. At ss_cold and 46.2 GHz the third edge came at 6.8 ns instead of 3.3 ns at tt, and the two periods after it held 63.97 and 64.00 input cycles, so the divider locked late and the run ended before the sixth edge. Stage 1 is too slow at ss_hot. The tap, the preamplifier and the clock buffer deliver 0.12 to 0.14 V differential at 46 GHz there, with the clock high level about 65 mV below VCC, and stage 1 alone does not divide at ss_hot even on an ideal clock of 0.1 to 0.2 V amplitude. It needs about twice its current, and a clock path that can drive it, which would take the prescaler to about 10 mA at tt (see the note on the slow first stage). At ss_cold and 46.2 GHz stage 1 divides with 0.15 V differential, but the stages after it run on the tie and settle slowly (in a 5.5 ns hand run stage 5 still read 33.3 input cycles per period). The fast corners divide over the whole range since stages 3 and 4 got larger clock transistors, and the V_BE reference holds the prescaler at 6.7 mA at ff_hot (8.1 mA before). The prescaler draws 5.8 mA at tt, inside its 6 mA, and 7.5 mA at ff_cold, where the reference runs 24 % high.
+Where DIVOUT did not rise six times, the run prints no figure. At ss_hot DIVOUT never rose. At ss_cold and 46.2 GHz the third edge came at 6.8 ns instead of 3.3 ns at tt, and the two periods after it held 63.97 and 64.00 input cycles, so the divider locked late and the run ended before the sixth edge. A hand run of the same deck lengthened to 1.2 ns plus 9.3 DIVOUT periods read the next three periods as 64.00, 64.00 and 64.00 (ratio 64, 4.86 mA, 241 s CPU), so the prescaler does divide there once it has started. Stage 1 is too slow at ss_hot. The tap, the preamplifier and the clock buffer deliver 0.12 to 0.14 V differential at 46 GHz there, with the clock high level about 65 mV below VCC, and stage 1 alone does not divide at ss_hot even on an ideal clock of 0.1 to 0.2 V amplitude. It needs about twice its current, and a clock path that can drive it, which would take the prescaler to about 10 mA at tt (see the note on the slow first stage). At ss_cold and 46.2 GHz stage 1 divides with 0.15 V differential, but the stages after it run on the tie and settle slowly (in a 5.5 ns hand run stage 5 still read 33.3 input cycles per period). The fast corners divide over the whole range since stages 3 and 4 got larger clock transistors, and the V_BE reference holds the prescaler at 6.7 mA at ff_hot (8.1 mA before). The prescaler draws 5.8 mA at tt, inside its 6 mA, and 7.5 mA at ff_cold, where the reference runs 24 % high.
 
 The notes on the hold tie, the clock level, the balanced start, the three-phase clock, the reference, the fast free run, the slow first stage and the start window give the design failures met so far.
