@@ -105,7 +105,9 @@ The specification's rows that are not met yet, the parts not built yet, and the 
 | gt_bias | spice/gt_bias.spice | V-to-I reference loop, mirrors, swing target VR - VD on 800 ohm, VBB switch |
 | gt_detector | spice/gt_detector.spice | three AC-coupled emitter followers and three replica followers, each averaged; the replica's shift covers the collectors' harmonics |
 | gt_comparator | spice/gt_comparator.spice | PMOS-input StrongARM with a NOR SR latch |
-| gt_cal | rtl/gt_cal.sv, flow/ | SAR search, two-flop enable synchroniser, reset by EN or the power-on reset; placed and routed by the stock OpenROAD flow |
+| gt_cal | rtl/gt_cal.sv, flow/ | SAR search, two-flop enable synchroniser, reset by EN or the power-on reset; with BANDCAL high, a count of DIVOUT over 68 clock cycles, the band choice and a second search (`doc/blocks/gt_cal.md`); placed and routed by the stock OpenROAD flow |
+| gt_tune | spice/gt_tune.spice | per collector two band MIMs switched to ground and a group of PMOS varactors on VTUNE, the band decode and the well hold (`doc/blocks/gt_tune.md`); characterised alone, not in the whole circuit yet |
+| gt_tap, gt_prescaler | spice/gt_tap.spice, spice/gt_prescaler.spice | three equal collector followers, and the CML divider chain to DIVOUT = f0 / 64 (`doc/blocks/gt_prescaler.md`); not in the whole circuit yet |
 | gt_cal_io, gt_enable | spice/gt_cal_io.spice, spice/gt_enable.spice | kit standard cells at the logic's bridges, staggered enable drives |
 | gt_supply | spice/gt_supply.spice | MIM decoupling of VCC and VDDD with a damping branch, one beside the core feed and one beside L_o |
 | gt_por | spice/gt_por.spice | power-on reset of the calibration logic: VDDD level detector, delay and Schmitt trigger, joined with EN into the logic's reset |

@@ -64,3 +64,24 @@ frequency of a transient run.
 With the earlier SVaricap sizing, the runs at VTUNE = 0.6 V did not finish (the operating point reported a
 NaN in the npn13G2 self-heating, and the run stalled); with the PMOS group as one instance of 72 devices each
 run takes about 30 s.
+
+## Toward the whole circuit
+
+On a working branch (not landed) the block was put in the whole circuit at the reset band with VTUNE at 0.6 V
+through 1 kohm and 10 pF. The core's tank MIM went from 17.6 um to 4 um a side under the C port, with the
+collector's TopMetal1 carried up to the port; DRC, LVS and the symmetry rows still passed, and Palace read the
+tank loop at 2.52 pH and the collector path at 13.6 pH (from 1.91 and 10.7 pH). L_d went to 25 pH.
+
+- The `ring` bench of `signoff/gt_core.toml` at code 16 read f3 of 125.2 (tt), 123.0 (ss_cold), 121.9 (ss_hot),
+  129.2 (ff_cold) and 128.3 GHz (ff_hot), a spread of 6.0 % against 10.1 % without the block, with the tails
+  at 2.7 times the DAC master. The coverage rows met their limits, and f3 at VTUNE = 0.2 V at tt read
+  128.15 GHz, short of 2 % above 126 GHz.
+- The `cal` bench with the tails at 2.7 times the master ended at code 27 at tt (f3 124.2 GHz, 63.5 mW),
+  code 9 at ff_cold (129.9 GHz) and code 31 at ss_hot, with the swing 10.8 % short there. The code range the
+  corners need is then about 2.4 to 1 in current, against 2.5 to 1 between codes 2 and 29, so the DAC's scale
+  leaves almost no room.
+- The wanted mode's return ratio on the extracted core read 2.15 to 3.95 in band 0 and 2.93 to 5.52 in band 2,
+  and the in-phase loop gain stayed at or below 0.79 in both.
+
+The loss the block adds, about 9 mS a collector, is what costs the current; a varactor with less loss per
+femtofarad of span, or a narrower VTUNE span, would give the DAC its range back.
