@@ -129,6 +129,24 @@ def test_cycles_count_rising_edges_to_done():
     assert cal_post.figures(run(done_at=61e-9))["cal_cycles"] == 6
 
 
+def test_cycles_and_decisions_count_from_the_start_vector():
+    # EN up from 2 ns but the reset released at 24 ns: done at 65.2 ns is five edges after the release
+    # (25 to 65 ns), and the search starts at the second of them, so the decisions begin at the strobe of 40 ns
+    data = run()
+    data["v(xdut.por_n)"] = np.where(data["time"] > 24e-9, 1.2, 0.0)
+    from_release = cal_post.figures(data, start="v(xdut.por_n)")
+    assert from_release["cal_cycles"] == 5
+    assert from_release["decision1_mv"] == pytest.approx(-3, abs=0.01)
+    assert from_release["decision3_mv"] == pytest.approx(-1, abs=0.01)
+    assert "decision4_mv" not in from_release
+    assert cal_post.figures(data)["cal_cycles"] == 7
+
+
+def test_missing_start_vector_fails():
+    with pytest.raises(ValueError):
+        cal_post.figures(run(), start="v(xdut.por_n)")
+
+
 def test_done_never_rising_fails_the_cycle_count():
     # the run holds eight edges after enable, so a search that never ends must read nine
     result = cal_post.figures(run(done_at=None))

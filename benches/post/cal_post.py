@@ -120,7 +120,8 @@ def ring_figures(data, window=WINDOW, prefix="xdut.", end=None, bases=False):
     return result
 
 
-def figures(data, window=WINDOW):
+def figures(data, window=WINDOW, start=NODES["enable"]):
+    """Figures of a search that starts when `start` rises: EN, or the logic's reset release after a power-up."""
     time = vector(data, "time")
     high = float(np.max(vector(data, NODES["supplies"][1][0])))
     clock = vector(data, NODES["clock"])
@@ -137,15 +138,15 @@ def figures(data, window=WINDOW):
     on_chip_target = float(np.mean(vr - vd))
     swing = result["swing_mv"] / 1e3
 
-    cycles, done_time = search_cycles(time, clock, vector(data, NODES["enable"]),
-                                      vector(data, NODES["done"]), high)
+    release = vector(data, start)
+    cycles, done_time = search_cycles(time, clock, release, vector(data, NODES["done"]), high)
     if done_time is not None and done_time > end - window - SETTLING:
         raise ValueError(f"done rose at {done_time * 1e9:.3f} ns, less than {SETTLING * 1e9:.1f} ns "
                          "before the measurement window")
     bits = [vector(data, name)[-1] > high / 2 for name in NODES["code"]]
 
     # the search runs from the second rising edge after enable to done
-    search_start = rising[rising > spectrum.rising_crossings(time, vector(data, NODES["enable"]), high / 2)[0]]
+    search_start = rising[rising > spectrum.rising_crossings(time, release, high / 2)[0]]
     if len(search_start) < 2:
         raise ValueError("fewer than two clock edges after enable")
     levels = strobe_levels(time, clock, *(vector(data, name) for name in NODES["detector"]), high,
@@ -174,11 +175,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("raw", nargs="?", help="raw file (default: cal.raw in $SIGNOFF_DIR)")
     parser.add_argument("--ring", action="store_true", help="a run at a fixed code: ring figures only")
+    parser.add_argument("--start", default=NODES["enable"],
+                        help="the vector whose rise starts the search (default: %(default)s)")
     args = parser.parse_args(argv)
     path = bench_file(args.raw, "ring.raw" if args.ring else "cal.raw")
     if args.ring:
         return print_figures("cal_post", lambda: ring_figures(rawfile.read(path), prefix="", bases=True))
-    return print_figures("cal_post", lambda: figures(rawfile.read(path)))
+    return print_figures("cal_post", lambda: figures(rawfile.read(path), start=args.start))
 
 
 if __name__ == "__main__":
