@@ -7,7 +7,8 @@ rref vref_src vref 1k
 ven en_src 0 {vdd}
 ren en_src en 1k
 
-xdut vcc 0 vref en idac ibuf idet vd vr vbb gt_bias
+xdut vcc 0 vref en idac ibuf idet vd vr vbb ready gt_bias
+cready ready 0 3f                                  ; gt_por's NAND input
 
 * NEXT STAGES
 xdac_ref idac idac vcc vcc sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u

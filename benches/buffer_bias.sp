@@ -11,7 +11,8 @@ ven en_src 0 pwl(0 0 1.2u 0 1.25u {vdd})
 ren en_src en 1k
 
 * BIAS
-xbias vcc 0 vref en idac ibuf idet vd vr vbb gt_bias
+xbias vcc 0 vref en idac ibuf idet vd vr vbb ready gt_bias
+cready ready 0 3f                                  ; gt_por's NAND input
 
 * BIAS LOADS
 * stand-ins for the DAC reference, the detector sink and the replica bases

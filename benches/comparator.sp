@@ -22,7 +22,8 @@ vref vref_src 0 0.6
 rref vref_src vref 1k
 ven en_src 0 {vdd}
 ren en_src en 1k
-xbias vcc 0 vref en idac ibuf idet vd vr vbb gt_bias
+xbias vcc 0 vref en idac ibuf idet vd vr vbb ready gt_bias
+cready ready 0 3f                                  ; gt_por's NAND input
 xdac_ref idac idac vcc vcc sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
 xbuf_ref ibuf ibuf 0 0 sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xrbb vbb 0 0 rppd w=8u l=36u

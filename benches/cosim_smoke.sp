@@ -15,7 +15,8 @@ vclock clock_source 0 pulse(0 {vddd} {period/2-edge/2} {edge} {edge} {period/2-e
 rclock clock_source clkin 50
 venable enable_source 0 pwl(0 0 12n 0 {12n+edge} {vddd})
 renable enable_source en 50
-xpor vddd 0 por_n gt_por
+* READY of gt_por tied high, as no gt_bias is in this bench
+xpor vddd 0 vddd por_n gt_por
 
 * COMPARATOR PATTERN
 * Decisions 1 0 0 1 0 for bits 4 to 0 land 0.3 ns after the falling edges at 30 to 70 ns,

@@ -26,7 +26,8 @@ vvcc vcc 0 {vdd}
 * gt_bias makes the target and the sink current; its other outputs see stand-ins of their loads
 vref_src vref_pin 0 0.6
 rvref vref_pin vref 1k
-xbias vcc 0 vref vcc idac ibuf idet vd vr vbb gt_bias
+xbias vcc 0 vref vcc idac ibuf idet vd vr vbb ready gt_bias
+cready ready 0 3f                                  ; gt_por's NAND input
 xdac_ref idac idac vcc vcc sg13_lv_pmos w=12u l=0.5u ng=8 as=2.2p ad=2.2p ps=18u pd=18u
 xbuf_ref ibuf ibuf 0 0 sg13_lv_nmos w=4u l=1u ng=2 as=1.2p ad=0.7p ps=8u pd=5u
 cvbb vbb 0 0.2p

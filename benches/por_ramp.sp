@@ -3,11 +3,13 @@ gt_por alone: slow and fast supply ramps, and a supply already up
 .param slow_ramp=5u
 .param fast_ramp=20n
 
+* Each copy has its READY input tied to its own supply, because gt_bias and VCC are not in this bench.
+
 * SLOW RAMP
 * 0.24 V/us at the nominal supply, slow enough that the level detector alone sets the release
 vslow_src slow_source 0 pwl(0 0 {slow_ramp} {vddd})
 rslow_src slow_source vddd_slow 1
-xpor_slow vddd_slow 0 por_slow gt_por
+xpor_slow vddd_slow 0 vddd_slow por_slow gt_por
 xslow_pin slow_pin por_slow vddd_slow 0 sg13g2_buf_1     ; the POR_N input of gt_cal_io
 cslow_pin slow_pin 0 4f
 
@@ -15,14 +17,14 @@ cslow_pin slow_pin 0 4f
 * up in 20 ns, so only the delay holds the reset until the supply has settled
 vfast_src fast_source 0 pwl(0 0 {fast_ramp} {vddd})
 rfast_src fast_source vddd_fast 1
-xpor_fast vddd_fast 0 por_fast gt_por
+xpor_fast vddd_fast 0 vddd_fast por_fast gt_por
 xfast_pin fast_pin por_fast vddd_fast 0 sg13g2_buf_1
 cfast_pin fast_pin 0 4f
 
 * SUPPLY ALREADY UP
 * DC supply, as every other bench starts: the reset must be released at the operating point
 vsteady_src vddd_steady 0 {vddd}
-xpor_steady vddd_steady 0 por_steady gt_por
+xpor_steady vddd_steady 0 vddd_steady por_steady gt_por
 xsteady_pin steady_pin por_steady vddd_steady 0 sg13g2_buf_1
 csteady_pin steady_pin 0 4f
 

@@ -31,7 +31,8 @@ cband0 band0 0 5f
 chold hold 0 5f
 
 * DEVICES UNDER TEST
-xpor vddd 0 por_n gt_por
+* READY is tied high, because gt_bias and VCC are not in this bench
+xpor vddd 0 vddd por_n gt_por
 xdut vddd 0 clkin en por_n cmp clkc dn4 dn3 dn2 dn1 dn0 code4 code3 code2 code1 code0 done enb1 enb2 enb3
 + bandcal div band1 band0 hold gt_cal_io
 

@@ -18,7 +18,8 @@ xinv0 dn0 bit0 vddd 0 sg13g2_inv_4
 xstagger vddd 0 en enb1 enb2 enb3 gt_enable
 
 * BLOCKS
-xbias vcc 0 vref en idac ibuf idet vd vr vbb gt_bias
+xbias vcc 0 vref en idac ibuf idet vd vr vbb ready gt_bias
+cready ready 0 3f                                  ; gt_por's NAND input
 xdac vcc 0 idac dn4 dn3 dn2 dn1 dn0 vtg gt_dac
 xcore vcc 0 vl vbb enb1 enb2 enb3 vtg c1 c2 c3 p1 p2 p3 b1 b2 b3 x t gt_core
 xdet vcc 0 c1 c2 c3 vd vr idet det rep gt_detector

@@ -311,3 +311,8 @@ how bad it was, what changed, and the run that now covers it. Results of those r
      - No SVaricap. Thin-oxide PMOS varactors with their wells on the tuning node, separate 2 um instances
        on the kit's RF model (``rfmode=1``).
      - ``tune`` bench at ss_hot and ff_hot
+   * - R35
+     - With EN tied high the search ran before the bias and ended at code 0.
+     - Breaks swing and P3
+     - gt_bias READY gates gt_por's delay; the ring starts with POR_N.
+     - ``power_up``, ``bias_ready``

@@ -7,7 +7,7 @@
 .subckt goringtripler VCC VDDD VSS VREF CLK EN RFOUT DONE CODE4 CODE3 CODE2 CODE1 CODE0
 
 * BIAS AND DAC
-xbias VCC VSS VREF EN IDAC IBUF IDET VD VR VBB gt_bias
+xbias VCC VSS VREF EN IDAC IBUF IDET VD VR VBB READY gt_bias
 xdac VCC VSS IDAC DN4 DN3 DN2 DN1 DN0 VTG gt_dac
 
 * RING CORE
@@ -28,7 +28,7 @@ xpad RFOUT bondpad
 cw_pad RFOUT VSS 30f
 
 * POWER-ON RESET
-xpor VDDD VSS POR_N gt_por
+xpor VDDD VSS READY POR_N gt_por
 
 * CALIBRATION
 xdet VCC VSS C1 C2 C3 VD VR IDET DET REP gt_detector

@@ -1,4 +1,4 @@
-.subckt gt_bias VCC VSS VREF EN IDAC IBUF IDET VD VR VBB
+.subckt gt_bias VCC VSS VREF EN IDAC IBUF IDET VD VR VBB READY
 
 * OTA TAIL BIAS
 * The tail current comes from VCC through XRB alone, never from I0, so the loop
@@ -7,6 +7,13 @@ XRB VCC NB VSS rhigh w=0.5u l=60u                  ; about 4 uA at tt
 XMB0 NB NB VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMB1 TAIL NB VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMB2 TAIL NB VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* START-UP BOOST
+* While the pair is out of balance a short device adds 9 to 13 tail units, so the OTA slews OG through its
+* 3.5 pF of gate and MIM several times faster than on its 8 uA. It is off once BAL rises, well before the
+* loop settles, so the phase margin is the plain tail's.
+XMBS TAIL BALN BT VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBT BT NB VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u           ; short, light on NB
 
 * OTA
 XMA OD F TAIL VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u       ; NMOS pair, tail stays above 0.2 V at ss_cold
@@ -68,6 +75,43 @@ XRTB8 VT8 VD VSS rppd w=2u l=30.5u
 XRTA9 VR VT9 VSS rppd w=2u l=30.5u
 XRTB9 VT9 VD VSS rppd w=2u l=30.5u
 XCT VR VD cap_cmim w=20u l=20u                     ; holds V_T against detector kickback
+
+* READY MONITOR
+* READY tells gt_por that I0, the mirrors and the swing target are up. Each check sets a copy of one loop
+* current against a fraction of another, drawn as fingers of the devices they copy, so neither has a
+* threshold of its own to spread over the corners. A stack of N fingers carries 1 / N of one.
+* BAL: the pair is in balance once XMA carries half an XMB unit, so F is within about 40 mV of VREF.
+XMRA BAL OD VCC VCC sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; XML1 / 2, light on OD
+XMRB BAL NB RB1 VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; stack of four, XMB0 / 4
+XMRC RB1 NB RB2 VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRN RB2 NB RB3 VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRO RB3 NB VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* LAG: the NMOS mirrors trail OG until they carry three quarters of I0. NR charges over 10 pF of mirror
+* gates, so from I0 alone it would lag OG by about 30 to 50 ns.
+XMRD LAG OG VCC VCC sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u        ; I0 / 16
+XMRE LAG NR RL1 VSS sg13_lv_nmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u        ; I0 / 12 once NR is up
+XMRF RL1 NR RL2 VSS sg13_lv_nmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMRM RL2 NR VSS VSS sg13_lv_nmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+* Both start before any copy conducts, so on a fast ramp the MIMs hold them where they read not ready.
+XCB BAL VSS cap_cmim w=5u l=5u
+XCL VCC LAG cap_cmim w=5u l=5u
+
+* NR BOOST
+* While LAG is high half a PMOS unit adds I0 / 2 into the NC diode. Into the diode it cannot lift the
+* NMOS mirrors past 1.5 I0, whenever LAG turns it off.
+XMRQ LAGN LAG VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRS LAGN LAG VCC VCC sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPT NBST OG VCC VCC sg13_lv_pmos w=40u l=2u ng=8 as=8.5p ad=7.6p ps=48.7u pd=43u
+XMPS NC LAGN NBST VCC sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+
+* READY = BAL AND NOT LAG
+XMRG BALN BAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRH BALN BAL VCC VCC sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRI READY BALN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRJ READY LAG VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRK READY LAG RR VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRL RR BALN VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+CWR READY VSS 10f                                  ; wire to gt_por
 
 * VBB SWITCH
 XMI1 E1 EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -14,7 +14,13 @@ xenable_in enable_pin EN VDDD VSS sg13g2_buf_1              ; reset gate of the 
 cenable_pin enable_pin VSS 4f
 xpower_in power_pin POR_N VDDD VSS sg13g2_buf_1             ; the other input of that gate
 cpower_pin power_pin VSS 4f
-xstagger VDDD VSS EN ENB1 ENB2 ENB3 gt_enable
+* The ring starts with the search, never before the power-on reset lets go, so the staggered kick always
+* lands on tails that carry their current. The stagger needs a sharp edge: behind a sg13g2_and2_1 the
+* start at ss_cold took 0.86 ns against 0.74 ns.
+xenable_nand enable_n EN POR_N VDDD VSS sg13g2_nand2_2
+xenable_gate enable_gated enable_n VDDD VSS sg13g2_inv_4    ; as sharp an edge into the stagger as EN had
+cenable_gated enable_gated VSS 2f
+xstagger VDDD VSS enable_gated ENB1 ENB2 ENB3 gt_enable
 
 * COMPARATOR INPUT
 xcompare_in compare_pin CMP VDDD VSS sg13g2_buf_1           ; one kit input on the comparator latch

@@ -1,5 +1,5 @@
 * gt_por: power-on reset of the calibration logic
-.subckt gt_por VDDD VSS POR_N
+.subckt gt_por VDDD VSS READY POR_N
 
 * LEVEL DETECTOR
 * The NMOS takes the detector output low once VDDD exceeds one PMOS and one NMOS gate voltage at
@@ -13,10 +13,15 @@ csense_wire sense VSS 2f
 cdetect_wire detect VSS 2f
 
 * DELAY
-xready ready detect VDDD VSS sg13g2_inv_1
-xdelay_r ready delay VSS rhigh w=0.5u l=33.8u b=9                                                       ; 1 Mohm
+* The delay runs only while VDDD is above the trip and READY, from gt_bias at VCC, shows the bias up. A fall
+* of READY, or of VDDD while it can still turn the NMOS on, empties the capacitor.
+xsupply_up supply_up detect VDDD VSS sg13g2_inv_1
+xhold hold supply_up READY VDDD VSS sg13g2_nand2_1
+xcharge charge hold VDDD VSS sg13g2_inv_1
+xdelay_r charge delay VSS rhigh w=0.5u l=33.8u b=9                                                      ; 1 Mohm
 xdelay_c delay VSS cap_cmim w=6u l=6u                                                                   ; 65 to 180 ns after a fast ramp
-xdischarge delay detect VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u    ; restarts the delay on a supply dip
+xdischarge delay hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u      ; restarts the delay
+cready_wire READY VSS 2f
 
 * SCHMITT TRIGGER
 xschmitt_p1 upper delay VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -14,7 +14,8 @@ vvddd vddd 0 {vddd}
 * gt_bias makes VR, VD and IDET; IDAC and IBUF see their own loads' reference devices
 vref_src vref_pin 0 0.6
 rvref vref_pin vref 1k
-xbias vcc 0 vref vcc idac ibuf idet vd vr vbb gt_bias
+xbias vcc 0 vref vcc idac ibuf idet vd vr vbb ready gt_bias
+cready ready 0 3f                                  ; gt_por's NAND input
 xdac_ref idac idac vcc vcc sg13_lv_pmos w=12u l=0.5u ng=8 as=2.2p ad=2.2p ps=18u pd=18u
 xbuf_ref ibuf ibuf 0 0 sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 cvbb vbb 0 0.2p

@@ -15,8 +15,9 @@ CONFIGS = ("signoff/goringtripler.toml", "signoff/gt_core.toml")
 TOP = "spice/goringtripler.spice"
 
 # netlist behind each bench's figures; a bench missing here fails the generation, so none goes unlabelled
-WHOLE = {"cal", "startup", "inphase", "cosim_smoke", "selectivity", "modes", "mode_start"}
-BLOCK = {"comparator", "bias_loop", "bias_startup", "detector", "dac_step", "buffer_bias", "power_on", "por_ramp"}
+WHOLE = {"cal", "startup", "inphase", "cosim_smoke", "selectivity", "modes", "mode_start", "power_up"}
+BLOCK = {"comparator", "bias_loop", "bias_startup", "bias_ready", "detector", "dac_step", "buffer_bias", "power_on",
+         "por_ramp"}
 NETLIST = {
     **{bench: "extracted core" for bench in WHOLE},
     **{bench: "schematic" for bench in BLOCK},

@@ -22,7 +22,7 @@ goringtripler is a 126 GHz D-band LO source on IHP SG13G2. A three-stage npn13G2
                                             +-----------+
                                                   ^ POR_N
                                             +-----------+
-                                            |  gt_por   |<-- VDDD
+                                            |  gt_por   |<-- VDDD, READY of gt_bias
                                             +-----------+
 ```
 
@@ -102,15 +102,15 @@ The specification's rows that are not met yet, the parts not built yet, and the 
 | gt_coils | spice/gt_coils.spice | the coils around the core and the buffer (L_d, L_b, L_e, L_x, L_o, L_m) |
 | gt_buffer | spice/gt_buffer.spice | npn13G2 common-emitter stage with its bias mirror and output match |
 | gt_dac | spice/gt_dac.spice | 5-bit current-steering DAC into the diode-connected tail master |
-| gt_bias | spice/gt_bias.spice | V-to-I reference loop, mirrors, swing target VR - VD on 800 ohm, VBB switch |
+| gt_bias | spice/gt_bias.spice | V-to-I reference loop, mirrors, swing target VR - VD on 800 ohm, VBB switch, READY once I0 and the mirrors are up, with two start-up boosts (`doc/blocks/gt_bias.md`) |
 | gt_detector | spice/gt_detector.spice | three AC-coupled emitter followers and three replica followers, each averaged; the replica's shift covers the collectors' harmonics |
 | gt_comparator | spice/gt_comparator.spice | PMOS-input StrongARM with a NOR SR latch |
 | gt_cal | rtl/gt_cal.sv, flow/ | SAR search, two-flop enable synchroniser, reset by EN or the power-on reset; with BANDCAL high, a count of DIVOUT over 68 clock cycles, the band choice and a second search (`doc/blocks/gt_cal.md`); placed and routed by the stock OpenROAD flow |
 | gt_tune | spice/gt_tune.spice | per collector two band MIMs switched to ground and a group of PMOS varactors on VTUNE, the band decode and the well hold (`doc/blocks/gt_tune.md`); characterised alone, not in the whole circuit yet |
 | gt_tap, gt_prescaler | spice/gt_tap.spice, spice/gt_prescaler.spice | three equal collector followers, and the CML divider chain to DIVOUT = f0 / 64 (`doc/blocks/gt_prescaler.md`); not in the whole circuit yet |
-| gt_cal_io, gt_enable | spice/gt_cal_io.spice, spice/gt_enable.spice | kit standard cells at the logic's bridges, staggered enable drives |
+| gt_cal_io, gt_enable | spice/gt_cal_io.spice, spice/gt_enable.spice | kit standard cells at the logic's bridges, staggered enable drives started by EN and POR_N together |
 | gt_supply | spice/gt_supply.spice | MIM decoupling of VCC and VDDD with a damping branch, one beside the core feed and one beside L_o |
-| gt_por | spice/gt_por.spice | power-on reset of the calibration logic: VDDD level detector, delay and Schmitt trigger, joined with EN into the logic's reset |
+| gt_por | spice/gt_por.spice | power-on reset of the calibration logic: VDDD level detector and gt_bias's READY, delay and Schmitt trigger, joined with EN into the logic's reset and the ring's enable (`doc/blocks/gt_por.md`) |
 | goringtripler | spice/goringtripler.spice | top netlist, included by the decks |
 | model | model/, model/model_bench.py | steady-state model of the harmonic powers, the leakage against mismatch and the search, with its parameters from block runs (`doc/model.md`) |
 

@@ -4,7 +4,7 @@ gt_cal is a five-bit successive-approximation search that sets the tail DAC code
 
 ## Search
 
-Two flops synchronise EN. EN low, or the power-on reset POR_N from gt_por, resets every flop at once, which holds CODE at 10000, BAND at 1 and DONE and HOLD low. The asynchronous reset is EN and POR_N together, so EN tied high or raised before VDDD is up still starts the search from the reset code (see `doc/blocks/gt_por.md`). When the reset is released only the first synchroniser flop samples a 1, so it is the only flop that can go metastable.
+Two flops synchronise EN. EN low, or the power-on reset POR_N from gt_por, resets every flop at once, which holds CODE at 10000, BAND at 1 and DONE and HOLD low. The asynchronous reset is EN and POR_N together, so EN tied high or raised before the supplies are up still starts the search from the reset code. gt_por holds POR_N low until VDDD is up and gt_bias shows its reference current and swing target up, and gt_cal_io starts the ring with EN and POR_N together, so the search never runs before there is a swing to find (see `doc/blocks/gt_por.md`). When the reset is released only the first synchroniser flop samples a 1, so it is the only flop that can go metastable.
 
 At the second rising edge after EN the search starts with the reset code already applied, so the bit 4 trial costs no extra cycle. In each cycle the code changes after the rising edge, the DAC and detector settle, the comparator decides at the falling edge, and the next rising edge registers the bit. A comparator output of 1 (swing above target) clears the bit under trial, and the next lower bit is set for its own trial.
 
@@ -106,13 +106,13 @@ The gt_cal_io below still bridges the earlier shell of four inputs and six outpu
 | DN4..DN0 | sg13g2_inv_4, low while the bit is 1 | DAC switch gates, up to 0.1 pF |
 | CODE4..CODE0, DONE | sg13g2_buf_2 | observation pins |
 | ENB1..ENB3 | sg13g2_inv_4 each, after a delay pair | base-feed PMOS switch, 20 um of gate |
-| POR_N (input) | gt_por's sg13g2_inv_2 | one sg13g2_buf_1 into the bridge |
+| POR_N (input) | gt_por's sg13g2_inv_2 | one sg13g2_buf_1 into the bridge and one sg13g2_nand2_2 input |
 
 CMP enters through a sg13g2_buf_1, so the comparator latch sees one standard-cell input. The bridge models stand for the SAR flops: the adc_bridge switches at VDDD/2, and the d_cosim delay of 200 ps and the dac_bridge edges of 50 ps match a sg13g2_dfrbpq_1 into a few fF at the typical corner.
 
 Note that d_cosim has not run the Verilog at the operating point, so every bridge output is 0 there and the DAC sees code 00000. The reset code reaches DN4 about 0.3 ns into the transient. A deck that needs the reset code settled must hold EN low for at least the DAC settling time (2.5 ns) before releasing it.
 
-The three enable drives have the same final inverter and wire load, so the core stays symmetric once enabled. The order of the falling edges is set by the stages in front of each driver: two sg13g2_inv_4 for ENB1, sg13g2_inv_1 and sg13g2_inv_2 for ENB2, and a sg13g2_buf_1 for ENB3. ENB1 therefore passes through three cells, because no single kit cell gives a 30 ps step. We tried tied-input sg13g2_nand2_1 and sg13g2_nor2_1 stages as well, which gave steps of 40 to 107 ps.
+The three enable drives start from EN and POR_N through a sg13g2_nand2_2 and a sg13g2_inv_4, so the ring starts with the search and its staggered kick lands on tails that carry their current. The inverter gives the stagger as sharp an edge as EN had. Behind a sg13g2_and2_1 the start at ss_cold took 0.86 ns against 0.74 ns (`startup`, extracted core). They have the same final inverter and wire load, so the core stays symmetric once enabled. The order of the falling edges is set by the stages in front of each driver: two sg13g2_inv_4 for ENB1, sg13g2_inv_1 and sg13g2_inv_2 for ENB2, and a sg13g2_buf_1 for ENB3. ENB1 therefore passes through three cells, because no single kit cell gives a 30 ps step. We tried tied-input sg13g2_nand2_1 and sg13g2_nor2_1 stages as well, which gave steps of 40 to 107 ps.
 
 ## Verification
 
