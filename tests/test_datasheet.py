@@ -258,3 +258,16 @@ def test_residue_table_is_taken_whole_and_a_missing_or_foreign_one_fails(tmp_pat
     table.write_text("no table here\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.residue_section(table)
+
+
+def test_path_note_beside_its_rows_once():
+    rows = [{"name": name, "about": about, "min": -20, "picked": {"tt": -5.0, "ss_hot": -8.3}, "sample_values": [],
+             "bench": "cal", "config": "goringtripler", "netlist": "extracted core"}
+            for name, about in (("f3", "Frequency"), ("p3", "Power"), ("cal_code_range", "Code"))]
+    text = datasheet.electrical_table(rows)
+    assert row_of(text, "Power (1)")[1] == "at least -20"
+    assert row_of(text, "Code (1)")[1] == "at least -20"
+    assert row_of(text, "Frequency")[1] == "at least -20"
+    assert text.count("(1) Without the emitter and collector path inductance.") == 1
+    assert "(2)" not in text
+    assert "path inductance" not in datasheet.electrical_table(rows[:1])

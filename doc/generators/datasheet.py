@@ -37,6 +37,11 @@ NETLIST_WORDS = {
 }
 NO_CORNER = {"logic", "flow", "symmetry"}
 
+# notes beside rows whose figures leave something out that a reader would take as included
+PATH_NOTE = ("Without the emitter and collector path inductance. With it the search ends at lower codes, at the "
+             "bottom of the DAC range at ff_cold, and P3 after calibration is lower than shown here.")
+ROW_NOTES = {"p3": PATH_NOTE, "p3_typ": PATH_NOTE, "cal_code_range": PATH_NOTE}
+
 PINS = {
     "VCC": ("supply", "analog supply of the core, buffer, bias, DAC and detector"),
     "VDDD": ("supply", "supply of the calibration logic, comparator and code drivers"),
@@ -349,19 +354,35 @@ def electrical(folders, root):
     return result
 
 
+def note_numbers(rows):
+    """The notes that the rows call for, numbered in the order they first appear."""
+    numbers = {}
+    for row in rows:
+        note = ROW_NOTES.get(row["name"])
+        if note and note not in numbers:
+            numbers[note] = len(numbers) + 1
+    return numbers
+
+
 def electrical_table(rows):
+    notes = note_numbers(rows)
     lines = []
     for row in rows:
         name = row.get("about", row["name"])
         if row.get("stretch"):
             name += " (stretch)"
+        if row["name"] in ROW_NOTES:
+            name += f" ({notes[ROW_NOTES[row['name']]]})"
         if row["picked"]:
             lines.append(nominal_line(row, name))
         if row["sample_values"]:
             lines.append((f"{name} ({row['samples']} samples)", limit(row),
                           figure(min(row["sample_values"])), "", figure(max(row["sample_values"])), row.get("unit", ""),
                           run_name(row)))
-    return table(("Parameter", "Limit", "Min", "Typ (tt)", "Max", "Unit", "Run"), lines)
+    text = table(("Parameter", "Limit", "Min", "Typ (tt)", "Max", "Unit", "Run"), lines)
+    if notes:
+        text += "\n\n" + "\n".join(f"({number}) {note}" for note, number in notes.items())
+    return text
 
 
 def nominal_line(row, name):

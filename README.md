@@ -33,10 +33,10 @@ The figures below come from the `signoff run` of both configurations in one `.ci
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
 | f3 (GHz) | 118 to 134 | 125.9 | 120.4 | 119.8 | 133.2 | 132.5 | `cal` |
-| P3 into 50 ohm (dBm) | at least -20 | -5.0 | -6.4 | -8.3 | -4.5 | -3.5 | `cal` |
+| P3 into 50 ohm (dBm), without the path inductance (1) | at least -20 | -5.0 | -6.4 | -8.3 | -4.5 | -3.5 | `cal` |
 | fundamental below P3 (dB), no mismatch | at least 15 | 85.7 | 80.9 | 78.6 | 78.6 | 92.1 | `cal` |
 | swing error after the search (%) | at most 15 | 0.3 | 0.7 | 0.2 | 0.4 | 0.8 | `cal` |
-| code found | 2 to 29 (project row) | 15 | 21 | 28 | 3 | 11 | `cal` |
+| code found, without the path inductance (1) | 2 to 29 (project row) | 15 | 21 | 28 | 3 | 11 | `cal` |
 | search cycles | at most 8 | 7 | 7 | 7 | 7 | 7 | `cal` |
 | supply power (mW) | at most 72 at tt | 45.4 | 39.5 | 43.6 | 45.6 | 52.2 | `cal` |
 | buffer current after the search (mA) |  | 7.3 | 6.1 | 6.2 | 8.7 | 8.9 | `cal` |
@@ -58,13 +58,15 @@ The figures below come from the `signoff run` of both configurations in one `.ci
 | gt_cal worst setup and hold slack at slow and fast, 5 % derate (ns) | at least 0 | 0.838, 0.128 | | | | | `flow` (routed layout) |
 | gt_cal routing violations | 0 | 0 | | | | | `flow` (routed layout) |
 
+(1) Without the emitter and collector path inductance. With it the search ends at lower codes, at the bottom of the DAC range at ff_cold, and P3 after calibration is lower than shown here.
+
 Over the eight fixed-seed mismatch samples at tt, the fundamental lies 58.6 to 73.6 dB below the third harmonic, P3 reads -6.8 to -3.8 dBm, the search ends at codes 12 to 17 and the swing error stays at or below 2.7 %. The four planted faults of the models configuration (the inverted comparator sense in the logic, the bias OTA tail mirrored from its own loop, the buffer's IBUF copy drawn at half width, and the power-on detector pulled up by a PMOS) were caught, and `signoff run signoff/goringtripler.toml` ends SIGNOFF PASS. The whole `.ci/run` took 2067 s, over the 30 minutes aimed at, and 263 CPU-minutes, over the 200 that a machine of two cores needs to finish inside CI's 120 minutes. `make core-residue` adds 22 of them, and the 13 `cal` runs hold most of the rest, and the decision phases and the FFT window hold 70 % of each (`doc/notes/cal-run-time.md`).
 
 The search decides in Gear, which reads the ring about 3 % small (`doc/notes/detector-decision-gear.md`), so the swing it settles at reads about 3 % higher here than with decisions at the FFT window's settings. The records deck `cal_decision` makes those decisions and ends at codes 14 (tt), 26 (ss_hot) and 3 (ff_cold) with the swing 0.3 to 1.8 % below target (extracted core, before the comparator's last resizing and before the core was redrawn).
 
 The steady-state model (`doc/model.md`) takes its parameters from block runs at the same corner and agrees with the transistors' P3 within 0.72 dB at tt, the corner where the specification judges it. Its f3 reads 1.3 to 3.4 % below the transistors'. Over 10,000 draws of npn13G2 area mismatch it puts the fundamental a median 69.0 dB and at least 60.8 dB (1 % point) below the third harmonic at tt, and its search over the comparator and follower offsets takes 7 cycles at every corner with at most 5.6 % swing error (`make model-records`, model). The phase noise at RFOUT is estimated from .noise at -86 dBc/Hz at 1 MHz and -106 dBc/Hz at 10 MHz offset (`make phase-noise`, tt, extracted core), an estimate that leaves out flicker up-conversion and the large-signal noise. The model's records, the f3 comparison with the transistors and the phase-noise estimate come from runs made before the core was redrawn, and were not run again.
 
-The drawn core (20,525 um^2, 911.4 fF of wiring) lies over a stitched Metal1 and Metal2 ground plane. It passes the kit's DRC deck, its full rule set and LVS, its three stages extract with equal capacitance at C, B and P (spreads of at most 0.051 %, project rows), and the planted layout fault is caught by LVS. `signoff run signoff/gt_core.toml` ends SIGNOFF PASS. `make inductance` solves each RF path of the drawing with Palace (`layout/core_inductance.csv`, `doc/notes/core-inductance.md`). The coils' models carry the tank loops (1.9 pH) and the P and B paths (4.5 pH each), and CI's `make core-residue` adds each stage's emitter (7.8 to 8.3 pH) and collector (10.7 pH) paths, which no signoff run can carry, to the extracted core. With them the ring at code 16 reads 118.87 GHz at ss_hot to 130.91 GHz at ff_hot (extracted core with the residue, against 119.83 to 132.61 GHz without), and the figures above are without them. The emitter paths miss their 5 pH budget and f3 misses 1.5 % of margin at one end in each set of runs, both in `signoff/pending`.
+The drawn core (20,525 um^2, 911.4 fF of wiring) lies over a stitched Metal1 and Metal2 ground plane. It passes the kit's DRC deck, its full rule set and LVS, its three stages extract with equal capacitance at C, B and P (spreads of at most 0.051 %, project rows), and the planted layout fault is caught by LVS. `signoff run signoff/gt_core.toml` ends SIGNOFF PASS. `make inductance` solves each RF path of the drawing with Palace (`layout/core_inductance.csv`, `doc/notes/core-inductance.md`). The coils' models carry the tank loops (1.9 pH) and the P and B paths (4.5 pH each), and CI's `make core-residue` adds each stage's emitter (7.8 to 8.3 pH) and collector (10.7 pH) paths, which no signoff run can carry, to the extracted core. With them the ring at code 16 reads 118.87 GHz at ss_hot to 130.91 GHz at ff_hot (extracted core with the residue, against 119.83 to 132.61 GHz without), and the figures above are without them. With them the search ends at lower codes, at the bottom of the DAC range at ff_cold, and P3 after calibration is lower than shown above. The emitter paths miss their 5 pH budget and f3 misses 1.5 % of margin at one end in each set of runs, both in `signoff/pending`.
 
 ### First cut, schematic
 
