@@ -271,3 +271,23 @@ def test_path_note_beside_its_rows_once():
     assert text.count("(1) Without the emitter and collector path inductance.") == 1
     assert "(2)" not in text
     assert "path inductance" not in datasheet.electrical_table(rows[:1])
+
+
+def test_row_without_value_only_where_pending_lists_it(tmp_path):
+    args, out = generate(tmp_path)
+    root = tmp_path / "root"
+    config = root / "signoff" / "goringtripler.toml"
+    config.write_text(config.read_text() + '''
+[[spec]]
+name = "ratio"
+about = "Divider ratio"
+figure = "cal.ratio"
+min = 64
+max = 64
+''')
+    assert datasheet.main(args) == 1
+    (root / "signoff" / "pending").write_text("# rows not met\ngoringtripler:spec:ratio   not met: no edge at ss_hot\n")
+    assert datasheet.main(args) == 0
+    assert row_of(out.read_text(), "Divider ratio")[1:3] == ["64 to 64", "not met, see signoff/pending"]
+    (root / "signoff" / "pending").write_text("goringtripler:spec:ratio_other   not met\n")
+    assert datasheet.main(args) == 1

@@ -17,7 +17,7 @@ TOP = "spice/goringtripler.spice"
 # netlist behind each bench's figures; a bench missing here fails the generation, so none goes unlabelled
 WHOLE = {"cal", "startup", "inphase", "cosim_smoke", "selectivity", "modes", "mode_start", "power_up"}
 BLOCK = {"comparator", "bias_loop", "bias_startup", "bias_ready", "detector", "dac_step", "buffer_bias", "power_on",
-         "por_ramp"}
+         "por_ramp", "prescaler", "tune"}
 NETLIST = {
     **{bench: "extracted core" for bench in WHOLE},
     **{bench: "schematic" for bench in BLOCK},
@@ -40,7 +40,7 @@ NO_CORNER = {"logic", "flow", "symmetry"}
 # notes beside rows whose figures leave something out that a reader would take as included
 PATH_NOTE = ("Without the emitter and collector path inductance. With it the search ends at lower codes, at the "
              "bottom of the DAC range at ff_cold, and P3 after calibration is lower than shown here.")
-ROW_NOTES = {"p3": PATH_NOTE, "p3_typ": PATH_NOTE, "cal_code_range": PATH_NOTE}
+ROW_NOTES = {"p3": PATH_NOTE, "p3_typ": PATH_NOTE, "p3_stretch": PATH_NOTE, "cal_code_range": PATH_NOTE}
 
 PINS = {
     "VCC": ("supply", "analog supply of the core, buffer, bias, DAC and detector"),
@@ -339,15 +339,31 @@ def operating(root):
 
 # GENERATION
 
+def open_rows(root):
+    """Names NAME:spec:ROW of the rows that signoff/pending lists as not met."""
+    names = set()
+    for line in need(root / "signoff" / "pending").read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() and not line.startswith("#") else ""
+        if key.count(":") == 2 and key.split(":")[1] == "spec":
+            names.add(key)
+    return names
+
+
 def electrical(folders, root):
-    """Rows of the electrical table, each with its values and run."""
+    """Rows of the electrical table, each with its values and run. A row with no value is allowed only where
+    signoff/pending lists it, and is shown as open."""
     result = []
+    pending = open_rows(root)
     for config, folder in zip(CONFIGS, folders):
         source = Path(folder) / "spec" / "values.csv"
         values = read_values(source)
         for row in config_rows(config, root):
             if row["name"] not in values:
-                raise DatasheetError(f"{source}: no value of row {row['name']}")
+                if f"{row['config']}:spec:{row['name']}" not in pending:
+                    raise DatasheetError(f"{source}: no value of row {row['name']}")
+                result.append({**row, "netlist": NETLIST[row["bench"]], "picked": {}, "sample_values": [],
+                               "folder": str(folder), "open": True})
+                continue
             picked, samples = corner_values(row, values[row["name"]], source)
             result.append({**row, "netlist": NETLIST[row["bench"]], "picked": picked, "sample_values": samples,
                            "folder": str(folder)})
@@ -373,6 +389,10 @@ def electrical_table(rows):
             name += " (stretch)"
         if row["name"] in ROW_NOTES:
             name += f" ({notes[ROW_NOTES[row['name']]]})"
+        if row.get("open"):
+            lines.append((name, limit(row), "not met, see signoff/pending", "", "", row.get("unit", ""),
+                          run_name(row)))
+            continue
         if row["picked"]:
             lines.append(nominal_line(row, name))
         if row["sample_values"]:

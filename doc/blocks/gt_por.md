@@ -8,7 +8,7 @@ gt_por holds the calibration logic in reset while the supplies and the bias come
 |---|---|---|
 | VDDD, VSS | supply | 1.14 to 1.26 V |
 | READY | in | from gt_bias at VCC, high once I0 and the NMOS mirrors are up; one sg13g2_nand2_1 input |
-| POR_N | out | low in reset, from an sg13g2_inv_2, drives the sg13g2_buf_1 at the POR_N pin of gt_cal_io |
+| POR_N | out | low in reset, from an sg13g2_inv_2, drives the sg13g2_buf_1 at the POR_N pin of gt_cal_io and the sg13g2_nand2_2 of the ring's enable |
 
 ## Design
 
@@ -16,12 +16,12 @@ gt_por holds the calibration logic in reset while the supplies and the bias come
 - The pull-up is a resistor and not a long PMOS. A first version with a 0.15/10 um PMOS pull-up lost to the NMOS's leakage at ff_hot and read the supply as up from zero volts (see the note on the detector pull-up).
 - Behind the detector a kit inverter gives supply_up, and a kit NAND of supply_up and READY gives hold, which is high while either is low. A kit inverter of hold charges about 60 fF of cap_cmim (6 um square) through 1 Mohm of rhigh. An NMOS across the capacitor, driven by hold, empties it while VDDD is below the threshold or READY is low, and while VDDD is still high enough to turn that NMOS on. A dip of VDDD far below the threshold that is shorter than the capacitor's own decay leaves the capacitor charged and POR_N high when VDDD returns (100 ns at 0.3 V at every corner but ff_hot, see `por_dip` below), so after such a dip EN must be taken low and high again to restart the search. A drop of READY with VDDD up restarts the delay at every corner.
 - The capacitor drives a six-transistor Schmitt trigger of kit MOS devices, so the slow RC edge cannot make POR_N chatter, and an sg13g2_inv_2 drives POR_N and its 10 fF wire.
-- Every path runs forward from VDDD to POR_N, and the only feedback is inside the Schmitt trigger, whose input sits at a rail once VDDD is up. An operating point with VDDD at its full value therefore has one solution, with POR_N high.
+- Every path runs forward from VDDD and READY to POR_N, and the only feedback is inside the Schmitt trigger, whose input sits at a rail once VDDD is up. An operating point with VDDD at its full value therefore has one solution, with POR_N high.
 - With VDDD up, the detector's two resistors carry the static current, 1.0 to 2.7 uA over the corners.
 
 ## Testbenches
 
-In both benches READY is tied to VDDD, because they hold no gt_bias and no VCC. The whole circuit's `power_up` bench covers READY.
+In `por_ramp` and `power_on` READY is tied to VDDD, because they hold no gt_bias and no VCC. The whole circuit's `power_up` bench covers READY.
 
 `benches/por_ramp.sp` runs three copies of gt_por, each loaded by the sg13g2_buf_1 of the POR_N pin. One sees VDDD rise in 5 us, one in 20 ns, and one has VDDD up from the operating point, as every other bench starts. `benches/power_on.sp` ramps VDDD from zero in 100 ns with EN high from time zero through 50 ohm and the 100 MHz bench clock running. It holds gt_por, gt_cal_io with the logic in d_cosim, and the real gt_comparator. INN is 0.20 of VDDD from a string of equal rppd units, and INP is a quarter of a buffered copy of POR_N, so the comparator input reads below target while the reset is held and 5 % of VDDD above it after the release. The latch must then change its decision, and the search must clear every trial bit and end at code 00000. The run stops 5 ns after DONE has risen.
 
@@ -70,6 +70,19 @@ The reset holds the code at 10000 and DONE low until the release at every corner
 On the 100 ns ramp the detector trips about 0.1 V higher than on the 5 us ramp, because its 1 Mohm nodes lag a supply that rises at 12 V/us. The project row on the threshold is taken on the 5 us ramp. Every cycle of the running clock costs several hundred time points in the strobe cells and the comparator, so the delay sets most of the run time of `power_on`.
 
 With the block in place, `cosim_smoke` gives reset_code 16, cal_code 13 and switch_code 13 at all five corners (`signoff sim`, one run a corner), so the reset is released at the operating point of a bench with DC supplies.
+
+`benches/power_up.sp` runs the whole circuit as `cal` does, gt_core from its extraction and the logic in d_cosim, but VCC, VDDD and EN rise from zero together in 10 ns through the bond wires and the run has no operating point. The clock runs from the start. The run is coarse until POR_N is released, and from the next clock edge on it follows the calibration deck's phases, with the FFT window in Gear. The figures are those of `cal`, with the search cycles counted from the rise of POR_N. Its rows hold tt and ss_hot in CI (the `.ci/run` at a190570); the other three corners come from `signoff sim` of the same deck on the same circuit.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| release_ns | 231 | 362 | 287 | 181 | 167 |
+| code (`cal` from the operating point) | 15 (15) | 21 (21) | 28 (28) | 3 (3) | 12 (11) |
+| swing_signed_pct | 0.06 | -0.79 | 0.00 | 0.41 | 1.39 |
+| p3_dbm | -4.91 | -6.36 | -8.12 | -4.50 | -2.94 |
+| f3_ghz | 125.86 | 120.34 | 119.69 | 133.14 | 132.38 |
+| cal_cycles | 7 | 7 | 7 | 7 | 7 |
+
+Before gt_por waited for READY, the same bench released the logic at 98.5 ns at tt and 118.9 ns at ss_hot, long before the bias was up, and the search ended at code 00000 with no ring in the window (see the note on the power-up search).
 
 `benches/por_dip.sp` of the records configuration, not run in CI, runs two copies of gt_por, each loaded by the sg13g2_buf_1 of the POR_N pin. In one VDDD falls in 10 ns to 0.3 V for dip_length and returns in 10 ns, with READY tied to it. In the other VDDD stays up and READY, from 1 kohm, is low for 100 ns. dip_reset is 1 when POR_N falls below half of VDDD after VDDD has returned. Schematic, `signoff sim records/records.toml por_dip --at dip_length=100n,300n,2u` at each corner:
 

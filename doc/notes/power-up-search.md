@@ -20,7 +20,7 @@ Our own benches missed it. `power_on` ramps VDDD alone with a synthetic comparat
 - gt_cal_io enables the ring with EN and POR_N together, so the staggered kick lands on tails that carry their current.
 - Two start-up boosts in gt_bias cut the wait. While the OTA is out of balance a short device adds 9 to 13 tail units, and while LAG is high half a PMOS unit adds I0 / 2 into the NC diode. READY now rises 106 to 193 ns after a 10 ns ramp (`bias_ready`, schematic), against I0 alone at 185 to 526 ns before.
 
-After the change, `power_up` releases the logic at 167 to 362 ns and finds the same codes as `cal` at ss_cold, ss_hot and ff_cold (21, 28, 3), one code apart at ff_hot (12 against 11), with the swing within 1.9 % of its target (see the gt_por page for the figures).
+After the change, `power_up` releases the logic at 167 to 362 ns and finds the same codes as `cal` at tt, ss_cold, ss_hot and ff_cold (15, 21, 28, 3), one code higher at ff_hot (12 against 11), with the swing within 1.4 % of its target and P3 at -8.12 dBm or more (the `.ci/run` at a190570 for tt and ss_hot, `signoff sim` for the other corners, extracted core; the table is on the gt_por page).
 
 ## What was tried on the way
 
