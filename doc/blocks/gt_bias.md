@@ -27,7 +27,7 @@ gt_bias turns the bench reference VREF (0.600 V through 1 kohm) into the referen
 - A 0.6 pF MIM across R_T holds V_T against kickback from the detector bases.
 - VBB is the output of an inverter whose PMOS (200/0.13 um) is the switch and whose NMOS pulls VBB to VSS. A three-stage chain from EN drives it.
 - READY is the AND of two current comparisons, each a copy of one loop current against a fraction of another, drawn as fingers of the devices they copy. BAL rises once half of XMA's current (one finger of XML1 on OD) exceeds a quarter of an XMB unit (a stack of four), that is, once the pair is in balance and F is within about 40 mV of VREF. LAG falls once a third of an NMOS mirror finger on NR exceeds one PMOS mirror finger on OG, that is, once the NMOS mirrors, which feed IDAC and the V_T sink, carry three quarters of I0. Neither check has a threshold of its own, so both track the loop over the corners. A MIM on each node holds it where it reads not ready until the copies conduct on a fast ramp.
-- From a dead supply the OTA's 8 uA slewed OG through about 3.5 pF of gate and MIM, and I0 came within 10 % of its value only 185 to 540 ns after a 10 ns ramp. NR then trailed by another 30 to 50 ns, because it charges 10 pF of mirror gates from I0 alone. Two boosts, both off in the steady state, shorten this. While BAL is low a short device (8/1 um) adds 9 to 13 tail units to the OTA. While LAG is high half a PMOS unit adds I0 / 2 into the NC diode, which cannot lift the NMOS mirrors past 1.5 I0 however late it ends.
+- From a dead supply the OTA's 8 uA slewed OG through about 3.5 pF of gate and MIM. Without the boosts, I0 came within 10 % of its value only 185 (ff_hot) to 526 ns (ss_cold) after a 10 ns ramp, and NR trailed by another 26 to 53 ns, because it charges 10 pF of mirror gates from I0 alone (the block before READY on the ramp of `bias_ready`, schematic). Two boosts, both off in the steady state, shorten this. While BAL is low a short device (8/1 um) adds 9 to 13 tail units to the OTA. While LAG is high half a PMOS unit adds I0 / 2 into the NC diode, which cannot lift the NMOS mirrors past 1.5 I0 however late it ends.
 
 ## Testbenches
 
@@ -43,9 +43,9 @@ The IBUF source also feeds `benches/buffer_bias.sp`, whose ibuf_margin_mv is the
 
 ## Start-up fault
 
-The fault bias_tail_from_loop (`tests/faults/bias_tail_from_loop.patch`) replaces XRB by a PMOS copy of OG (8/2 um, about 5 uA at tt) into the tail diode, so the OTA tail follows I0. The loop then has a second state in which no current flows anywhere. An operating point from zero starts with OG low and every PMOS on, so it finds the working state, while a supply ramp with no initial conditions stays in the dead one. On a copy of the project with the patch applied (`signoff sim` of both decks at the five corners, schematic), bias_startup read 0.00003 to 0.0033 uA at tt, ss_cold, ss_hot and ff_cold and bias_loop kept a phase margin of 69.2 to 76.0 deg. At ff_hot the leakage of the short boost device XMBT gives the faulted tail enough current to bring the loop up within 2 us, and bias_startup reads 55.1 uA there, so the slip shows at four corners. Only the ramp catches it, and signoff's fault check runs it on bias_startup.
+The fault bias_tail_from_loop (`tests/faults/bias_tail_from_loop.patch`) replaces XRB by a PMOS copy of OG (8/2 um, about 5 uA at tt) into the tail diode, so the OTA tail follows I0. The loop then has a second state in which no current flows anywhere. An operating point from zero starts with OG low and every PMOS on, so it finds the working state, while a supply ramp with no initial conditions stays in the dead one. On a copy of the project with the patch applied (`signoff sim` of both decks at the five corners, schematic), bias_startup read 0.00003 to 0.0033 uA at tt, ss_cold, ss_hot and ff_cold and bias_loop kept a phase margin of 69.2 to 76.0 deg. At ff_hot the faulted loop comes up within 2 us and bias_startup reads 55.1 uA, so the slip shows at four corners. The leakage of the short boost device XMBT into the faulted tail is the likely path, which was not looked into further. Only the ramp catches it, and signoff's fault check runs it on bias_startup.
 
-The fault bias_ready_one_finger (`tests/faults/bias_ready_one_finger.patch`) sizes the LAG check with one NMOS finger instead of a stack of three, so LAG falls once the NMOS mirrors carry a quarter of I0. On a patched copy, bias_ready read vt_at_ready_pct of 52 to 72 % at the five corners, against at least 90 % in its row.
+The fault bias_ready_one_finger (`tests/faults/bias_ready_one_finger.patch`) sizes the LAG check with one NMOS finger instead of a stack of three, so LAG falls once the NMOS mirrors carry a quarter of I0. On a patched copy, bias_ready read vt_at_ready_pct of 52 to 72 % at the five corners (`signoff sim`, schematic, and signoff's fault check in the `.ci/run` at a190570), against at least 90 % in its row.
 
 ## Results
 
