@@ -3,10 +3,12 @@ goringtripler power-up with EN tied high, whole circuit with the search logic
 .csparam runin_kind=2
 .csparam supply={vdd}
 .csparam level={vddd}
-.csparam ramp=10n
+.param supply_ramp=10n
+.csparam ramp={supply_ramp}
 
-* The calibration deck's circuit, but VCC, VDDD and EN rise from zero together in 10 ns and the run has no
-* operating point, so only the circuit itself can hold the search until its bias and swing target are up.
+* The calibration deck's circuit, but VCC, VDDD and EN rise from zero together in supply_ramp and the run
+* has no operating point, so only the circuit itself can hold the search until its bias and swing target
+* are up.
 * EN follows VDDD, as a pin tied to it would; VREF stays at 0.600 V through 1 kohm and the clock runs from
 * the start. The run is coarse until the power-on reset lets go, and from the first clock edge after that
 * the calibration deck's phases follow, moved to that edge. tmax stays at 2 ps for the whole run, because

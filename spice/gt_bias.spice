@@ -104,13 +104,37 @@ XMRS LAGN LAG VCC VCC sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XMPT NBST OG VCC VCC sg13_lv_pmos w=40u l=2u ng=8 as=8.5p ad=7.6p ps=48.7u pd=43u
 XMPS NC LAGN NBST VCC sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
-* READY = BAL AND NOT LAG
+* SUPPLY CHECK
+* LOW: VCC is below 1.10 V, six elevenths of it against VREF. Below about 1.05 V the detector's bias pulls VD
+* away from VR - V_T, by 30 % at 1.0 V on a slow ramp, so the bias is not ready until VCC is within 4 % of its
+* lowest working value.
+XRVA VCC VS10 VSS rppd w=1u l=76u                  ; eleven equal units, about 20 kohm each
+XRVB VS10 VS9 VSS rppd w=1u l=76u
+XRVC VS9 VS8 VSS rppd w=1u l=76u
+XRVD VS8 VS7 VSS rppd w=1u l=76u
+XRVE VS7 VS6 VSS rppd w=1u l=76u
+XRVF VS6 VS5 VSS rppd w=1u l=76u
+XRVG VS5 VS4 VSS rppd w=1u l=76u
+XRVH VS4 VS3 VSS rppd w=1u l=76u
+XRVI VS3 VS2 VSS rppd w=1u l=76u
+XRVJ VS2 VS1 VSS rppd w=1u l=76u
+XRVK VS1 VSS VSS rppd w=1u l=76u
+XMVA LOW VS6 VT0S VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; pulls LOW down once VS6 > VREF
+XMVB VSD VREF VT0S VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMVC VSD VSD VCC VCC sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMVD LOW VSD VCC VCC sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMVT VT0S NB VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; one XMB unit
+XCV VCC LOW cap_cmim w=5u l=5u
+
+* READY = BAL AND NOT LAG AND NOT LOW
 XMRG BALN BAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRH BALN BAL VCC VCC sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRI READY BALN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRJ READY LAG VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMRK READY LAG RR VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRL RR BALN VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRU READY LOW VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRK READY LAG RR VCC sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMRV RR LOW RS VCC sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMRL RS BALN VCC VCC sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 CWR READY VSS 10f                                  ; wire to gt_por
 
 * VBB SWITCH

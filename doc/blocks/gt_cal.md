@@ -112,7 +112,7 @@ CMP enters through a sg13g2_buf_1, so the comparator latch sees one standard-cel
 
 Note that d_cosim has not run the Verilog at the operating point, so every bridge output is 0 there and the DAC sees code 00000. The reset code reaches DN4 about 0.3 ns into the transient. A deck that needs the reset code settled must hold EN low for at least the DAC settling time (2.5 ns) before releasing it.
 
-The three enable drives start from EN and POR_N through a sg13g2_nand2_2 and a sg13g2_inv_4, so the ring starts with the search and its staggered kick lands on tails that carry their current. The inverter gives the stagger as sharp an edge as EN had. Behind a sg13g2_and2_1 the start at ss_cold took 0.86 ns against 0.74 ns (`startup`, extracted core). They have the same final inverter and wire load, so the core stays symmetric once enabled. The order of the falling edges is set by the stages in front of each driver: two sg13g2_inv_4 for ENB1, sg13g2_inv_1 and sg13g2_inv_2 for ENB2, and a sg13g2_buf_1 for ENB3. ENB1 therefore passes through three cells, because no single kit cell gives a 30 ps step. We tried tied-input sg13g2_nand2_1 and sg13g2_nor2_1 stages as well, which gave steps of 40 to 107 ps.
+The three enable drives start from EN and POR_N through a sg13g2_nand2_2 and a sg13g2_inv_4, so the ring starts with the search and its staggered kick lands on tails that carry their current. The inverter gives the stagger as sharp an edge as EN had, which the start from enable needs. They have the same final inverter and wire load, so the core stays symmetric once enabled. The order of the falling edges is set by the stages in front of each driver: two sg13g2_inv_4 for ENB1, sg13g2_inv_1 and sg13g2_inv_2 for ENB2, and a sg13g2_buf_1 for ENB3. ENB1 therefore passes through three cells, because no single kit cell gives a 30 ps step. We tried tied-input sg13g2_nand2_1 and sg13g2_nor2_1 stages as well, which gave steps of 40 to 107 ps.
 
 ## Verification
 

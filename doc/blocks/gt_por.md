@@ -7,7 +7,7 @@ gt_por holds the calibration logic in reset while the supplies and the bias come
 | Port | Direction | Notes |
 |---|---|---|
 | VDDD, VSS | supply | 1.14 to 1.26 V |
-| READY | in | from gt_bias at VCC, high once I0 and the NMOS mirrors are up; one sg13g2_nand2_1 input |
+| READY | in | from gt_bias at VCC, high once VCC is above 1.10 V and I0 and the NMOS mirrors are up; one sg13g2_nand2_1 input |
 | POR_N | out | low in reset, from an sg13g2_inv_2, drives the sg13g2_buf_1 at the POR_N pin of gt_cal_io and the sg13g2_nand2_2 of the ring's enable |
 
 ## Design
@@ -82,8 +82,6 @@ With the block in place, `cosim_smoke` gives reset_code 16, cal_code 13 and swit
 | f3_ghz | 125.86 | 120.34 | 119.69 | 133.14 | 132.38 |
 | cal_cycles | 7 | 7 | 7 | 7 | 7 |
 
-Before gt_por waited for READY, the same bench released the logic at 98.5 ns at tt and 118.9 ns at ss_hot, long before the bias was up, and the search ended at code 00000 with no ring in the window (see the note on the power-up search).
-
 `benches/por_dip.sp` of the records configuration, not run in CI, runs two copies of gt_por, each loaded by the sg13g2_buf_1 of the POR_N pin. In one VDDD falls in 10 ns to 0.3 V for dip_length and returns in 10 ns, with READY tied to it. In the other VDDD stays up and READY, from 1 kohm, is low for 100 ns. dip_reset is 1 when POR_N falls below half of VDDD after VDDD has returned. Schematic, `signoff sim records/records.toml por_dip --at dip_length=100n,300n,2u` at each corner:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
@@ -97,5 +95,5 @@ Before gt_por waited for READY, the same bench released the logic at 98.5 ns at 
 ## Limits and caveats
 
 - The threshold falls with temperature and with a fast process, from 0.92 V at ss_cold to 0.61 V at ff_hot. The lower limit of the project row (0.5 V) is our choice of a level above which the kit's flops are taken to hold their state. No run here measured that level.
-- On a VDDD ramp slower than the delay, POR_N is released at the threshold once READY is high, so the search can start while VDDD is still below its final value (at ff_hot on the 5 us ramp, at 0.50 of it). READY holds the search for the bias, not for VDDD. Where this matters, EN must be held low until VDDD is up.
+- On a VDDD ramp slower than the delay, POR_N is released at the threshold once READY is high, so the search can start while VDDD is still below its final value (at ff_hot on the 5 us ramp, at 0.50 of it). READY holds the search until VCC is above 1.10 V, but nothing holds it for VDDD. Where VDDD can come up later than VCC, EN must be held low until VDDD is up.
 - Icarus starts every flop unknown, and the d_cosim bridge compares EN's buffer output with a fixed VDDD/2 of the corner's supply. While VDDD is below that level the simulated logic is therefore held in reset by EN as well, and the random start of real flops cannot be seen in these runs. The power_on figures show the reset held until the release and the code and DONE at that instant, which is what the power-on reset must guarantee.
