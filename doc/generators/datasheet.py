@@ -16,8 +16,8 @@ TOP = "spice/goringtripler.spice"
 
 # netlist behind each bench's figures; a bench missing here fails the generation, so none goes unlabelled
 WHOLE = {"cal", "startup", "inphase", "cosim_smoke", "selectivity", "modes", "mode_start", "power_up"}
-BLOCK = {"comparator", "bias_loop", "bias_startup", "bias_ready", "detector", "dac_step", "buffer_bias", "power_on",
-         "por_ramp", "prescaler", "tune"}
+BLOCK = {"comparator", "bias_loop", "bias_startup", "bias_ready", "bias_ready_supply", "detector", "dac_step",
+         "buffer_bias", "power_on", "por_ramp", "prescaler", "tune"}
 NETLIST = {
     **{bench: "extracted core" for bench in WHOLE},
     **{bench: "schematic" for bench in BLOCK},
