@@ -5,7 +5,9 @@
 * The times below hold for a search whose first rising clock edge after the release of the logic's reset
 * falls at 1 ns. A deck that has already run up to that release sets the variable resumed and the vector
 * origin, the time of that edge less 1 ns, and the whole table moves by origin. A deck that sets the
-* variable gear_window runs the FFT window in Gear at reltol 5e-5 (kind 5) instead of trapezoidal.
+* variable gear_window runs the FFT window in Gear at reltol 5e-5 (kind 5) instead of trapezoidal. A deck
+* that sets the variable timer_stops, and saves a node timer that reads 1 V per us, ends its Gear phases at
+* the first time point past their end instead of on a breakpoint there.
 .control
 if $?resumed
   let shift = origin * 1e9
@@ -77,7 +79,12 @@ while phase < count
     stop when time ge $&until
     let least = until - 1e-16
   else
-    stop when time > $&until
+    if $?timer_stops
+      let timer_until = until * 1e6
+      stop when v(timer) > $&timer_until
+    else
+      stop when time > $&until
+    end
   end
   if phase = count - 1
     let least = until - 1e-16

@@ -13,7 +13,11 @@ goringtripler power-up with EN tied high, whole circuit with the search logic
 * the start. The run is coarse until the power-on reset lets go, and from the first clock edge after that
 * the calibration deck's phases follow, moved to that edge. tmax stays at 2 ps for the whole run, because
 * at 20 ps the coarse phases left the ring dead at every decision.
-.save v(xdut.xio.power_pin) v(xdut.xio.clock_pin)
+* TIMER
+* reads the time at 1 V per us, so that a stop on it sets no breakpoint
+vtimer timer 0 pwl(0 0 2u 2)
+rtimer timer 0 1meg
+.save v(xdut.xio.power_pin) v(xdut.xio.clock_pin) v(timer)
 .option method=gear reltol=1e-2
 .tran 2p 2u 0 2p uic
 
@@ -48,9 +52,13 @@ let edge = time[length(time) - 1]
 let origin = 1e-8 * floor((edge - 1e-9) / 1e-8 + 0.5)
 set resumed
 
-* A trapezoidal FFT window, as the calibration deck runs it, stopped with "timestep too small" at its own
-* end at tt here, and ran through once the ramp was 10 ps longer, so this deck takes it in Gear.
+* Every fine phase here must end without a breakpoint. At 170 to 370 ns into the run the first step past
+* one, with the order back at one, failed to converge in a core npn13G2 now and then: the trapezoidal FFT
+* window of the calibration deck stopped with "timestep too small" at its end at tt, and ran through once
+* the ramp was 10 ps longer, and a Gear window did the same at ff_hot. So the window is Gear, and each phase
+* ends at the first time point past its end, read from the timer node.
 set gear_window
+set timer_stops
 .endc
 
 .include cal_phases.inc

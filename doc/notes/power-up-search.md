@@ -18,7 +18,8 @@ Our own benches missed it. `power_on` ramps VDDD alone with a synthetic comparat
 - gt_bias raises READY once its OTA is in balance and its NMOS mirrors carry three quarters of I0. Both checks compare copies of the loop's own currents, so they need no reference of their own.
 - gt_por's delay runs only while both VDDD is above the trip and READY is high, and restarts whenever either falls.
 - gt_cal_io enables the ring with EN and POR_N together, so the staggered kick lands on tails that carry their current.
-- Two start-up boosts in gt_bias cut the wait. While the OTA is out of balance a short device adds 9 to 13 tail units, and while LAG is high half a PMOS unit adds I0 / 2 into the NC diode. READY now rises 106 to 193 ns after a 10 ns ramp (`bias_ready`, schematic), against I0 alone at 185 to 526 ns before.
+- Two start-up boosts in gt_bias cut the wait. While the OTA is out of balance a short device adds 9 to 13 tail units, and while LAG is high half a PMOS unit adds I0 / 2 into the NC diode. READY now rises 108 to 196 ns after a 10 ns ramp (`bias_ready`, schematic), against I0 alone at 185 to 526 ns before.
+- READY also waits for VCC above 1.10 V. With the first two checks alone, a 1 us ramp of VCC, VDDD and EN (`power_up` with `supply_ramp=1u`, tt, extracted core) released the logic at 893 ns with VCC at 1.07 V. The detector's bias then pulled VD away from VR - V_T, which read 530 mV, every decision read the swing low, and the search ended at code 31 with the swing 12 % high in the window while VCC was still rising. With the supply check the same run releases the logic at 1058 ns, once VCC is up.
 
 After the change, `power_up` releases the logic at 167 to 362 ns and finds the same codes as `cal` at tt, ss_cold, ss_hot and ff_cold (15, 21, 28, 3), one code higher at ff_hot (12 against 11), with the swing within 1.4 % of its target and P3 at -8.12 dBm or more (the `.ci/run` at a190570 for tt and ss_hot, `signoff sim` for the other corners, extracted core; the table is on the gt_por page).
 
@@ -28,4 +29,5 @@ After the change, `power_up` releases the logic at 167 to 362 ns and finds the s
 - A kick that pulled OG down with eight NB units against a PMOS clamp. The kick's NB fingers slowed NB itself, and the clamp had to switch off before the loop could settle, so the tail boost replaced it.
 - READY joined with POR_N after the delay instead of gating the delay was considered and not built. It would release the logic while V_T still overshoots from the boosts, and any chatter of READY would reach the logic.
 - The ring's enable first went through a sg13g2_and2_1 of EN and POR_N. Its soft edge shrank the stagger, and the start from enable at ss_cold took 0.86 ns against 0.74 ns (`startup`, extracted core). A sg13g2_nand2_2 and a sg13g2_inv_4 give 0.74 ns again.
+- The FFT window of `power_up` first ran trapezoidal, as in `cal`, and then in Gear. Each stopped once with "timestep too small" at its own end (at tt, and at ff_hot), in a core npn13G2, on the first step past the breakpoint that ends the phase, 170 to 300 ns into the run. The same runs went through with a ramp 10 ps longer or at the other corners. The deck now ends each of its phases at the first time point past its end, read from a timer node, so no phase end is a breakpoint.
 - A step limit of 20 ps, so that the wait before the release would cost fewer steps, tried on a copy of the `cal` deck at tt. Gear then damped the ring to nothing in the coarse phases, every decision read -0.3 V and the search ended at code 31, so `power_up` keeps the 2 ps limit throughout.
