@@ -28,14 +28,14 @@ goringtripler is a 126 GHz D-band LO source on IHP SG13G2. A three-stage npn13G2
 
 ## Results
 
-The figures below come from the `signoff run` of both configurations in one `.ci/run` on a fresh clone of main at commit a190570 beside the shared folder, with an empty HOME. It took 3020 s of wall time and 278 CPU-minutes on the 8-core machine. In every whole-circuit bench gt_core is simulated from its extracted layout, and the other blocks from their schematics, so each figure is extracted in that sense; the rows marked schematic run blocks alone. Core swing is the mean fundamental amplitude at the three collectors, and the swing error is taken against the nominal target 2 VREF / 3 = 0.400 V. The `cal` figures are read in a 1 ns window that ends 0.1 ns before the falling clock edge at 66 ns, 3.6 ns after the last code step. The `power_up` figures come from the same circuit with VCC, VDDD and EN rising from zero together in 10 ns and no operating point, read in the same window after its own search, which starts once the power-on reset lets go. The datasheet, `doc/datasheet.md`, is generated from the same run folders by `make datasheet`.
+The figures below come from the `signoff run` of both configurations in one `.ci/run` on a fresh clone of main at commit 9ba58dc beside the shared folder, with an empty HOME. It took 4200 s of wall time and 407 CPU-minutes on the 8-core machine. In every whole-circuit bench gt_core is simulated from its extracted layout, and the other blocks from their schematics, so each figure is extracted in that sense; the rows marked schematic run blocks alone. Core swing is the mean fundamental amplitude at the three collectors, and the swing error is taken against the nominal target 2 VREF / 3 = 0.400 V. The `cal` figures are read in a 1 ns window that ends 0.1 ns before the falling clock edge at 66 ns, 3.6 ns after the last code step. The `power_up` figures come from the same circuit with VCC, VDDD and EN rising from zero together in 10 ns and no operating point, read in the same window after its own search, which starts once the power-on reset lets go. The datasheet, `doc/datasheet.md`, is generated from the same run folders by `make datasheet`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
 | f3 (GHz) | 118 to 134 | 125.9 | 120.4 | 119.8 | 133.2 | 132.5 | `cal` |
 | P3 into 50 ohm (dBm), without the path inductance (1) | at least -20 | -5.0 | -6.4 | -8.3 | -4.5 | -3.5 | `cal` |
-| fundamental below P3 (dB), no mismatch | at least 15 | 86.2 | 87.0 | 89.6 | 73.0 | 82.9 | `cal` |
-| swing error after the search (%) | at most 15 | 0.3 | 0.7 | 0.3 | 0.4 | 0.8 | `cal` |
+| fundamental below P3 (dB), no mismatch | at least 15 | 86.3 | 88.4 | 84.0 | 74.8 | 82.4 | `cal` |
+| swing error after the search (%) | at most 15 | 0.3 | 0.7 | 0.2 | 0.4 | 0.8 | `cal` |
 | code found, without the path inductance (1) | 2 to 29 (project row) | 15 | 21 | 28 | 3 | 11 | `cal` |
 | search cycles | at most 8 | 7 | 7 | 7 | 7 | 7 | `cal` |
 | supply power (mW) | at most 72 at tt | 45.4 | 39.5 | 43.6 | 45.6 | 52.2 | `cal` |
@@ -44,12 +44,13 @@ The figures below come from the `signoff run` of both configurations in one `.ci
 | swing error after a power-up with EN high (%) | at most 15 (project row) | 0.06 |  | 0.00 |  |  | `power_up` |
 | P3 after a power-up with EN high (dBm) | at least -20 (project row) | -4.9 |  | -8.1 |  |  | `power_up` |
 | code found and search cycles after a power-up with EN high | cycles at most 8 (project row) | 15, 7 |  | 28, 7 |  |  | `power_up` |
-| release of the search after the power-up (ns) |  | 231 |  | 287 |  |  | `power_up` |
+| release of the search after the power-up (ns) |  | 233 |  | 290 |  |  | `power_up` |
 | comparator offset, no mismatch (mV) |  | -4.2 | -3.0 | -3.8 | -3.3 | -4.6 | `comparator` |
-| bias loop phase margin (deg) | at least 60 | 76.1 | 75.4 | 79.2 | 71.8 | 76.3 | `bias_loop` |
+| bias loop phase margin (deg) | at least 60 | 76.1 | 75.4 | 79.2 | 71.8 | 76.4 | `bias_loop` |
 | I0 after a supply ramp (uA) | 40 to 60 | 50.1 | 45.9 | 45.0 | 56.2 | 55.2 | `bias_startup` |
 | V_T at READY's first rise on a 10 ns ramp (%) | at least 90 (project row) | 122 | 127 | 121 | 123 | 119 | `bias_ready` (schematic) |
-| READY's first rise after a 10 ns ramp (ns) |  | 136 | 193 | 172 | 106 | 112 | `bias_ready` (schematic) |
+| READY's first rise after a 10 ns ramp (ns) |  | 138 | 196 | 175 | 108 | 114 | `bias_ready` (schematic) |
+| VCC at READY's rise, the supply check (V) | 1.05 to 1.12 (project row) | 1.103 | 1.101 | 1.103 | 1.104 | 1.106 | `bias_ready_supply` (schematic) |
 | in-phase loop gain, worst of codes 0, 16, 31 | below 1 (project row) | 0.52 | 0.53 | 0.42 | 0.64 | 0.52 | `inphase` |
 | buffer mirror margin (mV) | at least 50 (project row) | 172 | 84 | 130 | 213 | 190 | `buffer_bias` (schematic) |
 | buffer current at idle (mA) | 5.5 to 9.0 (project row) | 7.08 | 5.86 | 6.05 | 8.43 | 8.45 | `buffer_bias` (schematic) |
@@ -58,7 +59,7 @@ The figures below come from the `signoff run` of both configurations in one `.ci
 | power-on threshold (V) | 0.5 to 1.0 (project row) | 0.765 | 0.918 | 0.807 | 0.724 | 0.606 | `por_ramp` (schematic) |
 | core f3 at code 16 (GHz) | 118 to 134 | 125.9 | 120.5 | 119.8 | 132.6 | 132.5 | `ring` of `signoff/gt_core.toml` |
 | V_BC peak at code 16 (mV) | about 500 (pending) | 654 | 659 | 571 | 702 | 639 | `ring` of `signoff/gt_core.toml` |
-| comparator offset (mV) | sigma at most 5 | sigma 2.16 over 30 samples | | | | | `comparator` |
+| comparator offset (mV) | sigma at most 5 | sigma 2.25 over 30 samples | | | | | `comparator` |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | | | `logic` |
 | model P3 less transistor P3 (dB), model | magnitude at most 2 at tt | 0.72 | | | | | `model` |
 | gt_cal worst setup and hold slack at slow and fast, 5 % derate (ns) | at least 0 | 0.170, 0.067 | | | | | `flow` (routed layout) |
@@ -66,7 +67,7 @@ The figures below come from the `signoff run` of both configurations in one `.ci
 
 (1) Without the emitter and collector path inductance. With it the search ends at lower codes, at the bottom of the DAC range at ff_cold, and P3 after calibration is lower than shown here.
 
-Over the eight fixed-seed mismatch samples at tt, the fundamental lies 58.5 to 70.7 dB below the third harmonic, P3 reads -6.6 to -4.3 dBm, the search ends at codes 12 to 17 and the swing error stays at or below 2.3 %. The six planted faults of the models configuration (the inverted comparator sense and the band chosen the wrong way round in the logic, the bias OTA tail mirrored from its own loop, gt_bias's LAG check sized with one finger, the buffer's IBUF copy drawn at half width, and the power-on detector pulled up by a PMOS) were caught. `signoff run signoff/goringtripler.toml` ends SIGNOFF OPEN, with the prescaler's ratio at ss_hot and ss_cold its only open item, listed in `signoff/pending`. The whole `.ci/run` took 3020 s, over the 30 minutes aimed at, and 278 CPU-minutes, over the 200 that a machine of two cores needs to finish inside CI's 120 minutes. `make core-residue` adds 16 of them. The 13 `cal` runs hold most of the rest, their decision phases and FFT window 70 % of each (`doc/notes/cal-run-time.md`), and the two `power_up` runs took 1101 s (tt) and 1166 s (ss_hot) of wall time beside the others, with 641,000 and 684,000 Newton iterations against 382,000 for `cal` at tt.
+Over the eight fixed-seed mismatch samples at tt, the fundamental lies 57.9 to 72.6 dB below the third harmonic, P3 reads -6.1 to -4.3 dBm, the search ends at codes 13 to 17 and the swing error stays at or below 2.3 %. Over ten fixed-seed mismatch samples at ss_cold, READY's supply check trips at 1.092 to 1.110 V of VCC (`bias_ready_supply`, schematic), and a 1 us ramp of VCC, VDDD and EN releases the search at 1058 ns at tt and 1190 ns at ss_cold, once VCC is up, with the same codes and swing as the fast ramp (`signoff sim` of `power_up` with `supply_ramp=1u`, extracted core; see the gt_por page). The six planted faults of the models configuration (the inverted comparator sense and the band chosen the wrong way round in the logic, the bias OTA tail mirrored from its own loop, gt_bias's LAG check sized with one finger, the buffer's IBUF copy drawn at half width, and the power-on detector pulled up by a PMOS) were caught. `signoff run signoff/goringtripler.toml` ends SIGNOFF OPEN, with the prescaler's ratio at ss_hot and ss_cold its only open item, listed in `signoff/pending`. The whole `.ci/run` took 4200 s, over the 30 minutes aimed at, and 407 CPU-minutes, over the 200 that a machine of two cores needs to finish inside CI's 120 minutes. `make core-residue` adds 16 of them. The 13 `cal` runs hold most of the rest, their decision phases and FFT window 70 % of each (`doc/notes/cal-run-time.md`), and the two `power_up` runs took 1448 s (tt) and 1466 s (ss_hot) of wall time beside the others, with 662,000 and 680,000 Newton iterations against 382,000 for `cal` at tt. The `cal` runs needed the same Newton iterations as in the `.ci/run` at a190570 (3020 s, 278 CPU-minutes), and each took longer beside the others (1482 s at tt against 971 s there); the cause of that was not looked into.
 
 The search decides in Gear, which reads the ring about 3 % small (`doc/notes/detector-decision-gear.md`), so the swing it settles at reads about 3 % higher here than with decisions at the FFT window's settings. The records deck `cal_decision` makes those decisions and ends at codes 14 (tt), 26 (ss_hot) and 3 (ff_cold) with the swing 0.3 to 1.8 % below target (extracted core, before the comparator's last resizing and before the core was redrawn).
 

@@ -47,7 +47,7 @@ The IBUF source also feeds `benches/buffer_bias.sp`, whose ibuf_margin_mv is the
 
 The fault bias_tail_from_loop (`tests/faults/bias_tail_from_loop.patch`) replaces XRB by a PMOS copy of OG (8/2 um, about 5 uA at tt) into the tail diode, so the OTA tail follows I0. The loop then has a second state in which no current flows anywhere. An operating point from zero starts with OG low and every PMOS on, so it finds the working state, while a supply ramp with no initial conditions stays in the dead one. On a copy of the project with the patch applied (`signoff sim` of both decks at the five corners, schematic), bias_startup read 0.00003 to 0.0033 uA at tt, ss_cold, ss_hot and ff_cold and bias_loop kept a phase margin of 69.2 to 76.0 deg. At ff_hot the faulted loop comes up within 2 us and bias_startup reads 55.1 uA, so the slip shows at four corners. The leakage of the short boost device XMBT into the faulted tail is the likely path, which was not looked into further. Only the ramp catches it, and signoff's fault check runs it on bias_startup.
 
-The fault bias_ready_one_finger (`tests/faults/bias_ready_one_finger.patch`) sizes the LAG check with one NMOS finger instead of a stack of three, so LAG falls once the NMOS mirrors carry a quarter of I0. On a patched copy, bias_ready read vt_at_ready_pct of 52 to 72 % at the five corners (`signoff sim`, schematic, and signoff's fault check in the `.ci/run` at a190570), against at least 90 % in its row.
+The fault bias_ready_one_finger (`tests/faults/bias_ready_one_finger.patch`) sizes the LAG check with one NMOS finger instead of a stack of three, so LAG falls once the NMOS mirrors carry a quarter of I0. On a patched copy, bias_ready read vt_at_ready_pct of 52 to 72 % at the five corners (`signoff sim`, schematic, and signoff's fault check in the `.ci/run` at 9ba58dc), against at least 90 % in its row.
 
 ## Results
 
