@@ -314,5 +314,5 @@ how bad it was, what changed, and the run that now covers it. Results of those r
    * - R35
      - With EN tied high the search ran before the bias and ended at code 0.
      - Breaks swing and P3
-     - gt_bias READY gates gt_por's delay; the ring starts with POR_N.
-     - ``power_up``, ``bias_ready``
+     - gt_bias READY, which also waits for VCC above 1.10 V, gates gt_por's delay; the ring starts with POR_N.
+     - ``power_up``, ``bias_ready``, ``bias_ready_supply``
