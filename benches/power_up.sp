@@ -52,8 +52,8 @@ let edge = time[length(time) - 1]
 let origin = 1e-8 * floor((edge - 1e-9) / 1e-8 + 0.5)
 set resumed
 
-* Every fine phase here must end without a breakpoint. At 170 to 370 ns into the run the first step past
-* one, with the order back at one, failed to converge in a core npn13G2 now and then: the trapezoidal FFT
+* Every fine phase here must end without a breakpoint. The first step past one, with the order back at
+* one, failed to converge in a core npn13G2 now and then: the trapezoidal FFT
 * window of the calibration deck stopped with "timestep too small" at its end at tt, and ran through once
 * the ramp was 10 ps longer, and a Gear window did the same at ff_hot. So the window is Gear, and each phase
 * ends at the first time point past its end, read from the timer node.

@@ -29,6 +29,6 @@ After the change, `power_up` releases the logic at 169 to 366 ns and finds the s
 - A kick that pulled OG down with eight NB units against a PMOS clamp. The kick's NB fingers slowed NB itself, and the clamp had to switch off before the loop could settle, so the tail boost replaced it.
 - READY joined with POR_N after the delay instead of gating the delay was considered and not built. It would release the logic while V_T still overshoots from the boosts, and any chatter of READY would reach the logic.
 - The ring's enable first went through a sg13g2_and2_1 of EN and POR_N. Its soft edge shrank the stagger, and the start from enable at ss_cold took 0.86 ns against 0.74 ns (`startup`, extracted core). A sg13g2_nand2_2 and a sg13g2_inv_4 give 0.74 ns again.
-- The FFT window of `power_up` first ran trapezoidal, as in `cal`, and then in Gear. Each stopped once with "timestep too small" at its own end (at tt, and at ff_hot), in a core npn13G2, on the first step past the breakpoint that ends the phase, 170 to 300 ns into the run. The same runs went through with a ramp 10 ps longer or at the other corners. The deck now ends each of its phases at the first time point past its end, read from a timer node, so no phase end is a breakpoint.
+- The FFT window of `power_up` first ran trapezoidal, as in `cal`, and then in Gear. Each stopped once with "timestep too small" at its own end (at tt, and at ff_hot), in a core npn13G2, on the first step past the breakpoint that ends the phase. The same runs went through with a ramp 10 ps longer or at the other corners. The deck now ends each of its phases at the first time point past its end, read from a timer node, so no phase end is a breakpoint.
 - A step limit of 20 ps, so that the wait before the release would cost fewer steps, tried on a copy of the `cal` deck at tt. Gear then damped the ring to nothing in the coarse phases, every decision read -0.3 V and the search ended at code 31, so `power_up` keeps the 2 ps limit throughout.
 - The model bench's operating points at each code (`benches/model/tail_op.sp`) failed at code 30 at tt once READY and the boosts were in gt_bias: ngspice's direct Newton start and each fallback after it (dynamic and true gmin stepping, source stepping, the transient op) ended with "timestep too small", and the specification's model agreement row had no value (`.ci/run` at 918dfbd). With `.option noopiter` the deck starts from gmin stepping, converges at all 32 codes, and gives the same figures at the other 31 codes and the same 0.72 dB agreement at tt as before (`signoff sim ... model --corner tt`).
