@@ -316,3 +316,10 @@ how bad it was, what changed, and the run that now covers it. Results of those r
      - Breaks swing and P3
      - gt_bias READY, which also waits for VCC above 1.10 V, gates gt_por's delay; the ring starts with POR_N.
      - ``power_up``, ``bias_ready``, ``bias_ready_supply``
+   * - R36
+     - Each collector rung faced an emitter stack's Metal3 0.23 um away over 1.85 um, where M3.e asks for
+       0.24 um beside lines wider than 0.39 um: 18 spaces in the core. The kit's deck reports no M3.e.
+     - Breaks the kit's layout rules
+     - The rungs start 1.01 um above their HBT row. ``layout/wide_space.py`` checks M1.e, M1.f, Mn.e and
+       Mn.f, which the deck does not report.
+     - ``make layout-space`` in CI; ``tests/test_wide_space.py``

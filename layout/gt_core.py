@@ -38,6 +38,7 @@ X_PORT = (0.0, -15.0)  # where L_e meets the junction, about 30 um from each blo
 C_TM1_BOTTOM = 5.9  # local y where the collector's TopMetal1 starts, 1.65 um above the cover
 STRAP_EAST = 7.4  # the collector strap to the tank as wide as the block
 POST = (-9.7, -7.3)  # x extent of the collector ladder's post, outside the emitter stacks
+RUNG = 1.01  # a collector rung's lower edge above its HBT row: 0.24 um (M3.e) clear of the emitter stack's Metal3
 TANK_ORIGIN = (-8.8, 17.3)
 COUPLING_ORIGIN = (-8.8, 8.3)
 BASE_RES_ORIGIN = (9.2, 9.0)
@@ -167,9 +168,9 @@ def stage_cell(devices):
 
     # collector ladder on Metal3, base ladder on Metal2 with its riser to R_b
     low, high = HBT_ROWS
-    rect(cell, M3, -8.7, high + 1.0, 6.9, 7.2)
-    rect(cell, M3, -8.7, low + 1.0, 6.9, 0.3)
-    rect(cell, M3, POST[0], low + 1.0, POST[1], 7.2)
+    rect(cell, M3, -8.7, high + RUNG, 6.9, 7.2)
+    rect(cell, M3, -8.7, low + RUNG, 6.9, 0.3)
+    rect(cell, M3, POST[0], low + RUNG, POST[1], 7.2)
     rect(cell, M2, -6.9, high - 2.6, 8.7, high - 1.025)
     rect(cell, M2, -6.9, low - 2.6, 8.7, low - 1.025)
     rx, ry = BASE_RES_ORIGIN
@@ -497,8 +498,8 @@ def rf_paths():
                                      "rects": ground(rects) + rects, "ports": ports}
 
         # collector ladder to the tank's top plate
-        rects = [box(M3, -8.7, high + 1.0, 6.9, 7.2, origin), box(M3, -8.7, low + 1.0, 6.9, 0.3, origin),
-                 box(M3, POST[0], low + 1.0, POST[1], 7.2, origin), box(V3, -8.7, 6.1, 6.9, 7.2, origin),
+        rects = [box(M3, -8.7, high + RUNG, 6.9, 7.2, origin), box(M3, -8.7, low + RUNG, 6.9, 0.3, origin),
+                 box(M3, POST[0], low + RUNG, POST[1], 7.2, origin), box(V3, -8.7, 6.1, 6.9, 7.2, origin),
                  box(M4, -8.7, 6.1, 6.9, 7.2, origin), box(V4, -8.7, 6.1, 6.9, 7.2, origin), box(M5, -8.7, 6.1, 6.9, 7.2, origin),
                  box(TV1, -8.7, 6.1, 6.9, 7.2, origin), box(TM1, -9.2, C_TM1_BOTTOM, 7.4, C_TM1_BOTTOM + 1.7, origin),
                  box(TM1, -9.2, C_TM1_BOTTOM, STRAP_EAST, TANK_ORIGIN[1] + 1.0, origin), box(TM1, *tank, origin)]

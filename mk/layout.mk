@@ -21,7 +21,7 @@ PCELLS := \
 	row_tap:ptap1:w=76u_l=0.5u
 PCELL_GDS := $(foreach entry,$(PCELLS),$(LAYOUT_DIR)/cells/$(word 1,$(subst :, ,$(entry))).gds)
 
-.PHONY: gds layout layout-drc layout-png
+.PHONY: gds layout layout-drc layout-space layout-png
 
 # DRAWING AND EXTRACTION ONLY, FOR CI BEFORE SIGNOFF
 gds: $(CORE_EXTRACTED)
@@ -46,7 +46,11 @@ layout-drc: $(CORE_GDS)
 	  -rd report=$(abspath $(LAYOUT_DIR)/drc.lyrdb) -rd log=$(abspath $(LAYOUT_DIR)/drc.log) > $(LAYOUT_DIR)/drc.out
 	$(PYTHON) layout/drc_count.py $(LAYOUT_DIR)/drc.lyrdb gt_core
 
-layout: gds layout-drc
+# The kit's deck reports no space beside a wide line (M1.e, M1.f, Mn.e, Mn.f), so this check stands in for those rules
+layout-space: $(CORE_GDS)
+	$(PYTHON) layout/wide_space.py $(CORE_GDS) gt_core
+
+layout: gds layout-drc layout-space
 	$(SIGNOFF) run $(CORE_CONFIG)
 
 layout-png: doc/layout.png

@@ -73,7 +73,7 @@ The search decides in Gear, which reads the ring about 3 % small (`doc/notes/det
 
 The steady-state model (`doc/model.md`) takes its parameters from block runs at the same corner and agrees with the transistors' P3 within 0.72 dB at tt, the corner where the specification judges it. Its f3 reads 1.3 to 3.4 % below the transistors'. Over 10,000 draws of npn13G2 area mismatch it puts the fundamental a median 69.0 dB and at least 60.8 dB (1 % point) below the third harmonic at tt, and its search over the comparator and follower offsets takes 7 cycles at every corner with at most 5.6 % swing error (`make model-records`, model). The phase noise at RFOUT is estimated from .noise at -86 dBc/Hz at 1 MHz and -106 dBc/Hz at 10 MHz offset (`make phase-noise`, tt, extracted core), an estimate that leaves out flicker up-conversion and the large-signal noise. The model's records, the f3 comparison with the transistors and the phase-noise estimate come from runs made before the core was redrawn, and were not run again.
 
-The drawn core (20,525 um^2, 911.4 fF of wiring) lies over a stitched Metal1 and Metal2 ground plane. It passes the kit's DRC deck, its full rule set and LVS, its three stages extract with equal capacitance at C, B and P (spreads of at most 0.051 %, project rows), and the planted layout fault is caught by LVS. `signoff run signoff/gt_core.toml` ends SIGNOFF PASS. `make inductance` solves each RF path of the drawing with Palace (`layout/core_inductance.csv`, `doc/notes/core-inductance.md`). The coils' models carry the tank loops (1.9 pH) and the P and B paths (4.5 pH each), and CI's `make core-residue` adds each stage's emitter (7.8 to 8.3 pH) and collector (10.7 pH) paths, which no signoff run can carry, to the extracted core. With them the ring at code 16 reads 118.87 GHz at ss_hot to 130.91 GHz at ff_hot (extracted core with the residue, against 119.83 to 132.61 GHz without), and the figures above are without them. With them the search ends at lower codes, at the bottom of the DAC range at ff_cold, and P3 after calibration is lower than shown above. The emitter paths miss their 5 pH budget and f3 misses 1.5 % of margin at one end in each set of runs, both in `signoff/pending`.
+The drawn core (20,525 um^2, 911.4 fF of wiring) lies over a stitched Metal1 and Metal2 ground plane. It passes the kit's DRC deck and its full rule set, the project's check of the space beside wide lines, which that deck does not report (`make layout-space`), and LVS, its three stages extract with equal capacitance at C, B and P (spreads of at most 0.051 %, project rows), and the planted layout fault is caught by LVS. `signoff run signoff/gt_core.toml` ends SIGNOFF PASS. `make inductance` solves each RF path of the drawing with Palace (`layout/core_inductance.csv`, `doc/notes/core-inductance.md`). The coils' models carry the tank loops (1.9 pH) and the P and B paths (4.5 pH each), and CI's `make core-residue` adds each stage's emitter (7.8 to 8.3 pH) and collector (10.7 pH) paths, which no signoff run can carry, to the extracted core. With them the ring at code 16 reads 118.87 GHz at ss_hot to 130.91 GHz at ff_hot (extracted core with the residue, against 119.83 to 132.61 GHz without), and the figures above are without them. With them the search ends at lower codes, at the bottom of the DAC range at ff_cold, and P3 after calibration is lower than shown above. The emitter paths miss their 5 pH budget and f3 misses 1.5 % of margin at one end in each set of runs, both in `signoff/pending`.
 
 ### First cut, schematic
 
@@ -129,7 +129,7 @@ Design notes are in `doc/` (block notes in `doc/blocks/`, design failures in `do
 
 ## Tools
 
-The project needs ngspice 45 with the kit's OSDI models, Icarus Verilog, KLayout, Magic and Netgen, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, OpenSTA and Yosys (read_slang built in) on the path, Python 3 with the packages in `requirements.txt` (gdstk draws the core, numpy and scipy carry the model), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run signoff/goringtripler.toml` judges every row of the specification at every corner, and `signoff run signoff/gt_core.toml` judges the drawn core (DRC, LVS, extraction and core_f3). The last line of each is the verdict, and only SIGNOFF PASS is signed off.
+The project needs ngspice 45 with the kit's OSDI models, Icarus Verilog, KLayout, Magic and Netgen, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, OpenSTA and Yosys (read_slang built in) on the path, Python 3 with the packages in `requirements.txt` (gdstk draws the core, KLayout's Python module checks its wide-line spaces, numpy and scipy carry the model), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run signoff/goringtripler.toml` judges every row of the specification at every corner, and `signoff run signoff/gt_core.toml` judges the drawn core (DRC, LVS, extraction and core_f3). The last line of each is the verdict, and only SIGNOFF PASS is signed off.
 
 On a fresh machine:
 
@@ -155,7 +155,7 @@ make test                                                     # the project's te
 | `make bias`, `make comparator-hold`, `make comparator-cm` | bias loop and start-up, comparator at the corner common modes |
 | `make logic-bench` | Icarus self-checking bench and reset test of gt_cal |
 | `make gds` | the core's PCells, the gdstk drawing, Magic's extraction and the merged netlist in `build/layout/` |
-| `make layout`, `make layout-drc`, `make layout-png` | the kit's DRC on one thread and `signoff run signoff/gt_core.toml`; the layout plot |
+| `make layout`, `make layout-drc`, `make layout-space`, `make layout-png` | the kit's DRC on one thread, the space beside wide lines that the kit's deck does not report, and `signoff run signoff/gt_core.toml`; the layout plot |
 | `make inductance` | every RF path of the drawn core solved by Palace (installed from PyPI into `build/inductance/venv`) into `layout/core_inductance.csv`; not run in CI, and `make test` fails when the drawing has moved since the table was written |
 | `make core-residue` | the core's ring at code 16 at the five corners, extracted and with the emitter and collector path inductance of `layout/core_inductance.csv` (or `INDUCTANCE_TABLE=...`) added, into `build/residue/table.md`; fails when f3 with that inductance leaves 118 to 134 GHz |
 | `make buffer-bias`, `make supply` | buffer bias headroom and current; supply impedance with the bond wires |

@@ -23,7 +23,7 @@ gt_core is the ring itself: three stages of six npn13G2 units (Nx = 1, separate 
 
 - Each stage is one cell, placed three times by translation only, so every device keeps one orientation. Stage 1 stands 30 um above the junction and stages 2 and 3 at 30 um to either side of it and 15 um below stage 1's block row.
 - A solid ground plane of Metal1 and Metal2, stitched by Via1 on a 6 um grid, lies under the whole stage area and joins the ground row to the south. It clears only each stage's block, base riser and R_b, where those layers carry wiring. The kit needs a slit in any metal wider than 30 um, so the plane carries 3 um slits beside each tank and block and between the stages, never under a MIM and never under the L_e port.
-- A stage holds its six HBTs in two rows of three with shared substrate rings. The collectors are joined by a Metal3 ladder and the bases by a Metal2 ladder. Each emitter rises straight through a via stack (4.4 um) to a TopMetal1 cover over the block, and the cover widens into the stage's share of the junction sheet (25.2 um wide, from 25 um below the block's centre up to its collector strap).
+- A stage holds its six HBTs in two rows of three with shared substrate rings. The collectors are joined by a Metal3 ladder, whose rungs keep 0.24 um from the emitter stacks' Metal3 (M3.e), and the bases by a Metal2 ladder. Each emitter rises straight through a via stack (4.4 um) to a TopMetal1 cover over the block, and the cover widens into the stage's share of the junction sheet (25.2 um wide, from 25 um below the block's centre up to its collector strap).
 - The coupling MIM and R_b sit just above the block, and the tank MIM above them. The collector's TopMetal1, as wide as the block, joins it to both top plates. B is the base riser's end at R_b, and P is the coupling MIM's bottom plate, so neither has a line of its own. C is the tank's top plate carried out over a Metal5 ledge of the tank's bottom plate, which drops straight to the plane through a via stack, so the tank loop closes right under the C port.
 - A TopMetal1 sheet between the two lower stages joins the three shares. It stays 8 um clear of every stage's collector, base and coil-port metal, so each stage sees the same metal within Magic's coupling distance. X, where L_e meets the sheet, lies about 30 um from each block along the sheet.
 - The coils' cold ends join outside the core, in the coil drawing, and reach VCC only through the rsil at VL in the feed row, so the in-phase mode keeps its damping. The switch feeds run up beside each tank, leave the stage at its top and run on Metal4 over the plane to the enable switches.
@@ -35,7 +35,8 @@ gt_core is the ring itself: three stages of six npn13G2 units (Nx = 1, separate 
 |---|---|
 | `make gds` | the PCells one at a time in KLayout, the gdstk drawing (`build/layout/gt_core.gds`), Magic's extraction through `signoff extract`, and `layout/core_extracted.py`, which merges the tail fingers into `build/layout/gt_core.extracted.spice` |
 | `make layout-drc` | the kit's KLayout deck on one thread |
-| `make layout` | both of the above, then `signoff run signoff/gt_core.toml` |
+| `make layout-space` | `layout/wide_space.py`: the space beside wide lines (M1.e, M1.f, and Mn.e, Mn.f of Metal2 to Metal5), which the kit's deck as installed here does not report; CI runs it after `make gds` |
+| `make layout` | the three above, then `signoff run signoff/gt_core.toml` |
 | `make layout-png` | `doc/layout.png` |
 
 `signoff/gt_core.toml` names the merged netlist as the extraction of gt_core. signoff checks on every run that it matches the schematic and holds Magic's capacitance. The merge keeps the ring testbench at the schematic's pace (see the note on run time).
@@ -47,6 +48,7 @@ All figures below come from the extracted layout, which holds no inductance. The
 | Figure | Value | Run |
 |---|---|---|
 | DRC, the kit's deck and its full rule set | 0 violations | `make layout-drc`, `signoff run` |
+| space beside wide lines (M1.e, M1.f, Mn.e, Mn.f), which the deck does not report | 0 | `make layout-space` |
 | LVS | match | `signoff run` |
 | area | 20,525 um^2 | `signoff run` |
 | wiring capacitance | 911.4 fF | `signoff run` |

@@ -4,7 +4,7 @@ The extraction of gt_core holds capacitance only, so every RF current path of th
 
 ## Solved paths
 
-The table below is `layout/core_inductance.csv` at commit 2447ad1 (`make inductance`, drawn core as in this commit). Each path is modelled as solid boxes over a solid Metal1 with the plane's Metal2, as `layout/gt_core.py --paths` writes it.
+The table below is `layout/core_inductance.csv`, which `make inductance` wrote for the drawing as committed (40.5 minutes of wall time on 6 processes). Each path is modelled as solid boxes over a solid Metal1 with the plane's Metal2, as `layout/gt_core.py --paths` writes it.
 
 | Path | L at 42 GHz, stage 1 (pH) | stage 2 | stage 3 | R at 42 GHz (ohm) | L at 126 GHz (pH) | Carried by |
 |---|---|---|---|---|---|---|
@@ -12,7 +12,7 @@ The table below is `layout/core_inductance.csv` at commit 2447ad1 (`make inducta
 | coupling MIM's bottom plate to P | 4.52 | 4.53 | 4.52 | 0.30 | 4.41 to 4.42 | L_b |
 | base ladders to B | 4.55 | 4.55 | 4.55 | 1.20 | 4.23 | L_b |
 | emitters to X | 7.76 | 8.34 | 8.33 | 0.43 to 0.46 | 7.15 to 7.65 | none (residue) |
-| collectors to the tank's top plate | 10.70 | 10.70 | 10.67 | 1.01 to 1.02 | 10.04 to 10.07 | none (residue) |
+| collectors to the tank's top plate | 10.71 | 10.71 | 10.69 | 1.01 to 1.02 | 10.07 to 10.08 | none (residue) |
 
 | Path | Budget | Met |
 |---|---|---|
