@@ -17,8 +17,18 @@ goringtripler calibration run, whole circuit with the search logic
 * Every clock edge is crossed in Gear, because the npn13G2 model stopped trapezoidal runs, and Gear runs at small
 * steps, with "timestep too small" at strobes and code steps. Gear's damping shrinks the ring in the coarse phases,
 * and it regrows within 0.3 ns of each decision or window phase.
+* Each Gear phase ends at the first time point past its end, read from a timer node at 1 V per us, and not on
+* a breakpoint there: the first step past a breakpoint, with the order back at one, stopped the run at ss_hot
+* at the end of the fourth decision phase with "timestep too small" in a core npn13G2.
+vtimer timer 0 pwl(0 0 2u 2)
+rtimer timer 0 1meg
+.save v(timer)
 .option method=gear reltol=1e-2
 .tran 2p 66.5n 0 2p
+
+.control
+set timer_stops
+.endc
 
 .include cal_phases.inc
 .end

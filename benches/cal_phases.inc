@@ -7,7 +7,8 @@
 * origin, the time of that edge less 1 ns, and the whole table moves by origin. A deck that sets the
 * variable gear_window runs the FFT window in Gear at reltol 5e-5 (kind 5) instead of trapezoidal. A deck
 * that sets the variable timer_stops, and saves a node timer that reads 1 V per us, ends its Gear phases at
-* the first time point past their end instead of on a breakpoint there.
+* the first time point past their end instead of on a breakpoint there. A deck that sets the variable
+* fine_decisions runs its decision phases at reltol 1e-3 instead of 3e-3.
 .control
 if $?resumed
   let shift = origin * 1e9
@@ -59,7 +60,11 @@ while phase < count
   end
   if kind = 2
     set xtrtol=1
-    option method=gear reltol=3e-3
+    if $?fine_decisions
+      option method=gear reltol=1e-3
+    else
+      option method=gear reltol=3e-3
+    end
   end
   let trapezoidal = (kind eq 3) + (kind eq 4)
   if trapezoidal

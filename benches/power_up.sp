@@ -59,6 +59,9 @@ set resumed
 * ends at the first time point past its end, read from the timer node.
 set gear_window
 set timer_stops
+* The decision phases run at reltol 1e-3: at 3e-3 Gear stopped on the fourth strobe's clock edge at ss_hot
+* with "timestep too small" in a core npn13G2, and at 1e-3 it crossed.
+set fine_decisions
 .endc
 
 .include cal_phases.inc
