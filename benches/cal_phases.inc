@@ -106,8 +106,19 @@ while phase < count
   delete all
 
 * A run that stops short has failed. Resuming it would start a new run from zero, so quit with an error.
+* A phase that ends on the timer has reached its end when the timer has passed it: at the 2 ps step limit
+* a time point can fall on the end itself, where the timer reads past it by rounding alone. The last phase
+* may end at the run's stop time instead, so it keeps the check on time.
   let reached = time[length(time) - 1]
-  if reached < least
+  let short = reached lt least
+  if $?timer_stops
+    if trapezoidal = 0
+      if phase < count - 1
+        let short = v(timer)[length(time) - 1] le timer_until
+      end
+    end
+  end
+  if short
     echo "cal: phase $&phase stopped at $&reached s, short of $&until s"
     quit 1
   end
