@@ -28,22 +28,22 @@ goringtripler is a 126 GHz D-band LO source on IHP SG13G2. A three-stage npn13G2
 
 ## Results
 
-The figures below come from the `signoff run` of both configurations in one `.ci/run` on a fresh clone of main at commit 9ba58dc beside the shared folder, with an empty HOME. It took 4200 s of wall time and 407 CPU-minutes on the 8-core machine. In every whole-circuit bench gt_core is simulated from its extracted layout, and the other blocks from their schematics, so each figure is extracted in that sense; the rows marked schematic run blocks alone. Core swing is the mean fundamental amplitude at the three collectors, and the swing error is taken against the nominal target 2 VREF / 3 = 0.400 V. The `cal` figures are read in a 1 ns window that ends 0.1 ns before the falling clock edge at 66 ns, 3.6 ns after the last code step. The `power_up` figures come from the same circuit with VCC, VDDD and EN rising from zero together in 10 ns and no operating point, read in the same window after its own search, which starts once the power-on reset lets go. The datasheet, `doc/datasheet.md`, is generated from the same run folders by `make datasheet`.
+The figures below come from the `signoff run` of both configurations in one `.ci/run` on a fresh clone of main at commit 63e39f0 beside the shared folder, with an empty HOME. It took 4070 s of wall time and 293 CPU-minutes on the 8-core machine. In every whole-circuit bench gt_core is simulated from its extracted layout, and the other blocks from their schematics, so each figure is extracted in that sense; the rows marked schematic run blocks alone. Core swing is the mean fundamental amplitude at the three collectors, and the swing error is taken against the nominal target 2 VREF / 3 = 0.400 V. The `cal` figures are read in a 1 ns window that ends 0.1 ns before the falling clock edge at 66 ns, 3.6 ns after the last code step. The `power_up` figures come from the same circuit with VCC, VDDD and EN rising from zero together in 10 ns and no operating point, read in the same window after its own search, which starts once the power-on reset lets go. The datasheet, `doc/datasheet.md`, is generated from the same run folders by `make datasheet`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
 | f3 (GHz) | 118 to 134 | 125.9 | 120.4 | 119.8 | 133.2 | 132.5 | `cal` |
 | P3 into 50 ohm (dBm), without the path inductance (1) | at least -20 | -5.0 | -6.4 | -8.3 | -4.5 | -3.5 | `cal` |
-| fundamental below P3 (dB), no mismatch | at least 15 | 86.3 | 88.4 | 84.0 | 74.8 | 82.4 | `cal` |
+| fundamental below P3 (dB), no mismatch | at least 15 | 88.0 | 82.7 | 81.4 | 80.5 | 88.2 | `cal` |
 | swing error after the search (%) | at most 15 | 0.3 | 0.7 | 0.2 | 0.4 | 0.8 | `cal` |
 | code found, without the path inductance (1) | 2 to 29 (project row) | 15 | 21 | 28 | 3 | 11 | `cal` |
 | search cycles | at most 8 | 7 | 7 | 7 | 7 | 7 | `cal` |
-| supply power (mW) | at most 72 at tt | 45.4 | 39.5 | 43.6 | 45.6 | 52.2 | `cal` |
+| supply power (mW) | at most 72 at tt | 45.4 | 39.5 | 43.6 | 45.6 | 52.3 | `cal` |
 | buffer current after the search (mA) |  | 7.3 | 6.1 | 6.2 | 8.7 | 8.9 | `cal` |
 | enable to 90 % swing (ns) | at most 2 at ss_cold |  | 0.74 |  |  |  | `startup` |
-| swing error after a power-up with EN high (%) | at most 15 (project row) | 0.06 |  | 0.00 |  |  | `power_up` |
-| P3 after a power-up with EN high (dBm) | at least -20 (project row) | -4.9 |  | -8.1 |  |  | `power_up` |
-| code found and search cycles after a power-up with EN high | cycles at most 8 (project row) | 15, 7 |  | 28, 7 |  |  | `power_up` |
+| swing error after a power-up with EN high (%) | at most 15 (project row) | 0.78 |  | 0.85 |  |  | `power_up` |
+| P3 after a power-up with EN high (dBm) | at least -20 (project row) | -5.3 |  | -8.4 |  |  | `power_up` |
+| code found and search cycles after a power-up with EN high | cycles at most 8 (project row) | 14, 7 |  | 27, 7 |  |  | `power_up` |
 | release of the search after the power-up (ns) |  | 233 |  | 290 |  |  | `power_up` |
 | comparator offset, no mismatch (mV) |  | -4.2 | -3.0 | -3.8 | -3.3 | -4.6 | `comparator` |
 | bias loop phase margin (deg) | at least 60 | 76.1 | 75.4 | 79.2 | 71.8 | 76.4 | `bias_loop` |
@@ -67,13 +67,13 @@ The figures below come from the `signoff run` of both configurations in one `.ci
 
 (1) Without the emitter and collector path inductance. With it the search ends at lower codes, at the bottom of the DAC range at ff_cold, and P3 after calibration is lower than shown here.
 
-Over the eight fixed-seed mismatch samples at tt, the fundamental lies 57.9 to 72.6 dB below the third harmonic, P3 reads -6.1 to -4.3 dBm, the search ends at codes 13 to 17 and the swing error stays at or below 2.3 %. Over ten fixed-seed mismatch samples at ss_cold, READY's supply check trips at 1.092 to 1.110 V of VCC (`bias_ready_supply`, schematic), and a 1 us ramp of VCC, VDDD and EN releases the search at 1058 ns at tt and 1190 ns at ss_cold, once VCC is up, with the same codes and swing as the fast ramp (`signoff sim` of `power_up` with `supply_ramp=1u`, extracted core; see the gt_por page). The six planted faults of the models configuration (the inverted comparator sense and the band chosen the wrong way round in the logic, the bias OTA tail mirrored from its own loop, gt_bias's LAG check sized with one finger, the buffer's IBUF copy drawn at half width, and the power-on detector pulled up by a PMOS) were caught. `signoff run signoff/goringtripler.toml` ends SIGNOFF OPEN, with the prescaler's ratio at ss_hot and ss_cold its only open item, listed in `signoff/pending`. The whole `.ci/run` took 4200 s, over the 30 minutes aimed at, and 407 CPU-minutes, over the 200 that a machine of two cores needs to finish inside CI's 120 minutes. `make core-residue` adds 16 of them. The 13 `cal` runs hold most of the rest, their decision phases and FFT window 70 % of each (`doc/notes/cal-run-time.md`), and the two `power_up` runs took 1448 s (tt) and 1466 s (ss_hot) of wall time beside the others, with 662,000 and 680,000 Newton iterations against 382,000 for `cal` at tt. The `cal` runs needed the same Newton iterations as in the `.ci/run` at a190570 (3020 s, 278 CPU-minutes), and each took longer beside the others (1482 s at tt against 971 s there); the cause of that was not looked into.
+Over the eight fixed-seed mismatch samples at tt, the fundamental lies 57.7 to 74.2 dB below the third harmonic, P3 reads -6.1 to -4.3 dBm, the search ends at codes 13 to 17 and the swing error stays at or below 2.3 %. Over ten fixed-seed mismatch samples at ss_cold, READY's supply check trips at 1.092 to 1.110 V of VCC (`bias_ready_supply`, schematic), and a 1 us ramp of VCC, VDDD and EN releases the search at 1058 ns at tt and 1190 ns at ss_cold, once VCC is up, with the same codes and swing as the fast ramp (`signoff sim` of `power_up` with `supply_ramp=1u`, extracted core; see the gt_por page). The six planted faults of the models configuration (the inverted comparator sense and the band chosen the wrong way round in the logic, the bias OTA tail mirrored from its own loop, gt_bias's LAG check sized with one finger, the buffer's IBUF copy drawn at half width, and the power-on detector pulled up by a PMOS) were caught. `signoff run signoff/goringtripler.toml` ends SIGNOFF OPEN, with the prescaler's ratio at ss_hot and ss_cold its only open item, listed in `signoff/pending`. The whole `.ci/run` took 4070 s, over the 30 minutes aimed at, and 293 CPU-minutes, over the 200 that a machine of two cores needs to finish inside CI's 120 minutes. `make core-residue` adds 16 of them. The 13 `cal` runs hold most of the rest, their decision phases and FFT window 70 % of each (`doc/notes/cal-run-time.md`), and the two `power_up` runs took 1144 s (tt) and 1153 s (ss_hot) of wall time beside the others, with 782,000 and 792,000 Newton iterations against 382,000 for `cal` at tt. `cal` at tt took 1939 s of wall time there, beside the others and beside one more `cal` run at ff_cold started by hand outside CI.
 
 The search decides in Gear, which reads the ring about 3 % small (`doc/notes/detector-decision-gear.md`), so the swing it settles at reads about 3 % higher here than with decisions at the FFT window's settings. The records deck `cal_decision` makes those decisions and ends at codes 14 (tt), 26 (ss_hot) and 3 (ff_cold) with the swing 0.3 to 1.8 % below target (extracted core, before the comparator's last resizing and before the core was redrawn).
 
 The steady-state model (`doc/model.md`) takes its parameters from block runs at the same corner and agrees with the transistors' P3 within 0.72 dB at tt, the corner where the specification judges it. Its f3 reads 1.3 to 3.4 % below the transistors'. Over 10,000 draws of npn13G2 area mismatch it puts the fundamental a median 69.0 dB and at least 60.8 dB (1 % point) below the third harmonic at tt, and its search over the comparator and follower offsets takes 7 cycles at every corner with at most 5.6 % swing error (`make model-records`, model). The phase noise at RFOUT is estimated from .noise at -86 dBc/Hz at 1 MHz and -106 dBc/Hz at 10 MHz offset (`make phase-noise`, tt, extracted core), an estimate that leaves out flicker up-conversion and the large-signal noise. The model's records, the f3 comparison with the transistors and the phase-noise estimate come from runs made before the core was redrawn, and were not run again.
 
-The drawn core (20,525 um^2, 911.4 fF of wiring) lies over a stitched Metal1 and Metal2 ground plane. It passes the kit's DRC deck and its full rule set, the project's check of the space beside wide lines, which that deck does not report (`make layout-space`), and LVS, its three stages extract with equal capacitance at C, B and P (spreads of at most 0.051 %, project rows), and the planted layout fault is caught by LVS. `signoff run signoff/gt_core.toml` ends SIGNOFF PASS. `make inductance` solves each RF path of the drawing with Palace (`layout/core_inductance.csv`, `doc/notes/core-inductance.md`). The coils' models carry the tank loops (1.9 pH) and the P and B paths (4.5 pH each), and CI's `make core-residue` adds each stage's emitter (7.8 to 8.3 pH) and collector (10.7 pH) paths, which no signoff run can carry, to the extracted core. With them the ring at code 16 reads 118.87 GHz at ss_hot to 130.91 GHz at ff_hot (extracted core with the residue, against 119.83 to 132.61 GHz without), and the figures above are without them. With them the search ends at lower codes, at the bottom of the DAC range at ff_cold, and P3 after calibration is lower than shown above. The emitter paths miss their 5 pH budget and f3 misses 1.5 % of margin at one end in each set of runs, both in `signoff/pending`.
+The drawn core (20,525 um^2, 911.0 fF of wiring) lies over a stitched Metal1 and Metal2 ground plane. It passes the kit's DRC deck and its full rule set, the project's check of the space beside wide lines, which that deck does not report (`make layout-space`), and LVS, its three stages extract with equal capacitance at C, B and P (spreads of at most 0.051 %, project rows), and the planted layout fault is caught by LVS. `signoff run signoff/gt_core.toml` ends SIGNOFF PASS. `make inductance` solves each RF path of the drawing with Palace (`layout/core_inductance.csv`, `doc/notes/core-inductance.md`). The coils' models carry the tank loops (1.9 pH) and the P and B paths (4.5 pH each), and CI's `make core-residue` adds each stage's emitter (7.8 to 8.3 pH) and collector (10.7 pH) paths, which no signoff run can carry, to the extracted core. With them the ring at code 16 reads 118.88 GHz at ss_hot to 130.92 GHz at ff_hot (extracted core with the residue, against 119.84 to 132.62 GHz without), and the figures above are without them. With them the search ends at lower codes, at the bottom of the DAC range at ff_cold, and P3 after calibration is lower than shown above. The emitter paths miss their 5 pH budget and f3 misses 1.5 % of margin at one end in each set of runs, both in `signoff/pending`.
 
 ### First cut, schematic
 

@@ -43,7 +43,7 @@ gt_core is the ring itself: three stages of six npn13G2 units (Nx = 1, separate 
 
 ## Extracted figures
 
-All figures below come from the extracted layout, which holds no inductance. The ring rows come from the `signoff run` of the `.ci/run` at commit bfb1f14 with L_d at 26.8 pH and L_e at 24 pH; the rest do not depend on the coils. The runs are `signoff run signoff/gt_core.toml` (DRC, LVS, wiring and core_f3) and `python3 layout/core_symmetry.py build/layout/gt_core.extracted.spice` after `make gds` (capacitances).
+All figures below come from the extracted layout, which holds no inductance. The ring rows come from the `signoff run` of the `.ci/run` at commit 63e39f0 with L_d at 26.8 pH and L_e at 24 pH; the rest do not depend on the coils. The runs are `signoff run signoff/gt_core.toml` (DRC, LVS, wiring and core_f3) and `python3 layout/core_symmetry.py build/layout/gt_core.extracted.spice` after `make gds` (capacitances).
 
 | Figure | Value | Run |
 |---|---|---|
@@ -51,16 +51,16 @@ All figures below come from the extracted layout, which holds no inductance. The
 | space beside wide lines (M1.e, M1.f, Mn.e, Mn.f), which the deck does not report | 0 | `make layout-space` |
 | LVS | match | `signoff run` |
 | area | 20,525 um^2 | `signoff run` |
-| wiring capacitance | 911.4 fF | `signoff run` |
-| C1, C2, C3 | 12.53 to 12.54 fF to ground, 25.88 to 25.89 fF in all | `core_symmetry.py` |
+| wiring capacitance | 911.0 fF | `signoff run` |
+| C1, C2, C3 | 12.52 to 12.54 fF to ground, 25.76 to 25.77 fF in all | `core_symmetry.py` |
 | B1, B2, B3 | 4.15 fF to ground, 10.61 fF in all, each | `core_symmetry.py` |
 | P1, P2, P3 | 2.44 fF to ground, 4.84 fF in all, each | `core_symmetry.py` |
 | spread of each group | C 0.051 %, B 0.0067 %, P 0 % | `core_symmetry.py`, and the `symmetry` bench of `signoff run` |
-| X | 42.0 fF to ground, 84.7 fF in all | `core_symmetry.py` loads |
+| X | 42.0 fF to ground, 84.4 fF in all | `core_symmetry.py` loads |
 
 | Row, code 16 | tt | ss_cold | ss_hot | ff_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| f3 (GHz), 118 to 134 | 125.92 | 120.50 | 119.83 | 132.61 | 132.46 | `signoff run`, bench `ring` |
+| f3 (GHz), 118 to 134 | 125.93 | 120.52 | 119.84 | 132.62 | 132.47 | `signoff run`, bench `ring` |
 | P3 (dBm) | -4.7 | -9.4 | -13.0 | 1.6 | -1.9 | `signoff run`, bench `ring` |
 
 At the codes that the search picks, `cal` of goringtripler in the same CI run gives:
@@ -68,7 +68,7 @@ At the codes that the search picks, `cal` of goringtripler in the same CI run gi
 | At the searched code | tt | ss_cold | ss_hot | ff_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|
 | code | 15 | 21 | 28 | 3 | 11 | `cal` of goringtripler |
-| f3 (GHz) | 125.93 | 120.38 | 119.81 | 133.17 | 132.52 | `cal` of goringtripler |
+| f3 (GHz) | 125.94 | 120.39 | 119.82 | 133.18 | 132.53 | `cal` of goringtripler |
 
 ## Path inductance and the L_d trim
 

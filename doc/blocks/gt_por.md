@@ -71,15 +71,15 @@ On the 100 ns ramp the detector trips about 0.1 V higher than on the 5 us ramp, 
 
 With the block in place, `cosim_smoke` gives reset_code 16, cal_code 13 and switch_code 13 at all five corners (`signoff sim`, one run a corner), so the reset is released at the operating point of a bench with DC supplies.
 
-`benches/power_up.sp` runs the whole circuit as `cal` does, gt_core from its extraction and the logic in d_cosim, but VCC, VDDD and EN rise from zero together in 10 ns through the bond wires and the run has no operating point. The clock runs from the start. The run is coarse until POR_N is released, and from the next clock edge on it follows the calibration deck's phases, with the FFT window in Gear. The figures are those of `cal`, with the search cycles counted from the rise of POR_N. Each fine phase ends at the first time point past its end, read from a timer node that rises at 1 V per us, so that no phase end is a breakpoint. Its rows hold tt and ss_hot in CI (the `.ci/run` at 9ba58dc); the other three corners come from `signoff sim` of the same deck on the same circuit.
+`benches/power_up.sp` runs the whole circuit as `cal` does, gt_core from its extraction and the logic in d_cosim, but VCC, VDDD and EN rise from zero together in 10 ns through the bond wires and the run has no operating point. The clock runs from the start. The run is coarse until POR_N is released, and from the next clock edge on it follows the calibration deck's phases, with the FFT window in Gear. The figures are those of `cal`, with the search cycles counted from the rise of POR_N. Each fine phase ends at the first time point past its end, read from a timer node that rises at 1 V per us, so that no phase end is a breakpoint, and the decision phases run at reltol 1e-3. Its rows hold tt and ss_hot in CI (the `.ci/run` at 63e39f0). The other three corners come from `signoff sim` of the deck before its decision phases ran at reltol 1e-3, on the core before its collector rungs moved 10 nm away from the emitter stacks, and were not run again.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | release_ns | 233 | 366 | 290 | 183 | 169 |
-| code (`cal` from the operating point) | 15 (15) | 21 (21) | 28 (28) | 3 (3) | 12 (11) |
-| swing_signed_pct | 0.06 | -0.78 | 0.00 | 0.41 | 1.40 |
-| p3_dbm | -4.91 | -6.36 | -8.12 | -4.50 | -2.93 |
-| f3_ghz | 125.86 | 120.34 | 119.69 | 133.14 | 132.38 |
+| code (`cal` from the operating point) | 14 (15) | 21 (21) | 27 (28) | 3 (3) | 12 (11) |
+| swing_signed_pct | -0.78 | -0.78 | -0.85 | 0.41 | 1.40 |
+| p3_dbm | -5.32 | -6.36 | -8.36 | -4.50 | -2.93 |
+| f3_ghz | 125.88 | 120.34 | 119.71 | 133.14 | 132.38 |
 | cal_cycles | 7 | 7 | 7 | 7 | 7 |
 
 On a slow ramp, `signoff sim signoff/goringtripler.toml power_up --at supply_ramp=1u` (VCC, VDDD and EN from zero in 1 us, extracted core) at tt and ss_cold released the logic at 1058 and 1190 ns, after VCC had passed 1.10 V and READY had risen, and found codes 15 and 21 with the swing 0.08 % and -0.78 % from its target and P3 at -4.90 and -6.36 dBm. These two runs used the deck before its phases ended on the timer node; the other three corners were not run on the slow ramp.

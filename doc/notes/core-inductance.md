@@ -40,7 +40,7 @@ Ring at code 16, L_d 26.8 pH, L_b 219 pH, L_e 24 pH. The columns without the res
 | ff_hot | 132.46 | -1.9 | 1.15 | 130.91 | -1.9 | 2.31 |
 The margin is the smaller of the two, to 118 or to 134 GHz, in % of that limit.
 
-The residue lowers f3 by 0.8 % at ss_hot to 1.6 % at ff_cold, and moves P3 by at most 0.5 dB. The margins that bind are the extracted core's at ff_cold, which signoff judges in `ring` and, at the searched code, in `cal`, and the one with the residue at ss_hot. At L_d 26.7 pH (`.ci/run` at 2447ad1) the calibrated f3 at ff_cold (code 3) kept only 0.47 % to 134 GHz, the ring 0.91 %, and the residue bench 0.89 % to 118 GHz at ss_hot. A step of 0.1 pH moves f3 by about 0.19 % (f goes as L_d to the power -1/2), so L_d was trimmed to 26.8 pH, which gives 133.17 GHz for the calibrated f3 at ff_cold (0.62 %), 132.61 GHz for the ring there (1.04 %) and 118.87 GHz with the residue at ss_hot (0.74 %). None reaches the 1.5 % aimed at. The extracted f3 spreads by 10.1 % between ss_hot and ff_cold against the 12.7 % between the limits, and the residue takes 0.8 % more at ss_hot than the signed-off runs see, which leaves about 1.8 % to share between the two ends. Only a narrower spread, which the tuned band is meant to give, can lift both (`signoff/pending`, `core_f3_margin`).
+The residue lowers f3 by 0.8 % at ss_hot to 1.6 % at ff_cold, and moves P3 by at most 0.5 dB. The margins that bind are the extracted core's at ff_cold, which signoff judges in `ring` and, at the searched code, in `cal`, and the one with the residue at ss_hot. At L_d 26.7 pH (`.ci/run` at 2447ad1) the calibrated f3 at ff_cold (code 3) kept only 0.47 % to 134 GHz, the ring 0.91 %, and the residue bench 0.89 % to 118 GHz at ss_hot. A step of 0.1 pH moves f3 by about 0.19 % (f goes as L_d to the power -1/2), so L_d was trimmed to 26.8 pH, which gives 133.18 GHz for the calibrated f3 at ff_cold (0.61 %), 132.62 GHz for the ring there (1.03 %) and 118.88 GHz with the residue at ss_hot (0.74 %), in the `.ci/run` at 63e39f0. None reaches the 1.5 % aimed at. The extracted f3 spreads by 10.1 % between ss_hot and ff_cold against the 12.7 % between the limits, and the residue takes 0.8 % more at ss_hot than the signed-off runs see, which leaves about 1.8 % to share between the two ends. Only a narrower spread, which the tuned band is meant to give, can lift both (`signoff/pending`, `core_f3_margin`).
 
 ## Attempts on the emitter paths
 

@@ -21,7 +21,7 @@ Our own benches missed it. `power_on` ramps VDDD alone with a synthetic comparat
 - Two start-up boosts in gt_bias cut the wait. While the OTA is out of balance a short device adds 9 to 13 tail units, and while LAG is high half a PMOS unit adds I0 / 2 into the NC diode. READY now rises 108 to 196 ns after a 10 ns ramp (`bias_ready`, schematic), against I0 alone at 185 to 526 ns before.
 - READY also waits for VCC above 1.10 V. With the first two checks alone, a 1 us ramp of VCC, VDDD and EN (`power_up` with `supply_ramp=1u`, tt, extracted core) released the logic at 893 ns with VCC at 1.07 V. The detector's bias then pulled VD away from VR - V_T, which read 530 mV, every decision read the swing low, and the search ended at code 31 with the swing 12 % high in the window while VCC was still rising. With the supply check the same run releases the logic at 1058 ns, once VCC is up.
 
-After the change, `power_up` releases the logic at 169 to 366 ns and finds the same codes as `cal` at tt, ss_cold, ss_hot and ff_cold (15, 21, 28, 3), one code higher at ff_hot (12 against 11), with the swing within 1.4 % of its target and P3 at -8.12 dBm or more (the `.ci/run` at 9ba58dc for tt and ss_hot, `signoff sim` for the other corners, extracted core; the table and the slow-ramp runs are on the gt_por page).
+After the change, `power_up` releases the logic at 169 to 366 ns and finds the codes of `cal` or one off them: 14 at tt and 27 at ss_hot (the `.ci/run` at 63e39f0, decision phases at reltol 1e-3), where `cal` finds 15 and 28; 21 and 3 at ss_cold and ff_cold, as `cal`, and 12 at ff_hot against 11 (`signoff sim` of the earlier deck and core). The swing stays within 1.4 % of its target and P3 at -8.36 dBm or more (extracted core; the table and the slow-ramp runs are on the gt_por page).
 
 ## What was tried on the way
 
