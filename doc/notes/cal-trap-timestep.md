@@ -10,3 +10,5 @@ In the first whole sign-off with the Gear deck, 3 of the 13 `cal` runs still sto
 In the first sign-off with the trapezoidal window, one mismatch sample of the 13 stopped with "timestep too small" at 70.95 ns, exactly the end of the window. ngspice puts a breakpoint at every stop time, and a `time >` stop fires one short step after it, so that short step was trapezoidal. The run had reached the stop time, so the phase check let it on, and the next `resume` started a new run from zero, in which the co-simulated logic could not start again and ngspice hung until it was killed. Since then the window stops with `time ge`, on its breakpoint, so the short step after it is taken in Gear, and every other phase must end strictly past its stop time, so a run that fails on the step after a breakpoint quits with an error.
 
 In the `.ci/run` at 82d4e8d, on the core as drawn now, `cal` at ss_hot stopped with "timestep too small" in a core npn13G2 (xcore.x229, stage 3) at 47.5 ns, on the breakpoint that ends the fourth decision phase; there the comparator's input at the strobe is 0.25 mV, the smallest of the search. `power_up`, which already ended its phases on a timer node, stopped in the same transistor at ss_hot on the fourth strobe's clock edge. ngspice stops at the same points when run again on copies of those decks. `cal` now also ends each Gear phase at the first time point past its end, read from a timer node at 1 V per us, so that no phase end is a breakpoint; on the copy of the ss_hot deck it then ran to the end. `power_up` also runs its decision phases at reltol 1e-3 (`fine_decisions` in `benches/cal_phases.inc`), with which its ss_hot copy crossed the strobe. The same tolerance let the `cal` copy through as well, but took 31 % more Newton iterations, so `cal` keeps 3e-3.
+
+With `cal` on the timer, its ff_cold run quit after the first phase in the `.ci/run` at c22ff36: at the 2 ps step limit a time point fell on the phase's end, where the timer read past the end by rounding alone, and the phase check, which asked for a time strictly past the end, took that for a stopped run. A phase that ends on the timer is now judged by the timer's last value, and the last phase, which may end at the run's stop time, by time; `signoff sim` of `cal` at ff_cold then ran through every phase.
